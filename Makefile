@@ -1,0 +1,32 @@
+PYTHON ?= python3
+BUILD := build
+CELLS := tcam_nand_pair tcam_nand_pair_2x2
+SCHEMATICS := $(CELLS)
+
+XSCHEM_TCL := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory
+
+.PHONY: all layout schematics test clean
+
+all: layout schematics
+
+layout:
+	$(PYTHON) -m pipit_tcam.build --build $(BUILD) $(CELLS)
+
+# xschem exits 0 when a kit symbol is missing, so its messages and the netlist are checked too
+schematics:
+	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/.xschem
+	@for cell in $(SCHEMATICS); do \
+	  HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x -r --rcfile xschem/xschemrc \
+	    --tcl '$(XSCHEM_TCL)' -o $(BUILD)/xschem xschem/$$cell.sch > $(BUILD)/xschem/$$cell.out 2>&1 \
+	    || { cat $(BUILD)/xschem/$$cell.out; echo "xschem failed on $$cell"; exit 1; }; \
+	  if grep -q "Symbol not found\|Error" $(BUILD)/xschem/$$cell.out || grep -q "IS MISSING" $(BUILD)/xschem/$$cell.spice \
+	     || ! grep -qi "^\.subckt $$cell " $(BUILD)/xschem/$$cell.spice; then \
+	    cat $(BUILD)/xschem/$$cell.out; echo "bad netlist for $$cell"; exit 1; fi; \
+	  echo "$$cell: $(BUILD)/xschem/$$cell.spice"; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

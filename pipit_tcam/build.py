@@ -1,0 +1,51 @@
+import argparse
+import os
+import sys
+
+from . import arrays, magic, nand_pair
+from .geometry import Cell
+
+
+def write_cell(top: Cell, build_dir):
+    mag_dir = os.path.abspath(os.path.join(build_dir, "mag"))
+    gds_dir = os.path.abspath(os.path.join(build_dir, "gds"))
+    tcl_dir = os.path.abspath(os.path.join(build_dir, "tcl"))
+    for folder in (mag_dir, gds_dir, tcl_dir):
+        os.makedirs(folder, exist_ok=True)
+    # magic's load would read a stale view and paint over it
+    for cell in top.subcells() + [top]:
+        stale = os.path.join(mag_dir, f"{cell.name}.mag")
+        if os.path.exists(stale):
+            os.remove(stale)
+    script = os.path.join(tcl_dir, f"{top.name}.tcl")
+    with open(script, "w") as handle:
+        handle.write(magic.library_script(top, mag_dir, os.path.join(gds_dir, f"{top.name}.gds")))
+    magic.run_magic(script, os.path.join(tcl_dir, f"{top.name}.log"))
+    for cell in top.subcells() + [top]:
+        if not os.path.isfile(os.path.join(mag_dir, f"{cell.name}.mag")):
+            raise RuntimeError(f"magic wrote no {cell.name}.mag")
+    return script
+
+
+CELLS = {
+    "tcam_nand_pair": nand_pair.build,
+    "tcam_nand_pair_2x2": arrays.nand_pair_array,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pipit_tcam.build")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name}")
+        cell = CELLS[name]()
+        write_cell(cell, args.build)
+        print(f"{name}: {cell.area_um2():.2f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
