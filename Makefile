@@ -5,9 +5,15 @@ SCHEMATICS := $(CELLS)
 
 XSCHEM_TCL := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory
 
-.PHONY: all layout schematics test clean
+.PHONY: all install layout schematics test clean
 
-all: layout schematics
+all: install layout schematics
+
+install: $(BUILD)/.installed
+
+$(BUILD)/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@mkdir -p $(BUILD) && touch $@
 
 layout:
 	$(PYTHON) -m pipit_tcam.build --build $(BUILD) $(CELLS)
@@ -25,7 +31,7 @@ schematics:
 	  echo "$$cell: $(BUILD)/xschem/$$cell.spice"; \
 	done
 
-test:
+test: install
 	$(PYTHON) -m pytest -q tests
 
 clean:

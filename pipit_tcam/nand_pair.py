@@ -333,8 +333,8 @@ def build(plan=Floorplan()):
     port("WL0", "m3", Box(0, plan.wl_y - 150, width, plan.wl_y + 150))
     port("WL1", "m3", Box(0, height - plan.wl_y - 150, width, height - plan.wl_y + 150))
     port("PCHB", "m3", Box(0, plan.pchb_y - 150, width, plan.pchb_y + 150))
-    for name, lx in lines.items():
-        port(name, "m2", Box(lx - m2 // 2, 0, lx + m2 // 2, height))
+    for name in ("SL", "SLB", "BLV", "BLVB", "BLM", "BLMB"):
+        port(name, "m2", Box(lines[name] - m2 // 2, 0, lines[name] + m2 // 2, height))
     mcon_pad = Box(-145, plan.r_track - 115, 145, plan.r_track + 115)
     port("ML0L", "m1", mcon_pad)
     port("ML0R", "m1", mcon_pad.moved(width, 0))

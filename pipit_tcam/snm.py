@@ -1,40 +1,11 @@
-"""Read static-noise margin of 6T storage cells from butterfly curves.
+"""Read static noise margin of 6T latches from butterfly curves.
 
-The testbench forces one storage node of a cell under read conditions and
-records the other node with ngspice ``wrdata``, then does the same the other
-way round. For a cell whose storage nodes are A and B it leaves two files in
-the run folder:
-
-==================  ================  ==================
-File                First column      Second column
-==================  ================  ==================
-``{tag}_a.txt``     forced A (V)      measured B (V)
-``{tag}_b.txt``     forced B (V)      measured A (V)
-==================  ================  ==================
-
-In the (A, B) plane the first file gives curve 1, B = f(A), and the second
-gives curve 2, A = g(B). The read SNM of a lobe is the side of the largest
-axis-parallel square that fits between the two curves in that lobe, and the
-SNM of a cell is the lesser of its two lobes.
-
-The curves are rotated by 45 degrees into w = A - B and s = A + B. A
-falling transfer curve, or any whose slope stays below 1, is single-valued
-in w. The largest square in a lobe has its diagonal along
-(1, 1), so its side at a given w is |s1(w) - s2(w)| / 2. Both curves are
-interpolated linearly on the union of their w samples, which makes the result
-exact for piecewise-linear input.
-
-The sign of s1 - s2 tells the lobes apart. Going up in w it changes from
-negative to positive at a stable crossing and from positive to negative at the
-metastable one, because the loop gain is below 1 at the former and above 1 at
-the latter. Lobe 1 is the positive region just before the metastable crossing
-(A low, B high) and lobe 2 the negative region just after it. Regions beyond
-the stable crossings are not lobes.
-
-A cell without a metastable crossing is not bistable. Its larger region is
-then taken as the lobe of the state that survives, and the missing lobe is
-reported as 0 V, so the cell never meets a positive limit. More than one
-metastable crossing is not a butterfly of one cell and raises SnmError.
+``{tag}_a.txt`` holds the forced node A and the measured node B of one latch, and
+``{tag}_b.txt`` the forced B and the measured A, as ngspice ``wrdata`` writes them.
+The curves are rotated into w = A - B and s = A + B, where both are single valued, and
+the largest square of a lobe has the side |s1(w) - s2(w)| / 2. The sign of s1 - s2 tells
+the lobes apart: it turns positive at a stable crossing and negative at the metastable
+one. A latch with no metastable crossing is not bistable, and its missing lobe is 0 V.
 """
 
 import argparse

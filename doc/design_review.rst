@@ -1,0 +1,294 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had no
+part in it and had only the requirements and the architecture. They worked
+concrete failing cases through it by reading and hand calculation, except R13
+and R14, which came from a pre-layout ngspice probe of the compare chain, and
+R17 to R19, which were found later by reading the architecture and the
+specification with nothing simulated. Severity is high where the block or a
+signed-off row would fail, medium where a check would prove less than it
+claims, and low where a budget or estimate is off.
+
+Only the NAND ternary pair ``tcam_nand_pair`` and its 2x2 abutment array
+``tcam_nand_pair_2x2`` are built so far. CI signs both off with
+``signoff run signoff/tcam_cells.toml``, which runs DRC (the kit's KLayout deck
+and Magic's full rules), LVS and parasitic extraction, and the read-SNM bench
+``snm_nand`` on the extracted pair. Where a part is not built, the last column
+gives the pending row that tracks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Chain nodes between cells were never precharged, because every G is
+       low in precharge. After a full match leaves them at 0 V, a search that
+       mismatches only at the cell next to the starter shares the repeater
+       input (about 3.6 fF) with two discharged nodes (about 2.5 fF each) and
+       leaves it near 0.75 V, so the repeater fires and the word falsely
+       matches. The first chain node was not precharged either, so the far-end
+       precharge level read 0 V.
+     - high
+     - A precharge pMOS (gate PCHB) on node R of every cell, which makes the
+       cell 19T, and a starter that precharges the first chain node.
+     - Fixed in the drawn ``tcam_nand_pair``. The starter and the search bench
+       case (a full match, then a mismatch only at the starter-side cell, in
+       every block) are not built yet (``pipit:cell:tcam_starter``,
+       ``tcam_bank:spec:search_errors``), nor is the ``chain_precharge``
+       stretch row that the search bench will measure.
+   * - R2
+     - The NAND replica search line was held at 1, so the replica's compare
+       nodes had settled before EVAL. At ss a real full match reaches P 1.2 ns
+       after STB1 against 0.6 ns for the replica, so STB2 captured a full match
+       as a miss. The extra bank's 8-cell blocks were also longer than the
+       budget assumed.
+     - high
+     - The replica search line is driven by a copy of the bank's search-line
+       driver, gated by the same BEN and equally loaded. The replica has its
+       bank's own block length and sits in the row farthest from the drivers.
+     - Not built yet. The slowest full match (farthest row, no don't care) at
+       every corner is tracked by ``tcam_bank:spec:search_errors`` and
+       ``tcam_bank:spec:clk_to_match``, and the driver by
+       ``pipit:cell:tcam_sl_driver``.
+   * - R3
+     - STB1 and STB2 were level strobes. At clk fall the main replica
+       precharges while STB1 stays high for about 0.4 ns, so the open latches
+       capture BEN = 011 for key 31.23.129.x and both sub-banks report hits
+       through their all-don't-care words.
+     - high
+     - STB1 and STB2 are pulses of about 0.2 ns from an edge detector, and the
+       bank enables and match outputs are captured on their edges.
+     - Not built yet. The search bench will check that ben and MLOUT hold
+       across clk fall and the next precharge
+       (``tcam_bank:spec:search_errors``).
+   * - R4
+     - The main bank was to be written from the value and mask bitlines as if
+       it were a NAND bank. The 16T cell needs X = 1 for a stored 0, Y = 1 for
+       a stored 1 and X = Y = 0 for don't care, so writing 100X stores 0XX1 or
+       misses bit 12.
+     - high
+     - The main-bank write driver encodes X = not wmask and not wdata, and
+       Y = not wmask and wdata. A read decodes rdata = Y and
+       rmask = not X and not Y.
+     - Not built yet. The 16T NOR cell and its encoding function are planned
+       next (``pipit:cell:tcam_nor_cell``), and the block-level
+       write-then-search is pending (``tcam_bank:spec:write_read_errors``).
+   * - R5
+     - Entries were placed by first octet, but the hardware selects by the
+       folded field. With a high-nibble fold, 203 and 201 both give 1100, so
+       201.238.128.65 in the extra bank is hidden behind main word 1 and
+       sub-bank 1 reports 203.*.*.* instead.
+     - high
+     - Entries are placed by matching the folded field against the main words,
+       and the fold puts 201, 31 and 69 on codes no main word covers. The
+       checker fails an extra-bank entry that a main word covers or an entry
+       that its own key does not find, and expected results are held against a
+       flat ternary search.
+     - Not built yet. The pattern-set tests, including a colliding fold that
+       must fail, are tracked by ``pipit:patterns:ipv4``.
+   * - R6
+     - The sense amplifiers fired at clk fall, the same edge that returns the
+       bitline precharge. A 1 um precharge device at ss equalises a 15 fF
+       bitline in about 62 ps, so an amplifier could resolve an equalised
+       pair.
+     - medium
+     - Sense enable comes from the word-line rise through a replica-bitline
+       delay inside the high phase. The bitline precharge returns only after
+       the amplifiers have latched.
+     - Not built yet. The bitline periphery and the write-and-read bench at
+       every corner are tracked by ``pipit:cell:tcam_bitline`` and
+       ``tcam_bank:spec:write_read_errors``.
+   * - R7
+     - The fault repeater_pullup_min cannot fail clock to match-out. The
+       pull-up charges only about 2.5 fF, a minimum-width device adds about
+       0.1 ns at ss against about 1.7 ns of slack, and the replica carries the
+       same repeater.
+     - high
+     - The fault stays declared against clk_to_match and is listed as a miss
+       with this reason. The repeater gets a delay row at ss in tcam_cells,
+       set from its share of the chain budget, and a second fault,
+       repeater_pullup_min_cell, is declared against that row.
+     - Not built yet (``pipit:cell:tcam_repeater``,
+       ``tcam_cells:spec:repeater_delay``,
+       ``pipit:fault:repeater_pullup_min_cell``). The listed miss is tracked
+       by ``pipit:fault:repeater_pullup_min`` and
+       ``tcam_bank:faults:repeater_pullup_min``.
+   * - R8
+     - The search bench sets contents by initial conditions, but under a
+       layout fault signoff reaches only nets labelled in the top cell. A fault
+       run would then crash, which is no catch, or start from a random state.
+     - high
+     - The tiler labels every storage node in the top cell, and uic is not
+       used. The bench post script counts every storage node that is not at
+       its intended level after the operating point as an error.
+     - Not built yet. The tiler is tracked by ``pipit:bank:nand_bank`` and
+       ``pipit:bank:nor_main_bank``, and the two layout faults running to a
+       verdict in CI by ``pipit:block:tcam_bank``.
+   * - R9
+     - dont_care_removed leaves search_errors at 0 when the patched cell never
+       stores X, or is never searched with key bit 1 while the rest of its word
+       matches.
+     - medium
+     - The patch names one cell that stores X. The coverage checker requires X
+       searched with key bit 1 at every position of every bank (see also R17).
+     - Not built yet (``pipit:fault:dont_care_removed``,
+       ``tcam_bank:spec:search_uncovered``). The fault must fail
+       search_errors.
+   * - R10
+     - Key, address, data and mode were captured in 56 flip-flops every cycle,
+       about 2.6 pJ at tt. With S near 1.2 pJ and A near 2.9 pJ the
+       bank-selection ratio becomes 0.65 to 0.70 against 0.6, and precharge
+       gates toggling in all three banks add about 0.34 pJ.
+     - high
+     - Only the key and mode registers are clocked in a search, and a bank
+       that is not evaluated keeps its precharge gate static. The fixed energy
+       F is carried as a bound (1.3 pJ after R15).
+     - Not built yet. The ratio at tt for sub-bank and extra-bank searches is
+       tracked by ``tcam_bank:spec:bank_select_ratio``.
+   * - R11
+     - CI was estimated at 47 minutes on 8 cores, but a direct count gives
+       about 124 CPU-minutes of block simulation, about 52 minutes on 8 cores
+       and over 100 on 2 cores. The views configuration would add about 120
+       CPU-minutes.
+     - high
+     - CI is budgeted in CPU-minutes from a measured rate, faster solver
+       settings are measured against the default, and the decks use fewer
+       cycles. The cost of tcam_views is measured by a first run before it is
+       planned.
+     - CI prints the wall time and CPU time of each signoff run. The block's
+       simulation rate is not measured yet (``pipit:block:tcam_bank``), nor
+       is the views cost (``tcam_views:*``).
+   * - R12
+     - Two main-bank words fixed for the whole deck can hold only two of a
+       stored 0, 1 and X at each position. At least 4 required cases then stay
+       unexercised, so search_uncovered can never be met.
+     - medium
+     - Two write cycles rewrite the main words midway through the deck, and
+       coverage counts both halves.
+     - Not built yet (``pipit:patterns:ipv4``,
+       ``tcam_bank:spec:search_uncovered``).
+   * - R13
+     - With an nMOS-only compare, G reached only 0.87 V at ss and 100 C and
+       0.75 V at ss and -40 C in a pre-layout probe. A 6-cell chain then took
+       6.0 ns at ss and 100 C and did not finish within 6.8 ns at ss and
+       -40 C, which fails the 5 ns row.
+     - high
+     - G is driven by two CMOS transmission gates, which makes the cell 19T
+       with the R1 precharge. The same chain took 0.39 ns and 0.32 ns in the
+       probe.
+     - Fixed in the drawn ``tcam_nand_pair``. The chain check planned on the
+       extracted ``tcam_nand_pair_2x2`` at tt, ss and ff is not built yet, and
+       the block rows are pending (``tcam_bank:spec:clk_to_match``,
+       ``pipit:study:crossings`` for ss at -40 C).
+   * - R14
+     - In the same probe the rising G coupled into the floating chain nodes,
+       which reached 2.44 V at tt when precharge was released before the
+       search lines rose. Released after them, the nodes still reached 2.23 V
+       at tt and 2.39 V at ff from the overlap kicks of the precharge and
+       starter gates and from the repeater output, against the 1.95 V that the
+       kit gives as valid drain to source for nfet_01v8.
+     - medium
+     - Precharge is released only after the enabled bank's search lines have
+       settled, with slower precharge and EVAL edges (2.14 V at tt and 2.33 V
+       at ff in the probe). The lift is to be measured on the extracted
+       layout, where the nodes carry more capacitance, and reduced further.
+     - Not measured on the layout yet. The chain check planned on the
+       extracted ``tcam_nand_pair_2x2`` will print the highest chain-node
+       voltage at each corner, and the search bench will print it for the
+       block (``pipit:block:tcam_bank``).
+   * - R15
+     - F was carried at 1.4 pJ as meeting the ratio row, but
+       (F + S) / (F + A) at most 0.6 with S = 1.2 pJ and A = 2.9 pJ needs F at
+       most 1.35 pJ. At 1.4 pJ the ratio is 0.605, which fails the row.
+     - medium
+     - F is carried at 1.3 pJ. S and A are recomputed for the 19T cell, with
+       full-swing G and a precharge device on every chain node of the selected
+       bank, when the bank is designed.
+     - Not built yet (``pipit:bank:nand_bank``,
+       ``tcam_bank:spec:bank_select_ratio``).
+   * - R16
+     - The rate base of 5,120 devices and the block count of about 6,800 were
+       16T figures. With the 38-device pair the arrays, replicas, main bank,
+       repeaters and starters alone are 6,988 devices and the block about
+       7,800, so at the assumed rate the search deck takes about 12 minutes of
+       one core and the write-and-read deck about 13.
+     - low
+     - The device count and the CI table were recomputed, and the first
+       extracted block gives the measured rate (R19 corrects the assumed
+       rate).
+     - CI prints the wall time and CPU time of each signoff run. The block's
+       rate is not measured yet (``pipit:block:tcam_bank``).
+   * - R17
+     - The coverage checker could count a one-bit mismatch or don't-care case
+       although its result cannot reach a compared output. When column 0 of a
+       row matches and column 1 differs only at bit 7, MLOUT1 = P1 and not P0
+       is 0 whether the bit-7 cell blocks its chain or wrongly conducts. In the
+       main bank a false match of word 1 beside a true match of word 0 only
+       enables sub-bank 1, and if no word there matches every MLOUT is still
+       right.
+     - medium
+     - A case counts as exercised only if inverting that word's match result
+       would change a compared output. ben[2:0] is among the outputs that
+       search_errors compares.
+     - Nothing yet, because the pattern set and the checker are not built
+       (``pipit:patterns:ipv4``, ``tcam_bank:spec:search_uncovered``).
+   * - R18
+     - The bit position of the 4-bit main-bank word in wdata, wmask, rdata and
+       rmask is not defined. A user writing main word 0 to match
+       key[15:12] = 1000 could write 16'h8000 or 16'h0008, and with the wrong
+       reading the word stores 0000 and keys beginning 1000 go to the extra
+       bank.
+     - high
+     - The main bank uses bits [15:12] and the sub-banks bits [11:0] of wdata,
+       wmask, rdata and rmask, aligned with the key, and read bits outside a
+       bank's width return 0. The bitline periphery, the write bench, the
+       Verilog model and the datasheet follow this.
+     - Nothing yet (``pipit:cell:tcam_bitline``,
+       ``tcam_bank:spec:write_read_errors``, ``tcam_views:*``).
+   * - R19
+     - The CI budget assumed a simulation rate 3 to 9 times faster than the
+       architecture's own probe, in which 5,120 devices took 431 s for 50 ns
+       with the default solver (8.6 s per ns) and 144 s with KLU (2.9 s per
+       ns). For about 7,800 devices and 480 ns of search that is about 105
+       minutes with the default solver and 35 with KLU before parasitics, and
+       about 91 minutes for the whole of CI on 8 cores against the
+       specification's 60-minute limit.
+     - high
+     - CI is rebudgeted at a measured rate with every configuration included.
+       The search patterns are split into short parallel decks preset by
+       initial conditions, and dont_care_removed runs only on the deck that
+       holds its case.
+     - CI prints the wall time and CPU time of each signoff run. The
+       block-level rate is not measured yet (``pipit:block:tcam_bank``).
+
+Found sound
+-----------
+
+The reviewers found the logic functions sound (G high only when the key bit
+equals V, the NOR stack encoding, the repeater polarity, P as the NOR of the
+chain ends, and MLOUT1 = P1 and not P0). They also found no fault with clock
+duty cycles of 30% and 70%, a stopped clock, the 5 ns budget after R2 (3.3 ns
+at ss by their count), the 20 fJ budget, the 3 ns write at ss and the 40 um2
+area stretch. Read SNM could not be judged before device sizes existed. The
+kit's mismatch model gives a threshold sigma of about 56 mV for a 0.42 um by
+0.15 um nfet, so the 40-sample row needed cell ratio margin. The least of 40
+samples at tt was 277.5 mV, against the specification's 90 mV, in the first
+``signoff sim signoff/tcam_cells.toml snm_nand --corner tt`` run, and that
+figure will be replaced by the one from CI.
+
+Open cases
+----------
+
+R14 stays open. The probe left the chain nodes at 2.14 V at tt and 2.33 V at
+ff after the fix, above the kit's 1.95 V, and the lift has not been measured
+on the layout. The fault repeater_pullup_min is expected to survive against
+clk_to_match (R7) and will be kept as a listed miss once it is declared. The
+CI budget exceeds the
+specification's 60 minutes at the probe's rate until it is rebudgeted as R19
+states. Every other row waits on parts that are not built yet.

@@ -1,0 +1,57 @@
+# pipit-tcam
+
+pipit-tcam is a library of ternary CAM layout primitives for the SKY130 1.8 V devices
+(sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), and one hybrid NOR/NAND TCAM block
+built from them. Each primitive has an xschem symbol and schematic and a Python generator
+that writes Magic Tcl, so that later chips can tile the cells instead of redrawing them.
+
+The block follows "A 0.7-fJ/Bit/Search 2.2-ns Search Time Hybrid-Type TCAM Architecture"
+(Sections II and III). Its NOR main bank and the match-line estimates follow "A Power
+Efficient Improved NOR-Type TCAM Design using OR-Type Match-Line Segment" (Sections II-B
+and III).
+
+## Status
+
+| part | state |
+|---|---|
+| tcam_nand_pair, tcam_nand_pair_2x2 | drawn, DRC, LVS and extraction in CI, read SNM bench |
+| every other primitive, the banks and the block | not built; each is a row of signoff/pending |
+
+signoff/pending lists every row, cell, view and fault of the specification that is not met
+or not built yet. CI prints it on every run.
+
+## Build and test
+
+A fresh machine needs the SKY130A PDK under `$PDK_ROOT`, Magic 8.3, netgen, ngspice 45,
+xschem 3.4, Python 3.11 and the sign-off command `signoff`. Then, from the project's root:
+
+    make
+    make test
+
+`make` installs the Python packages pinned in pyproject.toml and builds every layout
+(build/mag, build/gds) and every schematic netlist (build/xschem). `make test` runs the
+project's own tests with pytest.
+
+## Sign-off
+
+`signoff` is a required tool, installed on the machine and not part of this project. The
+configurations are in signoff/, and each includes its limits file, copied unchanged from
+the specification's locked limits:
+
+    signoff run signoff/tcam_cells.toml
+
+The last line of its output decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in signoff/pending, and nothing on that list
+is signed off. CI (`bash .ci/run`) builds from source, runs the tests and the sign-off,
+and prints the pending list and the time of each sign-off run.
+
+## Layout
+
+| path | contents |
+|---|---|
+| pipit_tcam/ | geometry, Magic writer, rules, primitives, arrays, SNM extraction |
+| xschem/ | symbols and schematics |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| tests/ | pytest, with inputs in tests/cases |
+| doc/ | cell reference and design review |
