@@ -1,0 +1,314 @@
+"""Chain check of the extracted tcam_nand_pair_2x2.
+
+The two rows give four two-cell chains (column 0 and column 1 of each row).  Each chain
+gets a starter and a left-node precharge from the bench, as the starter cell will give
+it, and the bench runs three search cycles.  The far end of every chain must be low
+after a full match and high otherwise, as the NAND encoding says.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .encoding import nand_encode
+from .estimates import EstimateError, equivalent_resistance, fifty_percent_delay, ramp_capacitance
+
+CELL = "tcam_nand_pair_2x2"
+PORTS = ("WL0_R0 WL1_R0 PCHB_R0 WL0_R1 WL1_R1 PCHB_R1 SL_B0 SLB_B0 BLV_B0 BLVB_B0 BLM_B0 BLMB_B0 "
+         "SL_B1 SLB_B1 BLV_B1 BLVB_B1 BLM_B1 BLMB_B1 ML0L_R0 ML0R_R0 ML1L_R0 ML1R_R0 ML0L_R1 ML0R_R1 "
+         "ML1L_R1 ML1R_R1 VDD VSS").split()
+
+# stored words and search keys, bit 0 first
+CONTENTS = {(0, 0): "01", (0, 1): "11", (1, 0): "00", (1, 1): "X1"}
+KEYS = ("01", "11", "00")
+
+PERIOD = 6e-9
+SEARCH_ON, PRECHARGE_OFF, EVAL_ON, SAMPLE, EVAL_OFF, PRECHARGE_ON = 1.0, 1.5, 1.7, 4.9, 5.0, 5.3
+EDGE = 0.1
+
+# the starter is driven by a near step, as the Elmore estimate assumes; the precharge and
+# search-line edges stay realistic because they set the chain-node lift
+EVAL_EDGE = 0.02
+STARTER_W, STARTER_L = 0.84, 0.15
+
+
+class CheckError(RuntimeError):
+    """The check could not be completed."""
+
+
+def chains():
+    return sorted(CONTENTS)
+
+
+def nodes(row, column):
+    return f"ml{column}l_r{row}", f"xdut.ml{column}_r{row}_mid", f"ml{column}r_r{row}"
+
+
+def stored(word):
+    return [nand_encode(0, 1) if bit == "X" else nand_encode(int(bit), 0) for bit in word]
+
+
+def expected_match(word, key):
+    # the chain conducts through a cell when G (key equals V) or M is high
+    return all(int(key[bit]) == value or mask for bit, (value, mask) in enumerate(stored(word)))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4g}n {value}" for time, value in points) + ")"
+
+
+def step_wave(events, edge=EDGE):
+    """A waveform from (time in ns, 0 or 1) events, each change taking `edge` ns."""
+    level = 0
+    points = [(0.0, 0)]
+    for time, new in events:
+        if new == level:
+            continue
+        points += [(time, "{vdd}" if level else 0), (time + edge, "{vdd}" if new else 0)]
+        level = new
+    return pwl(points)
+
+
+def control_waves():
+    cycles = len(KEYS)
+    pchb, evaluate = [], []
+    search = {(bit, polarity): [] for bit in range(2) for polarity in (0, 1)}
+    for cycle, key in enumerate(KEYS):
+        start = cycle * PERIOD * 1e9
+        pchb += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
+        evaluate += [(start + EVAL_ON, 1), (start + EVAL_OFF, 0)]
+        for bit in range(2):
+            value = int(key[bit])
+            search[(bit, 1)] += [(start + SEARCH_ON, value), (start + EVAL_OFF, 0)]
+            search[(bit, 0)] += [(start + SEARCH_ON, 1 - value), (start + EVAL_OFF, 0)]
+    return cycles, pchb, evaluate, search
+
+
+def storage_conditions():
+    lines = []
+    for (row, column), word in CONTENTS.items():
+        for bit, (value, mask) in enumerate(stored(word)):
+            prefix = f"xdut.xr{row}b{bit}_"
+            for net, level in ((f"v{column}", value), (f"vb{column}", 1 - value),
+                               (f"m{column}", mask), (f"mb{column}", 1 - mask)):
+                lines.append(f".ic v({prefix}{net})={{{level}*vdd}}")
+    return lines
+
+
+def circuit(header, netlist):
+    lines = [f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    connections = []
+    for port in PORTS:
+        lowered = port.lower()
+        if lowered.startswith("pchb"):
+            connections.append("pchb")
+        else:
+            connections.append(lowered)
+    lines.append(f"xdut {' '.join(connections)} {CELL}")
+    for row in range(2):
+        for word_line in (f"wl0_r{row}", f"wl1_r{row}"):
+            lines.append(f"v{word_line} {word_line} 0 0")
+    for bit in range(2):
+        for line in ("blv", "blvb", "blm", "blmb"):
+            lines.append(f"v{line}_b{bit} {line}_b{bit} 0 {{vdd}}")
+    for row, column in chains():
+        left = nodes(row, column)[0]
+        lines.append(f"xstart{row}{column} {left} eval vss vss sky130_fd_pr__nfet_01v8 "
+                     f"w={STARTER_W} l={STARTER_L}")
+        lines.append(f"xfill{row}{column} {left} pchb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15")
+    return lines
+
+
+def transient_deck(header, netlist):
+    cycles, pchb, evaluate, search = control_waves()
+    lines = [f"* chain check of {CELL}"] + circuit(header, netlist)
+    lines.append(f"vpchb pchb 0 {step_wave(pchb)}")
+    lines.append(f"veval eval 0 {step_wave(evaluate, EVAL_EDGE)}")
+    for bit in range(2):
+        lines.append(f"vsl_b{bit} sl_b{bit} 0 {step_wave(search[(bit, 1)])}")
+        lines.append(f"vslb_b{bit} slb_b{bit} 0 {step_wave(search[(bit, 0)])}")
+    lines += storage_conditions()
+    vectors = ["v(eval)", "v(pchb)"] + [f"v({node})" for chain in chains() for node in nodes(*chain)]
+    stop = cycles * PERIOD * 1e9
+    lines += [".control", f"tran 5p {stop:.4g}n", f"write chain.raw {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_deck(header, netlist):
+    """Ramps each node of chain (0, 0) from vdd to vdd/2 in turn, with every chain device off."""
+    lines = [f"* node capacitance of chain 0 of {CELL}"] + circuit(header, netlist)
+    lines += ["vpchb pchb 0 {vdd}", "veval eval 0 0"]
+    for bit in range(2):
+        lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
+    lines += storage_conditions()
+    lines.append("vramp ramp 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd/2} 2n {vdd/2})")
+    chain_nodes = nodes(0, 0)
+    for index, node in enumerate(chain_nodes):
+        lines.append(f"rswitch{index} ramp {node} 1e12")
+        lines.append(f".ic v({node})={{vdd}}")
+    lines.append(".control")
+    for index, node in enumerate(chain_nodes):
+        lines += [f"alter rswitch{index} 1e-3", "tran 2p 2n", f"write ramp{index}.raw v({node}) i(vramp)",
+                  f"alter rswitch{index} 1e12"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def resistance_deck(header, width, length):
+    return "\n".join([
+        "* switching resistance of one chain device",
+        f".include {header}",
+        "vgate gate 0 {vdd}",
+        "vdrain drain 0 0",
+        f"xdevice drain gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}",
+        ".control",
+        "op",
+        "let supply = v(gate)",
+        "set sweep_top = $&supply",
+        "dc vdrain 0 $sweep_top 5m",
+        "write resistance.raw v(drain) i(vdrain)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+DEVICE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8\b(.*)$", re.IGNORECASE)
+
+
+def match_device_size(netlist_text, row=0, column=0, bit=0):
+    """W and L of the match device of one cell, read from the extracted netlist."""
+    chain = [node.removeprefix("xdut.") for node in nodes(row, column)]
+    left, right = chain[bit], chain[bit + 1]
+    gate = f"xr{row}b{bit}_g{column}"
+    for line in netlist_text.splitlines():
+        found = DEVICE.match(line.strip())
+        if not found:
+            continue
+        drain, gate_net, source, _, parameters = found.groups()
+        if gate_net.lower() == gate and {drain.lower(), source.lower()} == {left, right}:
+            values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", parameters))
+            try:
+                return float(values["w"]), float(values["l"])
+            except KeyError:
+                raise CheckError(f"match device of {gate} has no w or l: {line.strip()}") from None
+    raise CheckError(f"no match device with gate {gate} between {left} and {right} in the netlist")
+
+
+def crossing(time, wave, level, start, falling=True):
+    """First time after `start` at which `wave` crosses `level`, linearly interpolated."""
+    after = time >= start
+    t, v = time[after], wave[after]
+    if t.size < 2:
+        return None
+    below = v < level if falling else v > level
+    hits = np.nonzero(below)[0]
+    if hits.size == 0 or hits[0] == 0:
+        return None
+    index = hits[0]
+    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def evaluate(waves, vdd):
+    """Errors, the slowest full-match fall and the peak chain-node voltage."""
+    time = waves.get("time")
+    if time is None:
+        raise CheckError("the transient holds no time vector")
+    errors, falls, report = 0, {}, []
+    for row, column in chains():
+        far = waves.get(f"v({nodes(row, column)[2]})")
+        if far is None:
+            raise CheckError(f"the transient holds no v({nodes(row, column)[2]})")
+        for cycle, key in enumerate(KEYS):
+            start = cycle * PERIOD
+            sample = float(np.interp(start + SAMPLE * 1e-9, time, far))
+            expected = expected_match(CONTENTS[(row, column)], key)
+            seen = sample < vdd / 2
+            if seen != expected:
+                errors += 1
+            report.append((row, column, cycle, key, expected, sample))
+            if expected:
+                evaluate_edge = start + (EVAL_ON + EVAL_EDGE / 2) * 1e-9
+                fall = crossing(time, far, vdd / 2, evaluate_edge)
+                if fall is None or fall > start + SAMPLE * 1e-9:
+                    # low at the sample without falling after the starter fired
+                    if seen:
+                        errors += 1
+                else:
+                    falls[(row, column, cycle)] = fall - evaluate_edge
+    # the left node belongs to the bench's starter, the other two to the pairs
+    peak = max(float(np.max(waves[f"v({node})"])) for chain in chains() for node in nodes(*chain)[1:])
+    start_peak = max(float(np.max(waves[f"v({nodes(*chain)[0]})"])) for chain in chains())
+    return errors, falls, (peak, start_peak), report
+
+
+def run_check(header, netlist, folder, vdd):
+    header, netlist, folder = Path(header), Path(netlist), Path(folder)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise CheckError(f"missing input {path}")
+    netlist_text = netlist.read_text()
+    if f".subckt {CELL.lower()}" not in netlist_text.lower():
+        raise CheckError(f"{netlist} holds no subcircuit {CELL}")
+
+    spice.run(transient_deck(header, netlist), folder, "chain")
+    waves = spice.read_raw(folder / "chain.raw")
+    errors, falls, peak, report = evaluate(waves, vdd)
+
+    spice.run(capacitance_deck(header, netlist), folder, "ramp")
+    capacitances = []
+    for index, node in enumerate(nodes(0, 0)):
+        ramp = spice.read_raw(folder / f"ramp{index}.raw")
+        window = (ramp["time"] >= 0.5e-9) & (ramp["time"] <= 1.5e-9)
+        capacitances.append(ramp_capacitance(ramp["time"][window], -ramp["i(vramp)"][window],
+                                             ramp[f"v({node})"][window]))
+
+    width, length = match_device_size(netlist_text)
+    resistances = []
+    for device_width, device_length in ((STARTER_W, STARTER_L), (width, length), (width, length)):
+        sweep_folder = folder / f"device_{device_width}_{device_length}"
+        spice.run(resistance_deck(header, device_width, device_length), sweep_folder, "resistance")
+        sweep = spice.read_raw(sweep_folder / "resistance.raw")
+        resistances.append(equivalent_resistance(sweep["v(drain)"], sweep["i(vdrain)"], vdd))
+    if (0, 0, 0) not in falls:
+        raise CheckError("chain 0 did not fall in the first cycle, so no delay can be compared")
+    fired = (EVAL_ON + EVAL_EDGE / 2) * 1e-9
+    start = float(np.interp(fired, waves["time"], waves[f"v({nodes(0, 0)[2]})"]))
+    estimate = fifty_percent_delay(resistances, capacitances, vdd, start)
+    return dict(errors=errors, falls=falls, peak=peak, report=report, estimate=estimate,
+                resistances=resistances, capacitances=capacitances, simulated=falls[(0, 0, 0)])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/chain_nand.py")
+    parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = run_check(header, netlist, folder, vdd)
+    except KeyError as missing:
+        print(f"chain check: {missing} is not set", file=sys.stderr)
+        return 1
+    except (CheckError, EstimateError, spice.SimulationError) as error:
+        print(f"chain check: {error}", file=sys.stderr)
+        return 1
+
+    for row, column, cycle, key, expected, sample in result["report"]:
+        print(f"* chain r{row}c{column} word {CONTENTS[(row, column)]} key {key}: "
+              f"{'match' if expected else 'mismatch'} expected, far end {sample:.3f} V")
+    print(f"* resistances {', '.join(f'{value:.0f}' for value in result['resistances'])} ohm, "
+          f"capacitances {', '.join(f'{value * 1e15:.2f}' for value in result['capacitances'])} fF")
+    print(f"chain_errors = {result['errors']}")
+    print(f"chain_fall_ns = {max(result['falls'].values()) * 1e9:.4f}")
+    print(f"chain_elmore_ns = {result['estimate'] * 1e9:.4f}")
+    print(f"chain_elmore_ratio = {result['simulated'] / result['estimate']:.4f}")
+    print(f"chain_peak_v = {result['peak'][0]:.4f}")
+    print(f"chain_start_peak_v = {result['peak'][1]:.4f}")
+    return 0

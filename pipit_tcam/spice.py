@@ -1,0 +1,53 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from spicelib import RawRead
+
+FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no such vector",
+            "could not find", "unknown")
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not finish a run cleanly."""
+
+
+def kit_spinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "spinit"
+    if not path.is_file():
+        raise SimulationError(f"the kit's spinit is missing: {path}")
+    return path
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode in `folder` and return the path of its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_spinit(), folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+            raise SimulationError(f"ngspice on {name}.sp: {line.strip()}")
+    return log
+
+
+def read_raw(path):
+    """Every vector of an ngspice raw file, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    return {name.lower(): raw.get_trace(name).get_wave() for name in raw.get_trace_names()}
