@@ -10,12 +10,14 @@ specification with nothing simulated. Severity is high where the block or a
 signed-off row would fail, medium where a check would prove less than it
 claims, and low where a budget or estimate is off.
 
-Only the NAND ternary pair ``tcam_nand_pair`` and its 2x2 abutment array
-``tcam_nand_pair_2x2`` are built so far. CI signs both off with
-``signoff run signoff/tcam_cells.toml``, which runs DRC (the kit's KLayout deck
-and Magic's full rules), LVS and parasitic extraction, and the read-SNM bench
-``snm_nand`` on the extracted pair. Where a part is not built, the last column
-gives the pending row that tracks it.
+Only the NAND ternary pair ``tcam_nand_pair``, the 16T NOR cell
+``tcam_nor_cell`` and their 2x2 abutment arrays are built so far. CI signs them
+off with ``signoff run signoff/tcam_cells.toml``, which runs DRC (the kit's
+KLayout deck and Magic's full rules), LVS and parasitic extraction, the read-SNM
+benches ``snm_nand`` and ``snm_nor`` on the extracted cells, the chain check
+``chain_nand`` on the extracted NAND 2x2 and the match-line check ``match_nor``
+on the extracted NOR 2x2. Where a part is not built, the last column gives the
+pending row that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +78,13 @@ gives the pending row that tracks it.
      - The main-bank write driver encodes X = not wmask and not wdata, and
        Y = not wmask and wdata. A read decodes rdata = Y and
        rmask = not X and not Y.
-     - Not built yet. The 16T NOR cell and its encoding function are planned
-       next (``pipit:cell:tcam_nor_cell``), and the block-level
-       write-then-search is pending (``tcam_bank:spec:write_read_errors``).
+     - ``pipit_tcam.encoding`` holds the encoding that the write driver and the
+       sense amplifiers must apply, and tests/test_encoding.py checks 0, 1 and
+       X both ways and that a read of X = Y = 1 is reported. The 16T cell is
+       drawn and its match-line check shows the stored values acting as the
+       encoding says. The write driver itself and the block-level
+       write-then-search are not built (``pipit:cell:tcam_bitline``,
+       ``tcam_bank:spec:write_read_errors``).
    * - R5
      - Entries were placed by first octet, but the hardware selects by the
        folded field. With a high-nibble fold, 203 and 201 both give 1100, so
@@ -182,10 +188,11 @@ gives the pending row that tracks it.
      - G is driven by two CMOS transmission gates, which makes the cell 19T
        with the R1 precharge. The same chain took 0.39 ns and 0.32 ns in the
        probe.
-     - Fixed in the drawn ``tcam_nand_pair``. The chain check planned on the
-       extracted ``tcam_nand_pair_2x2`` at tt, ss and ff is not built yet, and
-       the block rows are pending (``tcam_bank:spec:clk_to_match``,
-       ``pipit:study:crossings`` for ss at -40 C).
+     - Fixed in the drawn ``tcam_nand_pair``. The chain check on the extracted
+       ``tcam_nand_pair_2x2`` finds no error at tt, ss and ff and at the
+       crossings, ss at -40 C included, and its slowest two-cell fall is
+       126 ps at ss. The block rows are pending
+       (``tcam_bank:spec:clk_to_match``, ``pipit:study:crossings``).
    * - R14
      - In the same probe the rising G coupled into the floating chain nodes,
        which reached 2.44 V at tt when precharge was released before the
@@ -198,10 +205,13 @@ gives the pending row that tracks it.
        settled, with slower precharge and EVAL edges (2.14 V at tt and 2.33 V
        at ff in the probe). The lift is to be measured on the extracted
        layout, where the nodes carry more capacitance, and reduced further.
-     - Not measured on the layout yet. The chain check planned on the
-       extracted ``tcam_nand_pair_2x2`` will print the highest chain-node
-       voltage at each corner, and the search bench will print it for the
-       block (``pipit:block:tcam_bank``).
+     - Measured, not yet reduced. The chain check on the extracted
+       ``tcam_nand_pair_2x2`` prints the highest chain-node voltage at each
+       corner: 1.90 V at tt, 1.72 V at ss and 2.09 V at ff on the pairs' nodes,
+       and 2.01 V, 1.81 V and 2.20 V on the first node, which the bench's
+       starter drives. The stretch row chain_nand_peak holds it against
+       1.95 V. The block's figure waits on the search bench
+       (``pipit:block:tcam_bank``).
    * - R15
      - F was carried at 1.4 pJ as meeting the ratio row, but
        (F + S) / (F + A) at most 0.6 with S = 1.2 pJ and A = 2.9 pJ needs F at
@@ -249,7 +259,10 @@ gives the pending row that tracks it.
        wmask, rdata and rmask, aligned with the key, and read bits outside a
        bank's width return 0. The bitline periphery, the write bench, the
        Verilog model and the datasheet follow this.
-     - Nothing yet (``pipit:cell:tcam_bitline``,
+     - ``pipit_tcam.encoding`` places the main word at bits [15:12] and reads
+       0 outside a bank's field, and tests/test_encoding.py checks the 16'h8000
+       case. The bitline periphery, the write bench and the Verilog model are
+       not built (``pipit:cell:tcam_bitline``,
        ``tcam_bank:spec:write_read_errors``, ``tcam_views:*``).
    * - R19
      - The CI budget assumed a simulation rate 3 to 9 times faster than the
@@ -277,17 +290,20 @@ duty cycles of 30% and 70%, a stopped clock, the 5 ns budget after R2 (3.3 ns
 at ss by their count), the 20 fJ budget, the 3 ns write at ss and the 40 um2
 area stretch. Read SNM could not be judged before device sizes existed. The
 kit's mismatch model gives a threshold sigma of about 56 mV for a 0.42 um by
-0.15 um nfet, so the 40-sample row needed cell ratio margin. The least of 40
-samples at tt was 277.5 mV, against the specification's 90 mV, in the first
-``signoff sim signoff/tcam_cells.toml snm_nand --corner tt`` run, and that
-figure will be replaced by the one from CI.
+0.15 um nfet, so the 40-sample row needed cell ratio margin. In
+``signoff run signoff/tcam_cells.toml`` the least of 40 samples at tt is
+277.5 mV for the NAND pair and 261.7 mV for the NOR cell, against the
+specification's 90 mV.
 
 Open cases
 ----------
 
-R14 stays open. The probe left the chain nodes at 2.14 V at tt and 2.33 V at
-ff after the fix, above the kit's 1.95 V, and the lift has not been measured
-on the layout. The fault repeater_pullup_min is expected to survive against
+R14 stays open. On the extracted NAND 2x2 the pairs' chain nodes reach 1.90 V
+at tt and 2.09 V at ff, about 0.1 V above the supply, and the first node,
+driven by the bench's starter, reaches 2.20 V at ff. The ff figures lie above
+the kit's 1.95 V, as does the ff supply of 1.98 V itself. The lift comes from
+the precharge release and, on the first node, from the EVAL step, and it has
+not been reduced by design yet. The fault repeater_pullup_min is expected to survive against
 clk_to_match (R7) and will be kept as a listed miss once it is declared. The
 CI budget exceeds the
 specification's 60 minutes at the probe's rate until it is rebudgeted as R19

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import arrays, magic, nand_pair
+from . import arrays, magic, nand_pair, nor_cell
 from .geometry import Cell
 
 
@@ -30,6 +30,8 @@ def write_cell(top: Cell, build_dir):
 CELLS = {
     "tcam_nand_pair": nand_pair.build,
     "tcam_nand_pair_2x2": arrays.nand_pair_array,
+    "tcam_nor_cell": nor_cell.build,
+    "tcam_nor_cell_2x2": nor_cell.build_array,
 }
 
 

@@ -8,7 +8,6 @@ after a full match and high otherwise, as the NAND encoding says.
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import numpy as np
 from . import spice
 from .encoding import nand_encode
 from .estimates import EstimateError, equivalent_resistance, fifty_percent_delay, ramp_capacitance
+from .waves import crossing, resistance_deck, step_wave
 
 CELL = "tcam_nand_pair_2x2"
 PORTS = ("WL0_R0 WL1_R0 PCHB_R0 WL0_R1 WL1_R1 PCHB_R1 SL_B0 SLB_B0 BLV_B0 BLVB_B0 BLM_B0 BLMB_B0 "
@@ -56,22 +56,6 @@ def stored(word):
 def expected_match(word, key):
     # the chain conducts through a cell when G (key equals V) or M is high
     return all(int(key[bit]) == value or mask for bit, (value, mask) in enumerate(stored(word)))
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g}n {value}" for time, value in points) + ")"
-
-
-def step_wave(events, edge=EDGE):
-    """A waveform from (time in ns, 0 or 1) events, each change taking `edge` ns."""
-    level = 0
-    points = [(0.0, 0)]
-    for time, new in events:
-        if new == level:
-            continue
-        points += [(time, "{vdd}" if level else 0), (time + edge, "{vdd}" if new else 0)]
-        level = new
-    return pwl(points)
 
 
 def control_waves():
@@ -127,11 +111,11 @@ def circuit(header, netlist):
 def transient_deck(header, netlist):
     cycles, pchb, evaluate, search = control_waves()
     lines = [f"* chain check of {CELL}"] + circuit(header, netlist)
-    lines.append(f"vpchb pchb 0 {step_wave(pchb)}")
+    lines.append(f"vpchb pchb 0 {step_wave(pchb, EDGE)}")
     lines.append(f"veval eval 0 {step_wave(evaluate, EVAL_EDGE)}")
     for bit in range(2):
-        lines.append(f"vsl_b{bit} sl_b{bit} 0 {step_wave(search[(bit, 1)])}")
-        lines.append(f"vslb_b{bit} slb_b{bit} 0 {step_wave(search[(bit, 0)])}")
+        lines.append(f"vsl_b{bit} sl_b{bit} 0 {step_wave(search[(bit, 1)], EDGE)}")
+        lines.append(f"vslb_b{bit} slb_b{bit} 0 {step_wave(search[(bit, 0)], EDGE)}")
     lines += storage_conditions()
     vectors = ["v(eval)", "v(pchb)"] + [f"v({node})" for chain in chains() for node in nodes(*chain)]
     stop = cycles * PERIOD * 1e9
@@ -159,59 +143,14 @@ def capacitance_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def resistance_deck(header, width, length):
-    return "\n".join([
-        "* switching resistance of one chain device",
-        f".include {header}",
-        "vgate gate 0 {vdd}",
-        "vdrain drain 0 0",
-        f"xdevice drain gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}",
-        ".control",
-        "op",
-        "let supply = v(gate)",
-        "set sweep_top = $&supply",
-        "dc vdrain 0 $sweep_top 5m",
-        "write resistance.raw v(drain) i(vdrain)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-DEVICE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8\b(.*)$", re.IGNORECASE)
-
-
 def match_device_size(netlist_text, row=0, column=0, bit=0):
     """W and L of the match device of one cell, read from the extracted netlist."""
     chain = [node.removeprefix("xdut.") for node in nodes(row, column)]
-    left, right = chain[bit], chain[bit + 1]
-    gate = f"xr{row}b{bit}_g{column}"
-    for line in netlist_text.splitlines():
-        found = DEVICE.match(line.strip())
-        if not found:
-            continue
-        drain, gate_net, source, _, parameters = found.groups()
-        if gate_net.lower() == gate and {drain.lower(), source.lower()} == {left, right}:
-            values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", parameters))
-            try:
-                return float(values["w"]), float(values["l"])
-            except KeyError:
-                raise CheckError(f"match device of {gate} has no w or l: {line.strip()}") from None
-    raise CheckError(f"no match device with gate {gate} between {left} and {right} in the netlist")
-
-
-def crossing(time, wave, level, start, falling=True):
-    """First time after `start` at which `wave` crosses `level`, linearly interpolated."""
-    after = time >= start
-    t, v = time[after], wave[after]
-    if t.size < 2:
-        return None
-    below = v < level if falling else v > level
-    hits = np.nonzero(below)[0]
-    if hits.size == 0 or hits[0] == 0:
-        return None
-    index = hits[0]
-    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    try:
+        return spice.device_size(netlist_text, "sky130_fd_pr__nfet_01v8", f"xr{row}b{bit}_g{column}",
+                                 chain[bit:bit + 2])
+    except spice.SimulationError as error:
+        raise CheckError(f"match device: {error}") from None
 
 
 def evaluate(waves, vdd):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -51,3 +52,25 @@ def read_raw(path):
         raise SimulationError(f"no raw file {path}")
     raw = RawRead(str(path), dialect="ngspice", verbose=False)
     return {name.lower(): raw.get_trace(name).get_wave() for name in raw.get_trace_names()}
+
+
+DEVICE = re.compile(r"^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\b(.*)$", re.IGNORECASE)
+
+
+def device_size(netlist_text, model, gate, terminals):
+    """W and L of the device of `model` whose gate is `gate` and whose drain and source
+    are the two nets in `terminals`, from an extracted netlist."""
+    wanted = {terminal.lower() for terminal in terminals}
+    for line in netlist_text.splitlines():
+        found = DEVICE.match(line.strip())
+        if not found:
+            continue
+        drain, gate_net, source, _, device_model, parameters = found.groups()
+        if (device_model.lower() == model and gate_net.lower() == gate.lower()
+                and {drain.lower(), source.lower()} == wanted):
+            values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", parameters))
+            try:
+                return float(values["w"]), float(values["l"])
+            except (KeyError, ValueError):
+                raise SimulationError(f"device without a readable w or l: {line.strip()}") from None
+    raise SimulationError(f"no {model} with gate {gate} between {' and '.join(sorted(wanted))}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipit_tcam import chain_check as check
+from pipit_tcam import chain_check as check, waves
 
 VDD = 1.8
 
@@ -77,8 +77,8 @@ def test_missing_vectors_fail():
 def test_crossing_interpolates():
     time = np.array([0.0, 1.0, 2.0])
     wave = np.array([1.8, 1.8, 0.0])
-    assert check.crossing(time, wave, 0.9, 0.5) == pytest.approx(1.5)
-    assert check.crossing(time, np.full(3, 1.8), 0.9, 0.0) is None
+    assert waves.crossing(time, wave, 0.9, 0.5) == pytest.approx(1.5)
+    assert waves.crossing(time, np.full(3, 1.8), 0.9, 0.0) is None
 
 
 def test_match_device_is_read_from_the_netlist():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pipit_tcam import arrays, magic, nand_pair
+from pipit_tcam import arrays, magic, nand_pair, nor_cell
 from pipit_tcam.geometry import Box, Cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +37,13 @@ def test_array_ports_follow_the_symbol():
     array = arrays.nand_pair_array()
     names = list(dict.fromkeys(port.name for port in array.ports))
     assert sorted(names) == sorted(symbol_pins(ROOT / "xschem" / "tcam_nand_pair_2x2.sym"))
+
+
+def test_nor_ports_follow_the_symbols():
+    names = list(dict.fromkeys(port.name for port in nor_cell.build().ports))
+    assert names == symbol_pins(ROOT / "xschem" / "tcam_nor_cell.sym")
+    names = list(dict.fromkeys(port.name for port in nor_cell.build_array().ports))
+    assert names == symbol_pins(ROOT / "xschem" / "tcam_nor_cell_2x2.sym")
 
 
 def test_chain_edges_coincide_when_abutted():

@@ -14,7 +14,8 @@ and III).
 
 | part | state |
 |---|---|
-| tcam_nand_pair, tcam_nand_pair_2x2 | drawn, DRC, LVS and extraction in CI, read SNM bench |
+| tcam_nand_pair, tcam_nand_pair_2x2 | drawn; DRC, LVS, extraction, read SNM and chain check in CI |
+| tcam_nor_cell, tcam_nor_cell_2x2 | drawn; DRC, LVS, extraction, read SNM and match-line check in CI |
 | every other primitive, the banks and the block | not built; each is a row of signoff/pending |
 
 signoff/pending lists every row, cell, view and fault of the specification that is not met
@@ -49,9 +50,9 @@ and prints the pending list and the time of each sign-off run.
 
 | path | contents |
 |---|---|
-| pipit_tcam/ | geometry, Magic writer, rules, primitives, arrays, SNM extraction |
+| pipit_tcam/ | geometry, Magic writer, rules, primitives, arrays, encodings, checks and estimates |
 | xschem/ | symbols and schematics |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts and the check commands |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest, with inputs in tests/cases |
-| doc/ | cell reference and design review |
+| doc/ | cell reference (cells.rst) and design review (design_review.rst) |
