@@ -6,17 +6,15 @@ it, and the bench runs three search cycles.  The far end of every chain must be 
 after a full match and high otherwise, as the NAND encoding says.
 """
 
-import argparse
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
+from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
 from .encoding import nand_encode
-from .estimates import EstimateError, equivalent_resistance, fifty_percent_delay, ramp_capacitance
-from .waves import crossing, resistance_deck, step_wave
+from .estimates import fifty_percent_delay
+from .waves import crossing, step_wave
 
 CELL = "tcam_nand_pair_2x2"
 PORTS = ("WL0_R0 WL1_R0 PCHB_R0 WL0_R1 WL1_R1 PCHB_R1 SL_B0 SLB_B0 BLV_B0 BLVB_B0 BLM_B0 BLMB_B0 "
@@ -35,10 +33,6 @@ EDGE = 0.1
 # search-line edges stay realistic because they set the chain-node lift
 EVAL_EDGE = 0.02
 STARTER_W, STARTER_L = 0.84, 0.15
-
-
-class CheckError(RuntimeError):
-    """The check could not be completed."""
 
 
 def chains():
@@ -130,7 +124,7 @@ def capacitance_deck(header, netlist):
     for bit in range(2):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += storage_conditions()
-    lines.append("vramp ramp 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd/2} 2n {vdd/2})")
+    lines.append(f"vramp ramp 0 {RAMP}")
     chain_nodes = nodes(0, 0)
     for index, node in enumerate(chain_nodes):
         lines.append(f"rswitch{index} ramp {node} 1e12")
@@ -187,35 +181,21 @@ def evaluate(waves, vdd):
 
 
 def run_check(header, netlist, folder, vdd):
-    header, netlist, folder = Path(header), Path(netlist), Path(folder)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise CheckError(f"missing input {path}")
-    netlist_text = netlist.read_text()
-    if f".subckt {CELL.lower()}" not in netlist_text.lower():
-        raise CheckError(f"{netlist} holds no subcircuit {CELL}")
+    netlist_text = extracted_netlist(header, netlist, CELL)
+    folder = Path(folder)
 
     spice.run(transient_deck(header, netlist), folder, "chain")
     waves = spice.read_raw(folder / "chain.raw")
     errors, falls, peak, report = evaluate(waves, vdd)
-
-    spice.run(capacitance_deck(header, netlist), folder, "ramp")
-    capacitances = []
-    for index, node in enumerate(nodes(0, 0)):
-        ramp = spice.read_raw(folder / f"ramp{index}.raw")
-        window = (ramp["time"] >= 0.5e-9) & (ramp["time"] <= 1.5e-9)
-        capacitances.append(ramp_capacitance(ramp["time"][window], -ramp["i(vramp)"][window],
-                                             ramp[f"v({node})"][window]))
-
-    width, length = match_device_size(netlist_text)
-    resistances = []
-    for device_width, device_length in ((STARTER_W, STARTER_L), (width, length), (width, length)):
-        sweep_folder = folder / f"device_{device_width}_{device_length}"
-        spice.run(resistance_deck(header, device_width, device_length), sweep_folder, "resistance")
-        sweep = spice.read_raw(sweep_folder / "resistance.raw")
-        resistances.append(equivalent_resistance(sweep["v(drain)"], sweep["i(vdrain)"], vdd))
     if (0, 0, 0) not in falls:
         raise CheckError("chain 0 did not fall in the first cycle, so no delay can be compared")
+
+    spice.run(capacitance_deck(header, netlist), folder, "ramp")
+    capacitances = [ramped_capacitance(folder / f"ramp{index}.raw", node) for index, node in enumerate(nodes(0, 0))]
+    width, length = match_device_size(netlist_text)
+    resistances = [switching_resistance(header, *size, folder, vdd)
+                   for size in ((STARTER_W, STARTER_L), (width, length), (width, length))]
+
     fired = (EVAL_ON + EVAL_EDGE / 2) * 1e-9
     start = float(np.interp(fired, waves["time"], waves[f"v({nodes(0, 0)[2]})"]))
     estimate = fifty_percent_delay(resistances, capacitances, vdd, start)
@@ -223,22 +203,7 @@ def run_check(header, netlist, folder, vdd):
                 resistances=resistances, capacitances=capacitances, simulated=falls[(0, 0, 0)])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/chain_nand.py")
-    parser.parse_args(argv)
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = run_check(header, netlist, folder, vdd)
-    except KeyError as missing:
-        print(f"chain check: {missing} is not set", file=sys.stderr)
-        return 1
-    except (CheckError, EstimateError, spice.SimulationError) as error:
-        print(f"chain check: {error}", file=sys.stderr)
-        return 1
-
+def report(result):
     for row, column, cycle, key, expected, sample in result["report"]:
         print(f"* chain r{row}c{column} word {CONTENTS[(row, column)]} key {key}: "
               f"{'match' if expected else 'mismatch'} expected, far end {sample:.3f} V")
@@ -250,4 +215,7 @@ def main(argv=None):
     print(f"chain_elmore_ratio = {result['simulated'] / result['estimate']:.4f}")
     print(f"chain_peak_v = {result['peak'][0]:.4f}")
     print(f"chain_start_peak_v = {result['peak'][1]:.4f}")
-    return 0
+
+
+def main(argv=None):
+    return command("benches/chain_nand.py", "chain check", run_check, report, argv)

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from . import rules as r
 
 # device widths, nm
@@ -22,6 +24,28 @@ CONTACT_OFFSET = HALF_CONTACT + r.LI_SPACE + HALF_CONTACT
 # the storage contact sits further from the pull-down gate than from the access gate,
 # so that the wide pull-down diffusion clears the access gate's end cap (poly.4)
 STORAGE_STEP = 50
+
+
+@dataclass(frozen=True)
+class LatchRows:
+    """Heights, nm, of the rows that draw_latch fills: VSS at 0 and VDD at half_height."""
+
+    nmos_y: int = 800
+    cross_low: int = 1715
+    cross_high: int = 2195
+    pmos_y: int = 2515
+    half_height: int = 3800
+
+    @property
+    def wl_poly(self):
+        return word_line_poly(self.nmos_y)
+
+
+def word_line_poly(nmos_y):
+    """Bottom and top of the poly word line under an nMOS strip starting at nmos_y, one
+    poly space below the end caps of the gates that do not join it."""
+    top = nmos_y - r.POLY_ENDCAP - r.POLY_SPACE
+    return top - r.POLY_WIDTH, top
 
 
 def gate(pen, x, y0, y1):
@@ -50,8 +74,7 @@ def latch_columns(left):
 
 def draw_latch(pen, plan, left):
     """Six-transistor storage cell.  node0 is pulled down by gate_a, which node1
-    drives, and node1 by gate_b, which node0 drives.  The plan gives nmos_y, pmos_y,
-    cross_low, cross_high, half_height (the VDD rail, with VSS at 0) and wl_poly."""
+    drives, and node1 by gate_b, which node0 drives.  The plan is a LatchRows."""
     x = latch_columns(left)
     yn, yp = plan.nmos_y, plan.pmos_y
     contact_y = yn + ACCESS // 2

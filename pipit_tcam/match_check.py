@@ -6,17 +6,15 @@ and samples the match lines: a one-bit mismatch of either polarity must discharg
 line, and a match or a stored don't care must leave it high.
 """
 
-import argparse
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
+from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
 from .encoding import nor_encode
-from .estimates import EstimateError, equivalent_resistance, fifty_percent_delay, ramp_capacitance
-from .waves import crossing, resistance_deck, step_wave
+from .estimates import fifty_percent_delay
+from .waves import crossing, step_wave
 
 CELL = "tcam_nor_cell_2x2"
 PORTS = ("WL_R0 ML_R0 WL_R1 ML_R1 SL_B0 SLB_B0 BLX_B0 BLXB_B0 BLY_B0 BLYB_B0 "
@@ -33,10 +31,6 @@ EDGE = 0.1
 # the search lines switch as a near step, as the 0.69 RC estimate assumes
 SEARCH_EDGE = 0.02
 PRECHARGE_W, PRECHARGE_L = 0.42, 0.15
-
-
-class CheckError(RuntimeError):
-    """The check could not be completed."""
 
 
 def match_line(row):
@@ -124,7 +118,7 @@ def capacitance_deck(header, netlist):
     for bit in range(2):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += storage_conditions()
-    lines += ["vramp ramp 0 pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd/2} 2n {vdd/2})",
+    lines += [f"vramp ramp 0 {RAMP}",
               f"rswitch ramp {match_line(0)} 1e-3", f".ic v({match_line(1)})={{vdd}}",
               ".control", "tran 2p 2n", f"write ramp.raw v({match_line(0)}) i(vramp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -183,13 +177,8 @@ def stack_device_sizes(netlist_text):
 
 
 def run_check(header, netlist, folder, vdd):
-    header, netlist, folder = Path(header), Path(netlist), Path(folder)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise CheckError(f"missing input {path}")
-    netlist_text = netlist.read_text()
-    if f".subckt {CELL.lower()}" not in netlist_text.lower():
-        raise CheckError(f"{netlist} holds no subcircuit {CELL}")
+    netlist_text = extracted_netlist(header, netlist, CELL)
+    folder = Path(folder)
 
     spice.run(transient_deck(header, netlist), folder, "match")
     waves = spice.read_raw(folder / "match.raw")
@@ -199,17 +188,8 @@ def run_check(header, netlist, folder, vdd):
         raise CheckError(f"row {first[0]} did not discharge in cycle {first[1]}, so no delay can be compared")
 
     spice.run(capacitance_deck(header, netlist), folder, "ramp")
-    ramp = spice.read_raw(folder / "ramp.raw")
-    window = (ramp["time"] >= 0.5e-9) & (ramp["time"] <= 1.5e-9)
-    capacitance = ramp_capacitance(ramp["time"][window], -ramp["i(vramp)"][window],
-                                   ramp[f"v({match_line(0)})"][window])
-
-    resistance = 0.0
-    for width, length in stack_device_sizes(netlist_text):
-        sweep_folder = folder / f"device_{width}_{length}"
-        spice.run(resistance_deck(header, width, length), sweep_folder, "resistance")
-        sweep = spice.read_raw(sweep_folder / "resistance.raw")
-        resistance += equivalent_resistance(sweep["v(drain)"], sweep["i(vdrain)"], vdd)
+    capacitance = ramped_capacitance(folder / "ramp.raw", match_line(0))
+    resistance = sum(switching_resistance(header, *size, folder, vdd) for size in stack_device_sizes(netlist_text))
 
     row, cycle = first
     fired = cycle * PERIOD + (SEARCH_ON + SEARCH_EDGE / 2) * 1e-9
@@ -219,22 +199,7 @@ def run_check(header, netlist, folder, vdd):
                 resistance=resistance, capacitance=capacitance, simulated=discharges[first])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/match_nor.py")
-    parser.parse_args(argv)
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        result = run_check(header, netlist, folder, vdd)
-    except KeyError as missing:
-        print(f"match-line check: {missing} is not set", file=sys.stderr)
-        return 1
-    except (CheckError, EstimateError, spice.SimulationError) as error:
-        print(f"match-line check: {error}", file=sys.stderr)
-        return 1
-
+def report(result):
     for row, cycle, key, expected, sample in result["report"]:
         print(f"* row {row} word {CONTENTS[row]} key {key}: {'match' if expected else 'mismatch'} "
               f"expected, match line {sample:.3f} V")
@@ -244,4 +209,7 @@ def main(argv=None):
     print(f"ml_discharge_ns = {max(result['discharges'].values()) * 1e9:.4f}")
     print(f"ml_estimate_ns = {result['estimate'] * 1e9:.4f}")
     print(f"ml_estimate_ratio = {result['simulated'] / result['estimate']:.4f}")
-    return 0
+
+
+def main(argv=None):
+    return command("benches/match_nor.py", "match-line check", run_check, report, argv)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from . import rules as r
 from .draw import Pen
 from .geometry import Box, Cell
-from .latch import (CONTACT_OFFSET, HALF_LI, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap,
+from .latch import (LatchRows, CONTACT_OFFSET, HALF_LI, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap,
                     latch_columns, strap)
 
 NAME = "tcam_nand_pair"
@@ -15,14 +15,8 @@ CHAIN = 840
 PRECHARGE = 420
 
 @dataclass(frozen=True)
-class Floorplan:
+class Floorplan(LatchRows):
     """Coordinates of the lower (column 0) half, nm; the upper half is its mirror image."""
-
-    nmos_y: int = 800
-    cross_low: int = 1715
-    cross_high: int = 2195
-    pmos_y: int = 2515
-    half_height: int = 3800
 
     wl_y: int = 510
     wl_contact_y: int = 295
@@ -36,11 +30,6 @@ class Floorplan:
     mask_x: int = 2 * PITCH + STRIP_END + r.DIFF_SPACE
 
     rail: int = 480
-
-    @property
-    def wl_poly(self):
-        top = self.nmos_y - r.POLY_ENDCAP - r.POLY_SPACE
-        return top - r.POLY_WIDTH, top
 
     @property
     def chain_contacts(self):

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from . import rules as r
 from .draw import Pen
 from .geometry import Box, Cell
-from .latch import LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap, latch_columns, strap
+from .latch import LatchRows, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap, latch_columns, strap
 
 NAME = "tcam_nor_cell"
 PORTS = ["WL", "SL", "SLB", "BLX", "BLXB", "BLY", "BLYB", "ML", "VDD", "VSS"]
@@ -15,14 +15,8 @@ SERIES_PITCH = LENGTH + r.POLY_SPACE
 
 
 @dataclass(frozen=True)
-class Floorplan:
+class Floorplan(LatchRows):
     """Coordinates of one cell, nm, with VSS along the bottom edge and VDD along the top."""
-
-    nmos_y: int = 800
-    cross_low: int = 1715
-    cross_high: int = 2195
-    pmos_y: int = 2515
-    half_height: int = 3800       # the VDD rail, under the name that draw_latch reads
 
     wl_contact_y: int = 295
     wl_y: int = 540
@@ -31,11 +25,6 @@ class Floorplan:
     margin: int = r.DIFF_SPACE // 2
     rail: int = 480
     m2: int = 200
-
-    @property
-    def wl_poly(self):
-        top = self.nmos_y - r.POLY_ENDCAP - r.POLY_SPACE
-        return top - r.POLY_WIDTH, top
 
     @property
     def height(self):

@@ -1,0 +1,63 @@
+"""Plumbing shared by the check commands that signoff runs on extracted netlists."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import spice
+from .estimates import EstimateError, equivalent_resistance, ramp_capacitance
+from .waves import resistance_deck
+
+# a node is ramped from vdd to vdd/2 between these times to weigh its capacitance
+RAMP_START, RAMP_END = 0.5e-9, 1.5e-9
+RAMP = "pwl(0 {vdd} 0.5n {vdd} 1.5n {vdd/2} 2n {vdd/2})"
+
+
+class CheckError(RuntimeError):
+    """A check could not be completed."""
+
+
+def extracted_netlist(header, netlist, cell):
+    """Text of the netlist, after making sure that both inputs exist and hold `cell`."""
+    for path in (Path(header), Path(netlist)):
+        if not path.is_file():
+            raise CheckError(f"missing input {path}")
+    text = Path(netlist).read_text()
+    if f".subckt {cell.lower()}" not in text.lower():
+        raise CheckError(f"{netlist} holds no subcircuit {cell}")
+    return text
+
+
+def switching_resistance(header, width, length, folder, vdd):
+    folder = Path(folder) / f"device_{width}_{length}"
+    spice.run(resistance_deck(header, width, length), folder, "resistance")
+    sweep = spice.read_raw(folder / "resistance.raw")
+    return equivalent_resistance(sweep["v(drain)"], sweep["i(vdrain)"], vdd)
+
+
+def ramped_capacitance(raw_path, node, source="vramp"):
+    ramp = spice.read_raw(raw_path)
+    window = (ramp["time"] >= RAMP_START) & (ramp["time"] <= RAMP_END)
+    # the source's current is positive into its plus terminal, so the node receives minus it
+    return ramp_capacitance(ramp["time"][window], -ramp[f"i({source})"][window], ramp[f"v({node})"][window])
+
+
+def command(prog, label, run, report, argv=None):
+    """Run a check from signoff's environment; print its figures, or its error and exit 1."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = run(header, netlist, folder, vdd)
+    except KeyError as missing:
+        print(f"{label}: {missing} is not set", file=sys.stderr)
+        return 1
+    except (CheckError, EstimateError, spice.SimulationError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    return 0
