@@ -9,6 +9,10 @@ from spicelib import RawRead
 FAILURES = ("error", "aborted", "singular matrix", "timestep too small", "no such vector",
             "could not find", "unknown")
 
+# ngspice only warns when an initial condition names a node that does not exist, and the
+# run then starts from an unset state, which a check must never take for its own
+FATAL_WARNINGS = ("non-existent node",)
+
 
 class SimulationError(RuntimeError):
     """ngspice did not finish a run cleanly."""
@@ -40,7 +44,8 @@ def run(deck, folder, name):
         raise SimulationError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+        failed = any(word in lowered for word in FAILURES) and "warning" not in lowered
+        if failed or any(word in lowered for word in FATAL_WARNINGS):
             raise SimulationError(f"ngspice on {name}.sp: {line.strip()}")
     return log
 

@@ -1,0 +1,46 @@
+import pytest
+
+from pipit_tcam import spice
+
+DIVIDER = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 1k
+c1 b 0 1p
+{ic}
+.control
+tran 1n 5n
+write run.raw v(b)
+.endc
+.end
+"""
+
+
+def test_clean_run_is_read_back(tmp_path):
+    spice.run(DIVIDER.format(ic=".ic v(b)=0.5"), tmp_path, "run")
+    waves = spice.read_raw(tmp_path / "run.raw")
+    assert waves["v(b)"][-1] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_initial_condition_on_a_missing_node_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="non-existent node"):
+        spice.run(DIVIDER.format(ic=".ic v(nowhere)=0.5"), tmp_path, "run")
+
+
+def test_garbled_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DIVIDER.format(ic="r3 b").replace("tran 1n 5n", "tran"), tmp_path, "run")
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "none.raw")
+
+
+def test_device_size_is_read_and_garbled_lines_fail():
+    line = "X3 a g b VSS sky130_fd_pr__nfet_01v8 ad=0.1 w=0.84 l=0.15"
+    assert spice.device_size(line, "sky130_fd_pr__nfet_01v8", "g", ("b", "a")) == (0.84, 0.15)
+    with pytest.raises(spice.SimulationError):
+        spice.device_size(line.replace("w=0.84", "w=wide"), "sky130_fd_pr__nfet_01v8", "g", ("a", "b"))
+    with pytest.raises(spice.SimulationError):
+        spice.device_size(line, "sky130_fd_pr__pfet_01v8", "g", ("a", "b"))
