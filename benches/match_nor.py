@@ -3,6 +3,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pipit_tcam.match_check import main  # noqa: E402
+from pipit_tcam.sim.match_check import main  # noqa: E402
 
 sys.exit(main(sys.argv[1:]))

@@ -69,7 +69,7 @@ search time.
 Layout
 ~~~~~~
 
-The pair is drawn by ``pipit_tcam.nand_pair``. Column 0 fills the lower half and column 1
+The pair is drawn by ``pipit_tcam.cells.nand_pair``. Column 0 fills the lower half and column 1
 is its mirror image in the upper half, so both pMOS rows share one n-well along the middle
 of the pair, with one well tap. Each half has, from left to right: the chain devices, the
 mask latch, the transmission gates and the value latch. The latches cross-couple in local
@@ -110,7 +110,7 @@ Read SNM
 The bench ``benches/snm_nand.sp`` runs on the extracted pair with both word lines on and
 every bitline at VDD. It forces each storage node in turn through a switch resistor and
 sweeps it from 0 to VDD in 5 mV steps, so that the two sweeps of a latch give its
-butterfly. ``pipit_tcam.snm`` takes the side of the largest square in each lobe, and the
+butterfly. ``pipit_tcam.sim.snm`` takes the side of the largest square in each lobe, and the
 bench prints ``read_snm_mv`` as the least over both lobes of all four latches.
 
 ======================================  ========  ===================================================
@@ -141,7 +141,7 @@ the same sign-off run.
 Chain check
 ~~~~~~~~~~~
 
-The bench ``benches/chain_nand.py`` (``pipit_tcam.chain_check``) runs on the extracted
+The bench ``benches/chain_nand.py`` (``pipit_tcam.sim.chain_check``) runs on the extracted
 2x2 at tt, ss and ff. Each row gives two chains of two cells, one for each column. The
 bench adds to the left end of every chain what the starter cell will give it: a starter
 nfet (W = 0.84 um, gate EVAL) and a precharge pfet (W = 0.42 um, gate PCHB). Each search
@@ -259,7 +259,7 @@ The latches are sized as in the NAND pair, for the same read margin.
 Layout
 ~~~~~~
 
-The cell is drawn by ``pipit_tcam.nor_cell`` with the latch of the NAND pair. From left to
+The cell is drawn by ``pipit_tcam.cells.nor_cell`` with the latch of the NAND pair. From left to
 right it holds the X latch, one nMOS strip with both stacks and the Y latch. The strip reads
 VSS, X, SL, ML, SLB, Y, VSS, with no contact between the devices of a stack and one ML
 contact shared by both stacks. The X latch is placed with X on its right and the Y latch
@@ -300,7 +300,7 @@ bit position (``_B0``, ``_B1``). Its area figure is 118.2 um2.
 Match-line check
 ~~~~~~~~~~~~~~~~
 
-The bench ``benches/match_nor.py`` (``pipit_tcam.match_check``) runs on the extracted 2x2
+The bench ``benches/match_nor.py`` (``pipit_tcam.sim.match_check``) runs on the extracted 2x2
 at tt, ss and ff. The bench precharges each match line through its own pfet (W = 0.42 um,
 gate PCHB), as the main-bank precharge cell will. Each cycle lasts 4 ns. PCHB releases the
 match lines at 1.0 ns, the search lines switch at 1.2 ns as a 20 ps step and the match lines

@@ -78,7 +78,7 @@ pending row that tracks it.
      - The main-bank write driver encodes X = not wmask and not wdata, and
        Y = not wmask and wdata. A read decodes rdata = Y and
        rmask = not X and not Y.
-     - ``pipit_tcam.encoding`` holds the encoding that the write driver and the
+     - ``pipit_tcam.model.encoding`` holds the encoding that the write driver and the
        sense amplifiers must apply, and tests/test_encoding.py checks 0, 1 and
        X both ways and that a read of X = Y = 1 is reported. The 16T cell is
        drawn and its match-line check shows the stored values acting as the
@@ -259,7 +259,7 @@ pending row that tracks it.
        wmask, rdata and rmask, aligned with the key, and read bits outside a
        bank's width return 0. The bitline periphery, the write bench, the
        Verilog model and the datasheet follow this.
-     - ``pipit_tcam.encoding`` places the main word at bits [15:12] and reads
+     - ``pipit_tcam.model.encoding`` places the main word at bits [15:12] and reads
        0 outside a bank's field, and tests/test_encoding.py checks the 16'h8000
        case. The bitline periphery, the write bench and the Verilog model are
        not built (``pipit:cell:tcam_bitline``,

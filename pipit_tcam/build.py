@@ -2,8 +2,9 @@ import argparse
 import os
 import sys
 
-from . import arrays, magic, nand_pair, nor_cell
-from .geometry import Cell
+from .cells import arrays, nand_pair, nor_cell
+from .layout import magic
+from .layout.geometry import Cell
 
 
 def write_cell(top: Cell, build_dir):

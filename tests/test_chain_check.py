@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipit_tcam import chain_check as check, waves
+from pipit_tcam.sim import chain_check as check, waves
 
 VDD = 1.8
 

@@ -1,6 +1,6 @@
 import pytest
 
-from pipit_tcam.encoding import (EncodingError, decode_word, encode_word, matches, nand_decode,
+from pipit_tcam.model.encoding import (EncodingError, decode_word, encode_word, matches, nand_decode,
                                  nand_encode, nor_decode, nor_encode)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipit_tcam.estimates import (EstimateError, elmore, equivalent_resistance, fifty_percent_delay,
+from pipit_tcam.model.estimates import (EstimateError, elmore, equivalent_resistance, fifty_percent_delay,
                                   ramp_capacitance)
 
 

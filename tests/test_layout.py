@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pipit_tcam import arrays, magic, nand_pair, nor_cell
-from pipit_tcam.geometry import Box, Cell
+from pipit_tcam.cells import arrays, nand_pair, nor_cell
+from pipit_tcam.layout import magic
+from pipit_tcam.layout.geometry import Box, Cell
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pipit_tcam import match_check as check
+from pipit_tcam.sim import match_check as check
 
 VDD = 1.8
 

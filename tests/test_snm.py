@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pipit_tcam.snm import SnmError, butterfly_lobes, cell_snm, load_curve, main, read_snm
+from pipit_tcam.sim.snm import SnmError, butterfly_lobes, cell_snm, load_curve, main, read_snm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "snm"
@@ -218,7 +218,7 @@ def test_run_folder_from_environment(capsys, monkeypatch):
 
 def test_module_command_line():
     result = subprocess.run(
-        [sys.executable, "-m", "pipit_tcam.snm", "--dir", str(CASES), "sym600", "shift"],
+        [sys.executable, "-m", "pipit_tcam.sim.snm", "--dir", str(CASES), "sym600", "shift"],
         cwd=ROOT, capture_output=True, text=True, check=False,
     )
     assert (result.returncode, result.stdout) == (0, "read_snm_mv = 525.00\n")

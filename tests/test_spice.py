@@ -1,6 +1,6 @@
 import pytest
 
-from pipit_tcam import spice
+from pipit_tcam.sim import spice
 
 DIVIDER = """* divider
 v1 a 0 1

@@ -1,5 +1,5 @@
 from . import nand_pair
-from .geometry import Box, Cell
+from ..layout.geometry import Box, Cell
 
 
 def nand_pair_array(rows=2, bits=2, plan=nand_pair.Floorplan()):

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
-from . import rules as r
-from .draw import Pen
-from .geometry import Box, Cell
+from ..layout import rules as r
+from ..layout.draw import Pen
+from ..layout.geometry import Box, Cell
 from .latch import (LatchRows, CONTACT_OFFSET, HALF_LI, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap,
                     latch_columns, strap)
 

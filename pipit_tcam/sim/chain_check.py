@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from ..model.encoding import nand_encode
+from ..model.estimates import fifty_percent_delay
 from . import spice
 from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
-from .encoding import nand_encode
-from .estimates import fifty_percent_delay
 from .waves import crossing, step_wave
 
 CELL = "tcam_nand_pair_2x2"

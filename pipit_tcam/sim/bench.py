@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+from ..model.estimates import EstimateError, equivalent_resistance, ramp_capacitance
 from . import spice
-from .estimates import EstimateError, equivalent_resistance, ramp_capacitance
 from .waves import resistance_deck
 
 # a node is ramped from vdd to vdd/2 between these times to weigh its capacitance

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import rules as r
+from ..layout import rules as r
 
 # device widths, nm
 PULL_DOWN = 640

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from ..model.encoding import nor_encode
+from ..model.estimates import fifty_percent_delay
 from . import spice
 from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
-from .encoding import nor_encode
-from .estimates import fifty_percent_delay
 from .waves import crossing, step_wave
 
 CELL = "tcam_nor_cell_2x2"

@@ -50,7 +50,11 @@ and prints the pending list and the time of each sign-off run.
 
 | path | contents |
 |---|---|
-| pipit_tcam/ | geometry, Magic writer, rules, primitives, arrays, encodings, checks and estimates |
+| pipit_tcam/layout/ | geometry, drawing helpers, Magic writer and layout rules |
+| pipit_tcam/cells/ | primitive generators and their abutment arrays |
+| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line) |
+| pipit_tcam/model/ | bank encodings and hand estimates |
+| pipit_tcam/build.py | writes every layout (`python3 -m pipit_tcam.build`) |
 | xschem/ | symbols and schematics |
 | benches/ | ngspice decks, their post scripts and the check commands |
 | signoff/ | sign-off configurations, locked limits, pending list |
