@@ -26,6 +26,9 @@ class Box:
     def flipped_y(self, axis=0):
         return Box(self.x0, 2 * axis - self.y1, self.x1, 2 * axis - self.y0)
 
+    def flipped_x(self, axis=0):
+        return Box(2 * axis - self.x1, self.y0, 2 * axis - self.x0, self.y1)
+
 
 def centred(x, y, width, height):
     return Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
@@ -47,6 +50,7 @@ class Instance:
     x: int
     y: int
     flip_y: bool = False
+    flip_x: bool = False
 
 
 @dataclass
@@ -75,8 +79,10 @@ class Cell:
     def label(self, name, layer, box):
         self.labels.append((name, layer, box))
 
-    def place(self, cell, name, x, y, flip_y=False):
-        self.instances.append(Instance(cell, name, x, y, flip_y))
+    def place(self, cell, name, x, y, flip_y=False, flip_x=False):
+        """Place `cell` with its origin at (x, y); a flipped instance is mirrored about
+        its own origin first, so it extends to the left of x or below y."""
+        self.instances.append(Instance(cell, name, x, y, flip_y, flip_x))
 
     def subcells(self):
         seen = []
@@ -92,6 +98,8 @@ class Cell:
             for layer, box in instance.cell.flatten():
                 if instance.flip_y:
                     box = box.flipped_y()
+                if instance.flip_x:
+                    box = box.flipped_x()
                 shapes.append((layer, box.moved(instance.x, instance.y)))
         return shapes
 

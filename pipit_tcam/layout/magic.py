@@ -43,7 +43,8 @@ def cell_script(cell: Cell):
         lines += [box_command(box), f"paint {LAYER_NAMES[layer]}"]
 
     for instance in cell.instances:
-        orientation = " v" if instance.flip_y else ""
+        orientation = {(False, False): "", (True, False): " v", (False, True): " h",
+                       (True, True): " 180"}[(instance.flip_y, instance.flip_x)]
         lines += [f"box {um(instance.x)} {um(instance.y)} {um(instance.x)} {um(instance.y)}",
                   f"getcell {instance.cell.name}{orientation} child 0 0 parent {um(instance.x)} {um(instance.y)}",
                   f"identify {instance.name}"]
