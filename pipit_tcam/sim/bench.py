@@ -36,6 +36,15 @@ def switching_resistance(header, width, length, folder, vdd):
     return equivalent_resistance(sweep["v(drain)"], sweep["i(vdrain)"], vdd)
 
 
+def switching_resistance_pmos(header, width, length, folder, vdd):
+    """The same for a pfet charging its drain from 0 to vdd/2, taken over its
+    source-drain voltage."""
+    folder = Path(folder) / f"pdevice_{width}_{length}"
+    spice.run(resistance_deck(header, width, length, "pfet"), folder, "resistance")
+    sweep = spice.read_raw(folder / "resistance.raw")
+    return equivalent_resistance(vdd - sweep["v(drain)"], sweep["i(vdrain)"], vdd)
+
+
 def ramped_capacitance(raw_path, node, source="vramp"):
     ramp = spice.read_raw(raw_path)
     window = (ramp["time"] >= RAMP_START) & (ramp["time"] <= RAMP_END)
@@ -43,16 +52,19 @@ def ramped_capacitance(raw_path, node, source="vramp"):
     return ramp_capacitance(ramp["time"][window], -ramp[f"i({source})"][window], ramp[f"v({node})"][window])
 
 
-def command(prog, label, run, report, argv=None):
-    """Run a check from signoff's environment; print its figures, or its error and exit 1."""
+def command(prog, label, run, report, argv=None, arguments=None):
+    """Run a check from signoff's environment; print its figures, or its error and exit 1.
+    `arguments` adds options to the parser, and their values go to `run` by name."""
     parser = argparse.ArgumentParser(prog=prog)
-    parser.parse_args(argv)
+    if arguments is not None:
+        arguments(parser)
+    options = vars(parser.parse_args(argv))
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        result = run(header, netlist, folder, vdd)
+        result = run(header, netlist, folder, vdd, **options)
     except KeyError as missing:
         print(f"{label}: {missing} is not set", file=sys.stderr)
         return 1

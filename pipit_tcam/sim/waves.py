@@ -32,17 +32,26 @@ def crossing(time, wave, level, start, falling=True):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def resistance_deck(header, width, length):
-    """DC sweep of one kit nfet with its gate at vdd, for its switching resistance."""
+def resistance_deck(header, width, length, kind="nfet"):
+    """DC sweep of one kit device switched fully on, for its switching resistance: an
+    nfet with its gate at vdd and its source at 0, or a pfet with its gate at 0 and its
+    source at vdd."""
+    if kind == "nfet":
+        device = [f"xdevice drain gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}", "vgate gate 0 {vdd}"]
+    elif kind == "pfet":
+        device = [f"xdevice drain gate supply supply sky130_fd_pr__pfet_01v8 w={width} l={length}",
+                  "vgate gate 0 0", "vsupply supply 0 {vdd}"]
+    else:
+        raise ValueError(f"no device kind {kind!r}")
     return "\n".join([
-        "* switching resistance of one nfet",
+        f"* switching resistance of one {kind}",
         f".include {header}",
-        "vgate gate 0 {vdd}",
+        "vdd vdd 0 {vdd}",
+        *device,
         "vdrain drain 0 0",
-        f"xdevice drain gate 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length}",
         ".control",
         "op",
-        "let supply = v(gate)",
+        "let supply = v(vdd)",
         "set sweep_top = $&supply",
         "dc vdrain 0 $sweep_top 5m",
         "write resistance.raw v(drain) i(vdrain)",
