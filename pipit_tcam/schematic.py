@@ -70,12 +70,13 @@ class Sheet:
             self.points.append((*point, nets[pin], f"{name}.{pin}"))
         return pins
 
-    def instance(self, symbol, name, x, y, pins, nets):
-        """A subcircuit symbol at (x, y); pins maps each pin name to its offset."""
+    def instance(self, symbol, name, x, y, pins, nets, flip=False):
+        """A subcircuit symbol at (x, y), mirrored left to right if flipped; pins maps
+        each pin name to its offset."""
         if set(nets) != set(pins):
             raise SchematicError(f"{name}: nets must name {sorted(pins)}")
-        self.objects.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}}}")
-        placed = {pin: (x + dx, y + dy) for pin, (dx, dy) in pins.items()}
+        self.objects.append(f"C {{{symbol}}} {x} {y} 0 {int(flip)} {{name={name}}}")
+        placed = {pin: _transform(offset, x, y, flip) for pin, offset in pins.items()}
         for pin, point in placed.items():
             self.points.append((*point, nets[pin], f"{name}.{pin}"))
         return placed

@@ -1,11 +1,21 @@
 """Schematics of the primitives, drawn into xschem/ by ``python3 -m pipit_tcam.sheets``."""
 
+import functools
 import importlib
+from types import SimpleNamespace
 
-# cell name: module that draws it, with draw() returning a Sheet and, where the symbol
-# is drawn too, symbol(folder)
+# cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
+# a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
 MODULES = {}
 
 
 def drawings():
-    return {cell: importlib.import_module(f"{__name__}.{module}") for cell, module in MODULES.items()}
+    found = {}
+    for cell, entry in MODULES.items():
+        name, options = (entry, {}) if isinstance(entry, str) else entry
+        module = importlib.import_module(f"{__name__}.{name}")
+        drawing = SimpleNamespace(draw=functools.partial(module.draw, **options))
+        if hasattr(module, "symbol"):
+            drawing.symbol = functools.partial(module.symbol, **options)
+        found[cell] = drawing
+    return found

@@ -13,12 +13,11 @@ import numpy as np
 
 from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
+from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
 from .bench import (RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance,
                     switching_resistance_pmos)
 from .waves import crossing, step_wave
-
-CELLS = {6: "tcam_nand_row6", 8: "tcam_nand_row8"}
 
 # cycle events, ns from the start of a cycle
 PERIOD = 3.5
@@ -34,15 +33,6 @@ class Deck:
     name: str
     words: tuple
     keys: list = field(default_factory=list)
-
-
-def block_bits(block):
-    """Key bit k lies in cell A(k) for k < block and in cell B(k - block) above."""
-    return [("a", k) if k < block else ("b", k - block) for k in range(2 * block)]
-
-
-def word_text(bits):
-    return "".join(bits)
 
 
 def decks(block):
@@ -99,18 +89,11 @@ def chain_ends(block):
     return [f"ml{column}{side}{block}" for column in (0, 1) for side in "ab"]
 
 
-def storage_nets(block):
-    nets = []
-    for side in "ab":
-        for k in range(block):
-            nets += [f"x{side}{k}_{net}{column}" for column in (0, 1) for net in ("v", "vb", "m", "mb")]
-    return nets
-
-
 def stored_levels(block, words):
     """Intended level (0 or 1) of every storage node of the row."""
     levels = {}
-    for bit, (side, k) in enumerate(block_bits(block)):
+    for bit in range(2 * block):
+        side, k = cell_of_bit(block, bit)
         for column, word in enumerate(words):
             stored = word[bit]
             value, mask = nand_encode(0, 1) if stored == "X" else nand_encode(int(stored), 0)
@@ -165,7 +148,7 @@ def circuit(header, netlist, ports, block):
         raise CheckError(f"row ports differ from the bench's: missing {missing}, unexpected {extra}")
     lines = [f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0",
              "vwl0 wl0 0 0", "vwl1 wl1 0 0"]
-    lines.append(f"xdut {' '.join(ports)} {CELLS[block]}")
+    lines.append(f"xdut {' '.join(ports)} {row_name(block)}")
     for bit in range(2 * block):
         for line in ("blv", "blvb", "blm", "blmb"):
             lines.append(f"v{line}_b{bit} {line}_b{bit} 0 {{vdd}}")
@@ -180,7 +163,7 @@ def initial_conditions(block, words):
 
 def search_deck(header, netlist, ports, block, deck):
     waves = control_waves(deck, block)
-    lines = [f"* search check of {CELLS[block]}, deck {deck.name}"] + circuit(header, netlist, ports, block)
+    lines = [f"* search check of {row_name(block)}, deck {deck.name}"] + circuit(header, netlist, ports, block)
     for name, events in waves["searches"].items():
         lines.append(f"v{name} {name} 0 {step_wave(events, EDGE)}")
     lines.append(f"vpchb pchb 0 {step_wave(waves['pchb'], EDGE)}")
@@ -381,7 +364,7 @@ def elmore_stages(netlist_text, block):
 def capacitance_deck(header, netlist, ports, block, nodes, words):
     """Ramps each chain node in turn from vdd to vdd/2 with every chain device off, and
     search line b0 from 0 to vdd alone."""
-    lines = [f"* node capacitance of {CELLS[block]}"] + circuit(header, netlist, ports, block)
+    lines = [f"* node capacitance of {row_name(block)}"] + circuit(header, netlist, ports, block)
     lines += ["vpchb pchb 0 {vdd}", "veval eval 0 0", "vstb2 stb2 0 0", "vclr clr 0 0"]
     for bit in range(2 * block):
         lines.append(f"vslb_b{bit} slb_b{bit} 0 0")
@@ -409,7 +392,7 @@ PROBE_HZ = 1e9
 
 
 def admittance_deck(header, netlist, ports, block, node, words):
-    lines = [f"* capacitance of {node} in {CELLS[block]}"] + circuit(header, netlist, ports, block)
+    lines = [f"* capacitance of {node} in {row_name(block)}"] + circuit(header, netlist, ports, block)
     lines += ["vpchb pchb 0 {vdd}", "veval eval 0 0", "vstb2 stb2 0 0", "vclr clr 0 0"]
     for bit in range(2 * block):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
@@ -450,9 +433,9 @@ def line_capacitance(raw_path):
 
 
 def run_check(header, netlist, folder, vdd, block):
-    if block not in CELLS:
-        raise CheckError(f"no row with {block} cells a block")
-    cell = CELLS[block]
+    if block not in BLOCKS:
+        raise CheckError(f"no row with {block} cells in a block")
+    cell = row_name(block)
     netlist_text = extracted_netlist(header, netlist, cell)
     ports = port_order(netlist_text, cell)
     folder = Path(folder)
