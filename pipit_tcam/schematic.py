@@ -39,8 +39,10 @@ class SchematicError(ValueError):
     """A drawing joins two nets, or leaves a pin unconnected."""
 
 
-def _transform(offset, x, y, flip):
+def _transform(offset, x, y, flip, rotation=0):
     dx, dy = offset
+    if rotation == 2:
+        dx, dy = -dx, -dy
     return (x - dx if flip else x + dx, y + dy)
 
 
@@ -58,14 +60,17 @@ class Sheet:
         self.count += 1
         return f"{prefix}{self.count}"
 
-    def fet(self, model, name, x, y, nets, width, length=0.15, fingers=1, flip=False):
-        """A kit transistor at (x, y); nets maps D, G, S and B to net names.  Returns
-        the pin positions."""
-        pins = {pin: _transform(offset, x, y, flip) for pin, offset in FET_PINS[model].items()}
+    def fet(self, model, name, x, y, nets, width, length=0.15, fingers=1, flip=False, rotation=0):
+        """A kit transistor at (x, y); nets maps D, G, S and B to net names.  Rotation 2
+        turns the symbol upside down (with flip, the gate stays on the left).  Returns the
+        pin positions."""
+        if rotation not in (0, 2):
+            raise SchematicError(f"{name}: rotation must be 0 or 2")
+        pins = {pin: _transform(offset, x, y, flip, rotation) for pin, offset in FET_PINS[model].items()}
         if set(nets) != set(pins):
             raise SchematicError(f"{name}: nets must name {sorted(pins)}")
         attributes = FET_TEMPLATE.format(length=length, width=width, fingers=fingers, model=model)
-        self.objects.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 {int(flip)} {{name={name}\n{attributes}\n}}")
+        self.objects.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} {rotation} {int(flip)} {{name={name}\n{attributes}\n}}")
         for pin, point in pins.items():
             self.points.append((*point, nets[pin], f"{name}.{pin}"))
         return pins
