@@ -4,18 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -240 -560 0 0 {name=p1 lab=WL}
-C {devices/ipin.sym} -240 -530 0 0 {name=p2 lab=SL}
-C {devices/ipin.sym} -240 -500 0 0 {name=p3 lab=SLB}
-C {devices/iopin.sym} -240 -470 0 0 {name=p4 lab=BLX}
-C {devices/iopin.sym} -240 -440 0 0 {name=p5 lab=BLXB}
-C {devices/iopin.sym} -240 -410 0 0 {name=p6 lab=BLY}
-C {devices/iopin.sym} -240 -380 0 0 {name=p7 lab=BLYB}
-C {devices/iopin.sym} -240 -350 0 0 {name=p8 lab=ML}
-C {devices/iopin.sym} -240 -320 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -240 -290 0 0 {name=p10 lab=VSS}
-T {X latch} 0 -540 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 80 -420 0 0 {name=MXPUA
+T {drawn by pipit_tcam/sheets/nor_cell.py; edit the generator, not this file} 0 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 290 0 1 {name=MXPUA
 L=0.15
 W=0.42
 nf=1
@@ -29,9 +19,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 100 -420 120 -420 {lab=VDD}
-C {devices/lab_pin.sym} 120 -420 0 1 {name=l1 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -300 0 0 {name=MXPDA
+C {sky130_fd_pr/nfet_01v8.sym} 440 410 0 1 {name=MXPDA
 L=0.15
 W=0.64
 nf=1
@@ -45,19 +33,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 100 -300 120 -300 {lab=VSS}
-C {devices/lab_pin.sym} 120 -300 0 1 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 100 -450 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 100 -270 0 1 {name=l4 lab=VSS}
-N 100 -390 100 -360 {lab=X}
-N 100 -360 100 -330 {lab=X}
-N 100 -360 160 -360 {lab=X}
-C {devices/lab_pin.sym} 160 -360 0 1 {name=l5 lab=X}
-N 60 -420 60 -360 {lab=XB}
-N 60 -360 60 -300 {lab=XB}
-N 20 -360 60 -360 {lab=XB}
-C {devices/lab_pin.sym} 20 -360 0 0 {name=l6 lab=XB}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -420 0 0 {name=MXPUB
+N 420 320 420 340 {lab=X}
+N 420 340 420 380 {lab=X}
+N 460 290 500 290 {lab=XB}
+N 500 290 500 360 {lab=XB}
+N 500 360 500 410 {lab=XB}
+N 500 410 460 410 {lab=XB}
+N 420 260 420 240 {lab=VDD}
+C {devices/lab_pin.sym} 420 240 0 0 {name=l1 lab=VDD}
+N 420 290 380 290 {lab=VDD}
+C {devices/lab_pin.sym} 380 290 0 0 {name=l2 lab=VDD}
+N 420 440 420 460 {lab=VSS}
+C {devices/lab_pin.sym} 420 460 0 0 {name=l3 lab=VSS}
+N 420 410 380 410 {lab=VSS}
+C {devices/lab_pin.sym} 380 410 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 310 0 1 {name=MXACA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 310 180 310 {lab=VSS}
+C {devices/lab_pin.sym} 180 310 0 0 {name=l5 lab=VSS}
+N 220 340 420 340 {lab=X}
+N 260 310 300 310 {lab=WL}
+N 220 280 100 280 {lab=BLX}
+C {sky130_fd_pr/pfet_01v8.sym} 680 290 0 0 {name=MXPUB
 L=0.15
 W=0.42
 nf=1
@@ -71,9 +80,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 340 -420 360 -420 {lab=VDD}
-C {devices/lab_pin.sym} 360 -420 0 1 {name=l7 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -300 0 0 {name=MXPDB
+C {sky130_fd_pr/nfet_01v8.sym} 680 410 0 0 {name=MXPDB
 L=0.15
 W=0.64
 nf=1
@@ -87,19 +94,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 340 -300 360 -300 {lab=VSS}
-C {devices/lab_pin.sym} 360 -300 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 340 -450 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 340 -270 0 1 {name=l10 lab=VSS}
-N 340 -390 340 -360 {lab=XB}
-N 340 -360 340 -330 {lab=XB}
-N 340 -360 400 -360 {lab=XB}
-C {devices/lab_pin.sym} 400 -360 0 1 {name=l11 lab=XB}
-N 300 -420 300 -360 {lab=X}
-N 300 -360 300 -300 {lab=X}
-N 260 -360 300 -360 {lab=X}
-C {devices/lab_pin.sym} 260 -360 0 0 {name=l12 lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -400 0 0 {name=MXACA
+N 700 320 700 360 {lab=XB}
+N 700 360 700 380 {lab=XB}
+N 660 290 620 290 {lab=X}
+N 620 290 620 340 {lab=X}
+N 620 340 620 410 {lab=X}
+N 620 410 660 410 {lab=X}
+N 700 260 700 240 {lab=VDD}
+C {devices/lab_pin.sym} 700 240 0 1 {name=l6 lab=VDD}
+N 700 290 740 290 {lab=VDD}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l7 lab=VDD}
+N 700 440 700 460 {lab=VSS}
+C {devices/lab_pin.sym} 700 460 0 1 {name=l8 lab=VSS}
+N 700 410 740 410 {lab=VSS}
+C {devices/lab_pin.sym} 740 410 0 1 {name=l9 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 330 0 0 {name=MXACB
 L=0.15
 W=0.42
 nf=1
@@ -113,32 +122,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 600 -400 620 -400 {lab=VSS}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 600 -430 0 1 {name=l14 lab=BLX}
-C {devices/lab_pin.sym} 560 -400 0 0 {name=l15 lab=WL}
-C {devices/lab_pin.sym} 600 -370 0 1 {name=l16 lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -240 0 0 {name=MXACB
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 600 -240 620 -240 {lab=VSS}
-C {devices/lab_pin.sym} 620 -240 0 1 {name=l17 lab=VSS}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l18 lab=BLXB}
-C {devices/lab_pin.sym} 560 -240 0 0 {name=l19 lab=WL}
-C {devices/lab_pin.sym} 600 -210 0 1 {name=l20 lab=XB}
-T {Y latch} 0 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 80 40 0 0 {name=MYPUA
+N 900 330 940 330 {lab=VSS}
+C {devices/lab_pin.sym} 940 330 0 1 {name=l10 lab=VSS}
+N 900 360 700 360 {lab=XB}
+N 860 330 820 330 {lab=WL}
+N 900 300 1020 300 {lab=BLXB}
+N 420 340 620 340 {lab=X}
+N 700 360 500 360 {lab=XB}
+C {devices/lab_wire.sym} 550 340 0 0 {name=l11 lab=X}
+C {devices/lab_wire.sym} 590 360 0 0 {name=l12 lab=XB}
+T {X latch} 520 212 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 290 0 1 {name=MYPUA
 L=0.15
 W=0.42
 nf=1
@@ -152,9 +146,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 100 40 120 40 {lab=VDD}
-C {devices/lab_pin.sym} 120 40 0 1 {name=l21 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 80 160 0 0 {name=MYPDA
+C {sky130_fd_pr/nfet_01v8.sym} 1440 410 0 1 {name=MYPDA
 L=0.15
 W=0.64
 nf=1
@@ -168,19 +160,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 100 160 120 160 {lab=VSS}
-C {devices/lab_pin.sym} 120 160 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 100 10 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 100 190 0 1 {name=l24 lab=VSS}
-N 100 70 100 100 {lab=Y}
-N 100 100 100 130 {lab=Y}
-N 100 100 160 100 {lab=Y}
-C {devices/lab_pin.sym} 160 100 0 1 {name=l25 lab=Y}
-N 60 40 60 100 {lab=YB}
-N 60 100 60 160 {lab=YB}
-N 20 100 60 100 {lab=YB}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l26 lab=YB}
-C {sky130_fd_pr/pfet_01v8.sym} 320 40 0 0 {name=MYPUB
+N 1420 320 1420 340 {lab=Y}
+N 1420 340 1420 380 {lab=Y}
+N 1460 290 1500 290 {lab=YB}
+N 1500 290 1500 360 {lab=YB}
+N 1500 360 1500 410 {lab=YB}
+N 1500 410 1460 410 {lab=YB}
+N 1420 260 1420 240 {lab=VDD}
+C {devices/lab_pin.sym} 1420 240 0 0 {name=l13 lab=VDD}
+N 1420 290 1380 290 {lab=VDD}
+C {devices/lab_pin.sym} 1380 290 0 0 {name=l14 lab=VDD}
+N 1420 440 1420 460 {lab=VSS}
+C {devices/lab_pin.sym} 1420 460 0 0 {name=l15 lab=VSS}
+N 1420 410 1380 410 {lab=VSS}
+C {devices/lab_pin.sym} 1380 410 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 310 0 1 {name=MYACA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1220 310 1180 310 {lab=VSS}
+C {devices/lab_pin.sym} 1180 310 0 0 {name=l17 lab=VSS}
+N 1220 340 1420 340 {lab=Y}
+N 1260 310 1300 310 {lab=WL}
+N 1220 280 1100 280 {lab=BLY}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 290 0 0 {name=MYPUB
 L=0.15
 W=0.42
 nf=1
@@ -194,9 +207,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 340 40 360 40 {lab=VDD}
-C {devices/lab_pin.sym} 360 40 0 1 {name=l27 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=MYPDB
+C {sky130_fd_pr/nfet_01v8.sym} 1680 410 0 0 {name=MYPDB
 L=0.15
 W=0.64
 nf=1
@@ -210,19 +221,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 340 160 360 160 {lab=VSS}
-C {devices/lab_pin.sym} 360 160 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 340 10 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 340 190 0 1 {name=l30 lab=VSS}
-N 340 70 340 100 {lab=YB}
-N 340 100 340 130 {lab=YB}
-N 340 100 400 100 {lab=YB}
-C {devices/lab_pin.sym} 400 100 0 1 {name=l31 lab=YB}
-N 300 40 300 100 {lab=Y}
-N 300 100 300 160 {lab=Y}
-N 260 100 300 100 {lab=Y}
-C {devices/lab_pin.sym} 260 100 0 0 {name=l32 lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 580 60 0 0 {name=MYACA
+N 1700 320 1700 360 {lab=YB}
+N 1700 360 1700 380 {lab=YB}
+N 1660 290 1620 290 {lab=Y}
+N 1620 290 1620 340 {lab=Y}
+N 1620 340 1620 410 {lab=Y}
+N 1620 410 1660 410 {lab=Y}
+N 1700 260 1700 240 {lab=VDD}
+C {devices/lab_pin.sym} 1700 240 0 1 {name=l18 lab=VDD}
+N 1700 290 1740 290 {lab=VDD}
+C {devices/lab_pin.sym} 1740 290 0 1 {name=l19 lab=VDD}
+N 1700 440 1700 460 {lab=VSS}
+C {devices/lab_pin.sym} 1700 460 0 1 {name=l20 lab=VSS}
+N 1700 410 1740 410 {lab=VSS}
+C {devices/lab_pin.sym} 1740 410 0 1 {name=l21 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 330 0 0 {name=MYACB
 L=0.15
 W=0.42
 nf=1
@@ -236,12 +249,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 600 60 620 60 {lab=VSS}
-C {devices/lab_pin.sym} 620 60 0 1 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l34 lab=BLY}
-C {devices/lab_pin.sym} 560 60 0 0 {name=l35 lab=WL}
-C {devices/lab_pin.sym} 600 90 0 1 {name=l36 lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 580 220 0 0 {name=MYACB
+N 1900 330 1940 330 {lab=VSS}
+C {devices/lab_pin.sym} 1940 330 0 1 {name=l22 lab=VSS}
+N 1900 360 1700 360 {lab=YB}
+N 1860 330 1820 330 {lab=WL}
+N 1900 300 2020 300 {lab=BLYB}
+N 1420 340 1620 340 {lab=Y}
+N 1700 360 1500 360 {lab=YB}
+C {devices/lab_wire.sym} 1550 340 0 0 {name=l23 lab=Y}
+C {devices/lab_wire.sym} 1590 360 0 0 {name=l24 lab=YB}
+T {Y latch} 1520 212 0 0 0.3 0.3 {}
+N 300 310 300 200 {lab=WL}
+N 820 330 820 200 {lab=WL}
+N 1300 310 1300 200 {lab=WL}
+N 1820 330 1820 200 {lab=WL}
+N 40 200 300 200 {lab=WL}
+N 300 200 820 200 {lab=WL}
+N 820 200 1300 200 {lab=WL}
+N 1300 200 1820 200 {lab=WL}
+C {sky130_fd_pr/nfet_01v8.sym} 750 640 0 0 {name=MSL
 L=0.15
 W=0.42
 nf=1
@@ -255,13 +281,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 600 220 620 220 {lab=VSS}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 600 190 0 1 {name=l38 lab=BLYB}
-C {devices/lab_pin.sym} 560 220 0 0 {name=l39 lab=WL}
-C {devices/lab_pin.sym} 600 250 0 1 {name=l40 lab=YB}
-T {match-line stacks} 0 380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 80 500 0 0 {name=MSL
+C {sky130_fd_pr/nfet_01v8.sym} 750 740 0 0 {name=MSX
 L=0.15
 W=0.42
 nf=1
@@ -275,15 +295,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 100 500 120 500 {lab=VSS}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l41 lab=VSS}
-C {devices/lab_pin.sym} 100 470 0 1 {name=l42 lab=ML}
-C {devices/lab_pin.sym} 60 500 0 0 {name=l43 lab=SL}
-N 100 530 100 560 {lab=NSL}
-N 100 560 100 590 {lab=NSL}
-N 100 560 160 560 {lab=NSL}
-C {devices/lab_pin.sym} 160 560 0 1 {name=l44 lab=NSL}
-C {sky130_fd_pr/nfet_01v8.sym} 80 620 0 0 {name=MSX
+N 770 640 810 640 {lab=VSS}
+C {devices/lab_pin.sym} 810 640 0 1 {name=l25 lab=VSS}
+N 770 740 810 740 {lab=VSS}
+C {devices/lab_pin.sym} 810 740 0 1 {name=l26 lab=VSS}
+N 770 770 770 790 {lab=VSS}
+C {devices/lab_pin.sym} 770 790 0 1 {name=l27 lab=VSS}
+N 770 670 770 710 {lab=NSL}
+C {devices/lab_wire.sym} 770 690 0 0 {name=l28 lab=NSL}
+N 620 410 620 740 {lab=X}
+N 620 740 730 740 {lab=X}
+N 730 640 690 640 {lab=SL}
+N 770 610 770 590 {lab=ML}
+C {sky130_fd_pr/nfet_01v8.sym} 1490 640 0 1 {name=MSLB
 L=0.15
 W=0.42
 nf=1
@@ -297,11 +321,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 100 620 120 620 {lab=VSS}
-C {devices/lab_pin.sym} 120 620 0 1 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 60 620 0 0 {name=l46 lab=X}
-C {devices/lab_pin.sym} 100 650 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 500 0 0 {name=MSLB
+C {sky130_fd_pr/nfet_01v8.sym} 1490 740 0 1 {name=MSY
 L=0.15
 W=0.42
 nf=1
@@ -315,29 +335,37 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 340 500 360 500 {lab=VSS}
-C {devices/lab_pin.sym} 360 500 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 340 470 0 1 {name=l49 lab=ML}
-C {devices/lab_pin.sym} 300 500 0 0 {name=l50 lab=SLB}
-N 340 530 340 560 {lab=NSLB}
-N 340 560 340 590 {lab=NSLB}
-N 340 560 400 560 {lab=NSLB}
-C {devices/lab_pin.sym} 400 560 0 1 {name=l51 lab=NSLB}
-C {sky130_fd_pr/nfet_01v8.sym} 320 620 0 0 {name=MSY
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 340 620 360 620 {lab=VSS}
-C {devices/lab_pin.sym} 360 620 0 1 {name=l52 lab=VSS}
-C {devices/lab_pin.sym} 300 620 0 0 {name=l53 lab=Y}
-C {devices/lab_pin.sym} 340 650 0 1 {name=l54 lab=VSS}
+N 1470 640 1430 640 {lab=VSS}
+C {devices/lab_pin.sym} 1430 640 0 0 {name=l29 lab=VSS}
+N 1470 740 1430 740 {lab=VSS}
+C {devices/lab_pin.sym} 1430 740 0 0 {name=l30 lab=VSS}
+N 1470 770 1470 790 {lab=VSS}
+C {devices/lab_pin.sym} 1470 790 0 0 {name=l31 lab=VSS}
+N 1470 670 1470 710 {lab=NSLB}
+C {devices/lab_wire.sym} 1470 690 0 0 {name=l32 lab=NSLB}
+N 1620 410 1620 740 {lab=Y}
+N 1620 740 1510 740 {lab=Y}
+N 1510 640 1550 640 {lab=SLB}
+N 1470 610 1470 590 {lab=ML}
+N 770 590 1120 590 {lab=ML}
+N 1120 590 1470 590 {lab=ML}
+N 1120 590 1120 550 {lab=ML}
+T {match-line stacks} 1030 510 0 0 0.3 0.3 {}
+N 100 110 100 280 {lab=BLX}
+N 1020 110 1020 300 {lab=BLXB}
+N 1100 110 1100 280 {lab=BLY}
+N 2020 110 2020 300 {lab=BLYB}
+N -140 80 -80 80 {lab=VDD}
+C {devices/lab_pin.sym} -80 80 0 1 {name=l33 lab=VDD}
+N -140 110 -80 110 {lab=VSS}
+C {devices/lab_pin.sym} -80 110 0 1 {name=l34 lab=VSS}
+C {devices/ipin.sym} 40 200 0 0 {name=p35 lab=WL}
+C {devices/ipin.sym} 690 640 0 0 {name=p36 lab=SL}
+C {devices/ipin.sym} 1550 640 0 1 {name=p37 lab=SLB}
+C {devices/iopin.sym} 100 110 0 0 {name=p38 lab=BLX}
+C {devices/iopin.sym} 1020 110 0 1 {name=p39 lab=BLXB}
+C {devices/iopin.sym} 1100 110 0 0 {name=p40 lab=BLY}
+C {devices/iopin.sym} 2020 110 0 1 {name=p41 lab=BLYB}
+C {devices/iopin.sym} 1120 550 0 0 {name=p42 lab=ML}
+C {devices/iopin.sym} -140 80 0 1 {name=p43 lab=VDD}
+C {devices/iopin.sym} -140 110 0 1 {name=p44 lab=VSS}

@@ -4,7 +4,10 @@ import importlib
 
 # cell name: module that draws it, with draw() returning a Sheet and, where the symbol
 # is drawn too, symbol(folder)
-MODULES = {}
+MODULES = {
+    "tcam_nand_pair": "nand_pair",
+    "tcam_nor_cell": "nor_cell",
+}
 
 
 def drawings():
