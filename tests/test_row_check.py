@@ -24,8 +24,8 @@ def synthetic(deck, block=BLOCK, delays=None, ends=None, peaks=None, outputs=Non
     controls = check.control_waves(deck, block)
     waves = {"time": time}
     # instant edges at the 50% points of the bench's ramps
-    for name in ("pchb", "eval"):
-        waves[f"v({name})"] = levels_of([(at + check.EDGE / 2, level) for at, level in controls[name]], time)
+    for name, edge in (("pchb", check.PRECHARGE_EDGE), ("eval", check.EVAL_EDGE)):
+        waves[f"v({name})"] = levels_of([(at + edge / 2, level) for at, level in controls[name]], time)
     mlout = {0: [(0.0, 0)], 1: [(0.0, 0)]}
     partial = {0: [(0.0, 0)], 1: [(0.0, 0)]}
     delays = delays or {}
@@ -36,7 +36,7 @@ def synthetic(deck, block=BLOCK, delays=None, ends=None, peaks=None, outputs=Non
         for column in (0, 1):
             mlout[column].append((at, expected[column]))
             if key != check.CLEAR and check.matches(deck.words[column], key):
-                fired = start + check.EVAL_ON + check.EDGE / 2
+                fired = start + check.EVAL_ON + check.EVAL_EDGE / 2
                 partial[column] += [(fired + delays.get((index, column), 0.3), 1), (start + check.PRECHARGE_ON, 0)]
     for column in (0, 1):
         waves[f"v(mlout{column})"] = levels_of(mlout[column], time)

@@ -6,7 +6,10 @@ from types import SimpleNamespace
 
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
-MODULES = {}
+MODULES = {
+    "tcam_nand_pair": "nand_pair",
+    "tcam_nor_cell": "nor_cell",
+}
 
 
 def drawings():

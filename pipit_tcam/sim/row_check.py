@@ -21,8 +21,12 @@ from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
 PERIOD = 3.5
-SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, STROBE_OFF, EVAL_OFF, PRECHARGE_ON = 0.2, 0.6, 0.8, 2.4, 2.6, 2.7, 2.9
+SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, STROBE_OFF, EVAL_OFF, PRECHARGE_ON = 0.1, 0.4, 0.7, 2.4, 2.6, 2.6, 2.9
 EDGE, STROBE_EDGE = 0.1, 0.05
+
+# the bank's precharge and evaluate drivers load every row, so their edges are slow; a
+# fast edge would also kick the floating chain nodes further above the supply
+PRECHARGE_EDGE, EVAL_EDGE = 0.3, 0.3
 FIRST_SAMPLE, LAST_SAMPLE = 2.85, PERIOD + 2.3
 WARM_UP, CLEAR_END = 1.5, 1.0
 CLEAR = "clear"
@@ -166,8 +170,8 @@ def search_deck(header, netlist, ports, block, deck):
     lines = [f"* search check of {row_name(block)}, deck {deck.name}"] + circuit(header, netlist, ports, block)
     for name, events in waves["searches"].items():
         lines.append(f"v{name} {name} 0 {step_wave(events, EDGE)}")
-    lines.append(f"vpchb pchb 0 {step_wave(waves['pchb'], EDGE)}")
-    lines.append(f"veval eval 0 {step_wave(waves['eval'], EDGE)}")
+    lines.append(f"vpchb pchb 0 {step_wave(waves['pchb'], PRECHARGE_EDGE)}")
+    lines.append(f"veval eval 0 {step_wave(waves['eval'], EVAL_EDGE)}")
     lines.append(f"vstb2 stb2 0 {step_wave(waves['stb2'], STROBE_EDGE)}")
     lines.append(f"vclr clr 0 {step_wave(waves['clr'], STROBE_EDGE)}")
     lines += initial_conditions(block, deck.words)
@@ -232,8 +236,9 @@ def evaluate(waves, deck, block, vdd, finals=None):
     for index, key in enumerate(deck.keys):
         start = cycle_start(index) * 1e-9
         expected = expected_outputs(deck.words, key)
-        last = index == len(deck.keys) - 1
-        times = [start + FIRST_SAMPLE * 1e-9] + ([] if last else [start + LAST_SAMPLE * 1e-9])
+        # the outputs hold until the next strobe, unless the next cycle clears them
+        held = index + 1 < len(deck.keys) and deck.keys[index + 1] != CLEAR
+        times = [start + FIRST_SAMPLE * 1e-9] + ([start + LAST_SAMPLE * 1e-9] if held else [])
         seen = []
         for column in (0, 1):
             levels = [sample(time, outputs[column], at) for at in times]
