@@ -101,6 +101,11 @@ class Sheet:
                             f"{{name={self._name('l')} lab={net}}}")
         self.points.append((x, y, net, f"label {net}"))
 
+    def wire_label(self, net, x, y):
+        """Name an internal net where it is wired, with a label that sits on the wire."""
+        self.objects.append(f"C {{devices/lab_wire.sym}} {x} {y} 0 0 {{name={self._name('l')} lab={net}}}")
+        self.points.append((x, y, net, f"wire label {net}"))
+
     def text(self, words, x, y, size=0.4):
         self.objects.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
@@ -148,10 +153,11 @@ E {}"""
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\w+)\}", re.MULTILINE)
 
 
-def write_symbol(folder, name, left=(), right=(), top=(), bottom=(), pitch=20):
+def write_symbol(folder, name, left=(), right=(), top=(), bottom=(), pitch=20, order=None):
     """A box symbol with pins at multiples of `pitch`.  Each side lists (pin, direction)
     from top to bottom or from left to right; the order of the whole list, left, top,
-    right and bottom, is the subcircuit's port order."""
+    right and bottom, is the subcircuit's port order unless `order` names the pins in
+    another order."""
     rows = max(len(left), len(right), 1)
     columns = max(len(top), len(bottom), 1)
     half_width = pitch * (columns + 2)
@@ -178,6 +184,11 @@ def write_symbol(folder, name, left=(), right=(), top=(), bottom=(), pitch=20):
         pin(pin_name, direction, half_width + pitch, y, (half_width, y), (half_width - 5, y - 6), "0 1")
     for (pin_name, direction), x in zip(bottom, offsets(len(bottom))):
         pin(pin_name, direction, x, half_height + pitch, (x, half_height), (x - 6, half_height - 5), "3 0")
+    if order is not None:
+        pins = {re.search(r"\{name=(\S+) ", line).group(1): line for line in lines[1:]}
+        if sorted(pins) != sorted(order):
+            raise SchematicError(f"{name}: port order {order} does not name the pins {sorted(pins)}")
+        lines[1:] = [pins[pin_name] for pin_name in order]
     lines += graphics
     lines.append(f"T {{{name}}} {-half_width + 10} {-half_height - 40} 0 0 0.3 0.3 {{}}")
     lines.append(f"T {{@name}} {half_width - 10} {-half_height - 40} 0 1 0.3 0.3 {{}}")

@@ -4,7 +4,10 @@ import importlib
 
 # cell name: module that draws it, with draw() returning a Sheet and, where the symbol
 # is drawn too, symbol(folder)
-MODULES = {}
+MODULES = {
+    "tcam_starter": "starter",
+    "tcam_repeater": "repeater",
+}
 
 
 def drawings():
