@@ -2,8 +2,8 @@ from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import nand_pair
-from .chain_edge import KEEP_OUT, POLY_PAD, SHORT_END, contact_rows, draw_pull_down
-from .latch import LENGTH, PITCH, STRIP_END, gate, hstrap, strap
+from .chain_edge import KEEP_OUT, SHORT_END, contact_rows, draw_pull_down
+from .latch import LENGTH, PITCH, gate, hstrap, strap
 
 NAME = "tcam_repeater"
 PORTS = ["PCHB", "ML0L", "ML0R", "ML1L", "ML1R", "VDD", "VSS"]
@@ -27,26 +27,27 @@ def columns():
     A pull-up too narrow for two fingers gets one, and the strip breaks after G."""
     fingers = pull_up_fingers()
     finger = PULL_UP // fingers
-    wide = finger > PRECHARGE
+    if finger < PRECHARGE:
+        raise ValueError(f"a {PULL_UP} nm pull-up is narrower than the {PRECHARGE} nm strip it sits on")
 
     # a wide pull-up diffusion keeps its gate extension and poly spacing to the precharge gates
-    step = LENGTH + r.POLY_DIFF_SPACE + r.DIFF_GATE_EXTENSION if wide else PITCH
+    step = LENGTH + r.POLY_DIFF_SPACE + r.DIFF_GATE_EXTENSION if finger > PRECHARGE else PITCH
 
-    x = dict(fingers=fingers, finger=finger, wide=wide)
+    x = dict(fingers=fingers, finger=finger)
     x["input"] = KEEP_OUT + SHORT_END
-    x["input_gate"] = x["input"] + PITCH // 2
-    x["supply_a"] = x["input_gate"] + PITCH // 2
-    x["pull_up_a"] = x["input_gate"] + step
+    x["input_precharge"] = x["input"] + PITCH // 2
+    x["supply_a"] = x["input_precharge"] + PITCH // 2
+    x["pull_up_a"] = x["input_precharge"] + step
     x["g"] = x["pull_up_a"] + PITCH // 2
     if fingers == 2:
         x["pull_up_b"] = x["g"] + PITCH // 2
-        x["output_gate"] = x["pull_up_b"] + step
-        x["supply_b"] = x["output_gate"] - PITCH // 2
+        x["output_precharge"] = x["pull_up_b"] + step
+        x["supply_b"] = x["output_precharge"] - PITCH // 2
     else:
-        x["g_end"] = max(x["g"] + SHORT_END, x["pull_up_a"] + LENGTH // 2 + r.DIFF_GATE_EXTENSION)
+        x["g_end"] = x["g"] + SHORT_END
         x["supply_b"] = x["g_end"] + r.DIFF_SPACE + SHORT_END
-        x["output_gate"] = x["supply_b"] + PITCH // 2
-    x["output"] = x["output_gate"] + PITCH // 2
+        x["output_precharge"] = x["supply_b"] + PITCH // 2
+    x["output"] = x["output_precharge"] + PITCH // 2
     x["width"] = x["output"] + SHORT_END + KEEP_OUT
     return x
 
@@ -64,7 +65,7 @@ def draw_pull_ups(pen, plan, x):
         pen.rect("pdiff", x["input"] - SHORT_END, yp, x["g_end"], yp + PRECHARGE)
         pen.rect("pdiff", x["supply_b"] - SHORT_END, yp, x["output"] + SHORT_END, yp + PRECHARGE)
         finger_right = x["g_end"]
-    top = yp + max(x["finger"], PRECHARGE)
+    top = yp + x["finger"]
     pen.rect("pdiff", finger_left, yp, finger_right, top)
 
     for key in ("input", "supply_a", "supply_b", "output"):
@@ -74,13 +75,13 @@ def draw_pull_ups(pen, plan, x):
         pen.diff_contact("pdc", x["g"], y)
 
     # precharge gates run across the VDD rail into the other column's strip
-    for key in ("input_gate", "output_gate"):
+    for key in ("input_precharge", "output_precharge"):
         gate(pen, x[key], yp - r.POLY_ENDCAP, plan.half_height)
 
     # pull-up gates, joined above the strip when there are two
     bar_bottom = top + r.POLY_ENDCAP
-    for key in gates:
-        gate(pen, key, yp - r.POLY_ENDCAP, bar_bottom + (LENGTH if len(gates) == 2 else 0))
+    for position in gates:
+        gate(pen, position, yp - r.POLY_ENDCAP, bar_bottom + (LENGTH if len(gates) == 2 else 0))
     if len(gates) == 2:
         pen.rect("poly", gates[0] - LENGTH // 2, bar_bottom, gates[1] + LENGTH // 2, bar_bottom + LENGTH)
 
@@ -95,7 +96,7 @@ def draw_column(pen, plan, x):
     width = x["width"]
     yn = plan.nmos_y
     rows = draw_pull_ups(pen, plan, x)
-    contact_y = plan.pmos_y + PRECHARGE // 2
+    p_row = plan.pmos_y + PRECHARGE // 2
 
     # output pull-down on the next pair's L column, its gates contacted from G
     down = draw_pull_down(pen, plan, width, width - 2 * PITCH)
@@ -104,7 +105,7 @@ def draw_column(pen, plan, x):
     top = yn + nand_pair.CHAIN
     bottom = top - INVERTER_DOWN
     drain = min(x["g"], down["left"] - r.DIFF_SPACE - SHORT_END)
-    input_gate = drain - PITCH // 2
+    inverter_gate = drain - PITCH // 2
     source = drain - PITCH
     row = (top + bottom) // 2
     pen.rect("ndiff", source - SHORT_END, bottom, drain + SHORT_END, top)
@@ -116,26 +117,26 @@ def draw_column(pen, plan, x):
 
     # input node: metal 1 from the left pad, li up to the input precharge and across to
     # the gate contact, poly on to the inverter gates
-    contact = down["contact_y"]
+    gate_row = down["contact_y"]
     pen.at("m1", 0, plan.r_track, 290, 230)
     hstrap(pen, plan.r_track, 0, x["input"], "m1", r.M1_WIDTH)
     pen.mcon(x["input"], plan.r_track)
-    strap(pen, x["input"], plan.r_track, contact_y)
-    pen.poly_contact(x["input_gate"], contact, poly_wide=False, li_vertical=False)
-    hstrap(pen, contact, x["input"], x["input_gate"])
-    gate(pen, input_gate, bottom - r.POLY_ENDCAP, contact + LENGTH // 2)
-    gate(pen, x["pull_up_a"], contact - LENGTH // 2, plan.pmos_y)
-    pen.rect("poly", x["input_gate"], contact - LENGTH // 2,
-             max(input_gate, x["pull_up_a"]) + LENGTH // 2, contact + LENGTH // 2)
+    strap(pen, x["input"], plan.r_track, p_row)
+    pen.poly_contact(x["input_precharge"], gate_row, poly_wide=False, li_vertical=False)
+    hstrap(pen, gate_row, x["input"], x["input_precharge"])
+    gate(pen, inverter_gate, bottom - r.POLY_ENDCAP, gate_row + LENGTH // 2)
+    gate(pen, x["pull_up_a"], gate_row - LENGTH // 2, plan.pmos_y)
+    pen.rect("poly", x["input_precharge"], gate_row - LENGTH // 2,
+             max(inverter_gate, x["pull_up_a"]) + LENGTH // 2, gate_row + LENGTH // 2)
 
     # G: inverter drains to the pull-down gate contact
-    strap(pen, drain, row, contact)
-    strap(pen, x["g"], contact, rows[-1])
-    hstrap(pen, contact, drain, down["node"])
+    strap(pen, drain, row, gate_row)
+    strap(pen, x["g"], gate_row, rows[-1])
+    hstrap(pen, gate_row, drain, down["node"])
 
     # output node: precharge drain down to the pull-down's metal 1
-    pen.mcon(x["output"], contact_y)
-    pen.rect("m1", x["output"] - r.M1_WIDTH // 2, plan.r_track, x["output"] + r.M1_WIDTH // 2, contact_y)
+    pen.mcon(x["output"], p_row)
+    pen.rect("m1", x["output"] - r.M1_WIDTH // 2, plan.r_track, x["output"] + r.M1_WIDTH // 2, p_row)
     return down
 
 
@@ -157,7 +158,7 @@ def build(plan=nand_pair.Floorplan()):
     lower.mcon(x["g"], hh)
 
     # PCHB, shared by both columns, strapped to metal 3 beside each precharge gate
-    for contact_x in (x["input_gate"] - PCHB_STEP, x["output_gate"] + PCHB_STEP):
+    for contact_x in (x["input_precharge"] - PCHB_STEP, x["output_precharge"] + PCHB_STEP):
         lower.poly_contact(contact_x, plan.pchb_y, poly_wide=False)
         lower.stack(contact_x, plan.pchb_y, "m3")
     cell.rect("m3", 0, plan.pchb_y - r.M3_WIDTH // 2, width, plan.pchb_y + r.M3_WIDTH // 2)
