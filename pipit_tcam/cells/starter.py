@@ -10,8 +10,8 @@ PORTS = ["EVAL", "PCHB", "ML0", "ML1", "VDD", "VSS"]
 
 M2 = 200
 
-# two pull-down fingers on the chain strip, ML | EVAL | VSS | EVAL | ML, with the
-# precharge device above them on the same columns
+# two pull-down fingers on the chain strip, ML | EVAL | VSS | EVAL | ML, and the precharge
+# device above them on the same columns, whose well enclosure sets the left edge
 WIDTH = 2 * PITCH + SHORT_END + r.NWELL_PDIFF_ENCLOSURE
 
 # EVAL is contacted as far right as the keep-out allows, and PCHB one metal 2 space left of it
