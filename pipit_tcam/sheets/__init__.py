@@ -9,6 +9,8 @@ from types import SimpleNamespace
 MODULES = {
     "tcam_nand_pair": "nand_pair",
     "tcam_nor_cell": "nor_cell",
+    "tcam_starter": "starter",
+    "tcam_repeater": "repeater",
 }
 
 
