@@ -4,7 +4,9 @@ import importlib
 
 # cell name: module that draws it, with draw() returning a Sheet and, where the symbol
 # is drawn too, symbol(folder)
-MODULES = {}
+MODULES = {
+    "tcam_partial_match": "partial_match",
+}
 
 
 def drawings():
