@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from .cells import arrays, nand_pair, nor_cell, repeater, starter
+from .cells import arrays, nand_pair, nor_cell, partial_match, repeater, starter
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -35,6 +35,7 @@ CELLS = {
     "tcam_nor_cell_2x2": nor_cell.build_array,
     "tcam_starter": starter.build,
     "tcam_repeater": repeater.build,
+    "tcam_partial_match": partial_match.build,
 }
 
 

@@ -11,6 +11,7 @@ MODULES = {
     "tcam_nor_cell": "nor_cell",
     "tcam_starter": "starter",
     "tcam_repeater": "repeater",
+    "tcam_partial_match": "partial_match",
 }
 
 
