@@ -230,3 +230,15 @@ def test_crossing_sense():
     rising = np.linspace(0, 1, 11)
     assert crossing(time, rising, 0.5, 0.0, falling=False) == pytest.approx(0.5)
     assert crossing(time, rising, 0.5, 0.0, falling=True) is None
+
+
+def test_a_port_named_like_a_parameter_must_stand_early(tmp_path):
+    from pipit_tcam.sim.bench import check_port_positions, parameter_names
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param MC_MM_SWITCH=0\n.param vdd=1.8\n")
+    names = parameter_names(header)
+    assert names == {"mc_mm_switch", "vdd"}
+    late = [f"p{index}" for index in range(99)] + ["vdd"]
+    check_port_positions(late[:-2] + ["vdd"], names)
+    with pytest.raises(check.CheckError, match="100th"):
+        check_port_positions(late, names)

@@ -66,9 +66,10 @@ def placements(block):
 
 
 def ports(block):
-    names = ["WL0", "WL1", "PCHB", "EVAL", "STB2", "CLR"]
-    names += [f"{line}_B{bit}" for bit in range(2 * block) for line in LINES]
-    return names + ["MLOUT0", "MLOUT1", "VDD", "VSS"]
+    # the supplies lead, because ngspice drops a port named like a .param (vdd) from the
+    # 100th place on
+    names = ["VDD", "VSS", "WL0", "WL1", "PCHB", "EVAL", "STB2", "CLR", "MLOUT0", "MLOUT1"]
+    return names + [f"{line}_B{bit}" for bit in range(2 * block) for line in LINES]
 
 
 def direction(port):

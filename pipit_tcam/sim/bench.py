@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +28,20 @@ def extracted_netlist(header, netlist, cell):
     if f".subckt {cell.lower()}" not in text.lower():
         raise CheckError(f"{netlist} holds no subcircuit {cell}")
     return text
+
+
+def parameter_names(header):
+    return {match.lower() for match in re.findall(r"^\s*\.param\s+(\w+)\s*=", Path(header).read_text(),
+                                                   re.IGNORECASE | re.MULTILINE)}
+
+
+def check_port_positions(ports, parameters, limit=99):
+    """ngspice 45 loses a subcircuit port that shares its name with a .param once the port
+    stands 100th or later in the list, and leaves the net inside unconnected without a
+    word.  signoff's header defines vdd, so such a port must come early."""
+    for index, port in enumerate(ports):
+        if index >= limit and port.lower() in parameters:
+            raise CheckError(f"port {port} stands {index + 1}th, where ngspice drops a name that a .param shares")
 
 
 def switching_resistance(header, width, length, folder, vdd):

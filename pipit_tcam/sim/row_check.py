@@ -6,6 +6,7 @@ conditions.  Each deck holds one pair of stored words and a list of searches; th
 outputs are sampled after every strobe and again just before the next one.
 """
 
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,8 +16,8 @@ from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
-from .bench import (RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance,
-                    switching_resistance_pmos)
+from .bench import (RAMP, CheckError, check_port_positions, command, extracted_netlist, parameter_names,
+                    ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
@@ -150,7 +151,8 @@ def circuit(header, netlist, ports, block):
     if set(ports) != expected:
         missing, extra = sorted(expected - set(ports)), sorted(set(ports) - expected)
         raise CheckError(f"row ports differ from the bench's: missing {missing}, unexpected {extra}")
-    lines = [f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+    # KLU gave the same time points as the default solver on a row deck, 30% sooner
+    lines = [f".include {header}", f".include {netlist}", ".options klu", "vdd vdd 0 {vdd}", "vss vss 0 0",
              "vwl0 wl0 0 0", "vwl1 wl1 0 0"]
     lines.append(f"xdut {' '.join(ports)} {row_name(block)}")
     for bit in range(2 * block):
@@ -181,9 +183,9 @@ def search_deck(header, netlist, ports, block, deck):
     vectors += [f"v(xdut.{node})" for node in nodes]
     currents = ["i(vdd)", "i(vpchb)", "i(veval)", "i(vstb2)", "i(vclr)"] + [f"i(v{name})" for name in waves["searches"]]
     stop = stop_time(deck)
-    lines += [".control", f"tran 5p {stop:.4g}n 0 20p uic", f"write deck_{deck.name}.raw {' '.join(vectors + currents)}"]
+    lines += [".control", f"tran 5p {stop:.4f}n 0 20p uic", f"write deck_{deck.name}.raw {' '.join(vectors + currents)}"]
     for net in stored_levels(block, deck.words):
-        lines.append(f"meas tran final_{net} find v(xdut.{net}) at={stop - 0.05:.4g}n")
+        lines.append(f"meas tran final_{net} find v(xdut.{net}) at={stop - 0.05:.4f}n")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -383,9 +385,9 @@ def capacitance_deck(header, netlist, ports, block, nodes, words):
     for index, node in enumerate(nodes):
         lines.append(f"rswitch{index} ramp xdut.{node} 1e12")
     lines.append(".control")
-    lines += ["tran 2p 2n", "write line.raw v(sl_b0) i(vsl_b0)"]
+    lines += ["tran 10p 2n", "write line.raw v(sl_b0) i(vsl_b0)"]
     for index, node in enumerate(nodes):
-        lines += [f"alter rswitch{index} 1e-3", "tran 2p 2n", f"write ramp{index}.raw v(xdut.{node}) i(vramp)",
+        lines += [f"alter rswitch{index} 1e-3", "tran 10p 2n", f"write ramp{index}.raw v(xdut.{node}) i(vramp)",
                   f"alter rswitch{index} 1e12"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -437,12 +439,17 @@ def line_capacitance(raw_path):
     return ramp_capacitance(line["time"][window], -line["i(vsl_b0)"][window], line["v(sl_b0)"][window])
 
 
-def run_check(header, netlist, folder, vdd, block):
+# the hand estimates are compared at one point, the typical corner
+HAND_CORNER = "tt"
+
+
+def run_check(header, netlist, folder, vdd, block, corner=None):
     if block not in BLOCKS:
         raise CheckError(f"no row with {block} cells in a block")
     cell = row_name(block)
     netlist_text = extracted_netlist(header, netlist, cell)
     ports = port_order(netlist_text, cell)
+    check_port_positions(ports, parameter_names(header))
     folder = Path(folder)
 
     results, energy = [], None
@@ -457,6 +464,14 @@ def run_check(header, netlist, folder, vdd, block):
     if not delays:
         raise CheckError("no full match resolved, so no match delay can be given")
 
+    hand = None
+    if corner == HAND_CORNER:
+        hand = hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd)
+    return dict(block=block, results=results, delays=delays, energy=energy, hand=hand, vdd=vdd)
+
+
+def hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd):
+    """Elmore estimate of block A from EVAL to P, and the capacitance of one search line."""
     stages = elmore_stages(netlist_text, block)
     words = decks(block)[0].words
     nodes = [node for stage in stages for *_, node in stage if node not in DRIVEN]
@@ -476,10 +491,8 @@ def run_check(header, netlist, folder, vdd, block):
             else:
                 one = switching_resistance_pmos(header, width, length, folder, vdd)
                 resistances[(kind, width, length)] = 2 * one if kind == "p2" else one
-    estimate = elmore_estimate(stages, resistances, capacitances)
-    line = line_capacitance(folder / "line.raw")
-    return dict(block=block, results=results, delays=delays, energy=energy, estimate=estimate,
-                line_capacitance=line, capacitances=capacitances, resistances=resistances, vdd=vdd)
+    return dict(estimate=elmore_estimate(stages, resistances, capacitances),
+                line_capacitance=line_capacitance(folder / "line.raw"), capacitances=capacitances)
 
 
 def report(result):
@@ -497,17 +510,10 @@ def report(result):
     energy = result["energy"]
     total = sum(energy.values())
     bits = 2 * block
-    hand = bits * result["line_capacitance"] * vdd * vdd
     print(f"* slowest full match: deck {slowest[1]} cycle {slowest[2]} column {slowest[3]}")
     print(f"* lowest precharge: deck {lowest[1]} cycle {lowest[2]} node {lowest[3]}")
-    print(f"* search-line capacitance {result['line_capacitance'] * 1e15:.2f} fF, "
-          f"hand search-line energy {hand * 1e15:.1f} fJ")
-    for node, value in result["capacitances"].items():
-        print(f"* node {node} {value * 1e15:.2f} fF")
     print(f"row_errors = {sum(deck.errors for deck in result['results'])}")
     print(f"row_match_ns = {slowest[0] * 1e9:.4f}")
-    print(f"row_elmore_ns = {result['estimate'] * 1e9:.4f}")
-    print(f"row_elmore_ratio = {slowest[0] / result['estimate']:.4f}")
     print(f"row_precharge_ratio = {lowest[0]:.4f}")
     print(f"row_peak_v = {max(deck.peak for deck in result['results']):.4f}")
     print(f"row_energy_fj = {total * 1e15:.2f}")
@@ -515,11 +521,23 @@ def report(result):
     print(f"row_energy_chain_precharge_fj = {energy['chain_precharge'] * 1e15:.2f}")
     print(f"row_energy_rest_fj = {energy['rest'] * 1e15:.2f}")
     print(f"row_energy_bit_fj = {total / (2 * bits) * 1e15:.3f}")
-    print(f"row_energy_line_ratio = {energy['search_lines'] / hand:.4f}")
+    hand = result["hand"]
+    if hand is None:
+        return
+    line_energy = bits * hand["line_capacitance"] * vdd * vdd
+    for node, value in hand["capacitances"].items():
+        print(f"* node {node} {value * 1e15:.2f} fF")
+    print(f"* search-line capacitance {hand['line_capacitance'] * 1e15:.2f} fF, "
+          f"hand search-line energy {line_energy * 1e15:.1f} fJ")
+    print(f"row_elmore_ns = {hand['estimate'] * 1e9:.4f}")
+    print(f"row_elmore_ratio = {slowest[0] / hand['estimate']:.4f}")
+    print(f"row_energy_line_ratio = {energy['search_lines'] / line_energy:.4f}")
 
 
 def arguments(parser):
     parser.add_argument("--block", type=int, required=True, help="cells in each half word (6 or 8)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="the corner run, which decides whether the hand estimates are made")
 
 
 def main(argv=None):

@@ -2,7 +2,8 @@ import numpy as np
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g}n {value}" for time, value in points) + ")"
+    # times are given to 0.1 ps, so that long decks keep edges a few ps apart distinct
+    return "pwl(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
 
 
 def step_wave(events, edge):
