@@ -28,7 +28,7 @@ EDGE, STROBE_EDGE = 0.1, 0.05
 # the bank's precharge and evaluate drivers load every row, so their edges are slow; a
 # fast edge would also kick the floating chain nodes further above the supply
 PRECHARGE_EDGE, EVAL_EDGE = 0.3, 0.3
-FIRST_SAMPLE, LAST_SAMPLE = 2.85, PERIOD + 2.3
+FIRST_SAMPLE, LAST_SAMPLE = PERIOD - 0.1, PERIOD + STROBE_ON - 0.1
 WARM_UP, CLEAR_END = 1.5, 1.0
 CLEAR = "clear"
 
@@ -369,10 +369,30 @@ def elmore_stages(netlist_text, block):
 
 
 def capacitance_deck(header, netlist, ports, block, nodes, words):
-    """Ramps each chain node in turn from vdd to vdd/2 with every chain device off, and
-    search line b0 from 0 to vdd alone."""
+    """Ramps each chain node in turn from vdd to vdd/2 with every chain device off."""
     lines = [f"* node capacitance of {row_name(block)}"] + circuit(header, netlist, ports, block)
     lines += ["vpchb pchb 0 {vdd}", "veval eval 0 0", "vstb2 stb2 0 0", "vclr clr 0 0"]
+    for bit in range(2 * block):
+        lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
+    lines += initial_conditions(block, words)
+    chain = [node for column in (0, 1) for side in "ab" for node in chain_nodes(block, column)[side]]
+    lines += [f".ic v(xdut.{node})={{vdd}}" for node in chain]
+    lines.append(f"vramp ramp 0 {RAMP}")
+    for index, node in enumerate(nodes):
+        lines.append(f"rswitch{index} ramp xdut.{node} 1e12")
+    lines.append(".control")
+    for index, node in enumerate(nodes):
+        lines += [f"alter rswitch{index} 1e-3", "tran 10p 2n", f"write ramp{index}.raw v(xdut.{node}) i(vramp)",
+                  f"alter rswitch{index} 1e12"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def line_deck(header, netlist, ports, block, words):
+    """Search line b0 ramped from 0 to vdd alone while EVAL is high, so that the match
+    device it turns on is inverted as in a search."""
+    lines = [f"* search-line capacitance of {row_name(block)}"] + circuit(header, netlist, ports, block)
+    lines += ["vpchb pchb 0 {vdd}", "veval eval 0 {vdd}", "vstb2 stb2 0 0", "vclr clr 0 0"]
     for bit in range(2 * block):
         lines.append(f"vslb_b{bit} slb_b{bit} 0 0")
         if bit:
@@ -381,15 +401,7 @@ def capacitance_deck(header, netlist, ports, block, nodes, words):
     lines += initial_conditions(block, words)
     chain = [node for column in (0, 1) for side in "ab" for node in chain_nodes(block, column)[side]]
     lines += [f".ic v(xdut.{node})={{vdd}}" for node in chain]
-    lines.append(f"vramp ramp 0 {RAMP}")
-    for index, node in enumerate(nodes):
-        lines.append(f"rswitch{index} ramp xdut.{node} 1e12")
-    lines.append(".control")
-    lines += ["tran 10p 2n", "write line.raw v(sl_b0) i(vsl_b0)"]
-    for index, node in enumerate(nodes):
-        lines += [f"alter rswitch{index} 1e-3", "tran 10p 2n", f"write ramp{index}.raw v(xdut.{node}) i(vramp)",
-                  f"alter rswitch{index} 1e12"]
-    lines += [".endc", ".end"]
+    lines += [".control", "tran 10p 2n", "write line.raw v(sl_b0) i(vsl_b0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -478,6 +490,7 @@ def hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd):
     spice.run(capacitance_deck(header, netlist, ports, block, nodes, words), folder, "ramp")
     capacitances = {node: ramped_capacitance(folder / f"ramp{index}.raw", f"xdut.{node}")
                     for index, node in enumerate(nodes)}
+    spice.run(line_deck(header, netlist, ports, block, words), folder, "line")
     for node in DRIVEN:
         log = spice.run(admittance_deck(header, netlist, ports, block, node, words), folder, f"probe_{node}")
         capacitances[node] = admittance_capacitance(log.read_text(errors="replace"))
