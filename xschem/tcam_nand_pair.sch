@@ -357,7 +357,7 @@ N 675 710 1060 710 {lab=SLB}
 T {compare} 515 498 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 630 0 0 {name=MMAT0
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,7 +371,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1470 630 0 1 {name=MDC0
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -769,7 +769,7 @@ N 675 1410 1060 1410 {lab=SLB}
 T {compare} 515 1198 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1330 0 0 {name=MMAT1
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -783,7 +783,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1470 1330 0 1 {name=MDC1
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

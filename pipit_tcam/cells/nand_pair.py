@@ -11,7 +11,7 @@ PORTS = ["WL0", "WL1", "PCHB", "SL", "SLB", "BLV", "BLVB", "BLM", "BLMB",
          "ML0L", "ML0R", "ML1L", "ML1R", "VDD", "VSS"]
 
 COMPARE = 420
-CHAIN = 840
+CHAIN = 1260
 PRECHARGE = 420
 
 @dataclass(frozen=True)
@@ -24,20 +24,37 @@ class Floorplan(LatchRows):
     g_track: int = 2230
     sl_jog: int = 3150
     pchb_y: int = 3255
-    link_y: int = 500
     m_contact_y: int = 2000
+
+    # the chain strip hangs down from here, past the bottom of the latch rows
+    chain_top: int = 1640
 
     mask_x: int = 2 * PITCH + STRIP_END + r.DIFF_SPACE
 
     rail: int = 480
 
     @property
+    def chain_bottom(self):
+        return self.chain_top - CHAIN
+
+    @property
     def chain_contacts(self):
-        return self.nmos_y + STRIP_END, self.nmos_y + CHAIN - STRIP_END
+        """Contact rows of a chain column, bottom to top, the top one on the R track."""
+        top = self.chain_top - STRIP_END
+        span = top - (self.chain_bottom + STRIP_END)
+        steps = span // (r.LICON + r.LICON_SPACE)
+        if steps == 0:
+            return (top,)
+        step = span // steps // r.GRID * r.GRID
+        return tuple(top - index * step for index in range(steps, -1, -1))
 
     @property
     def r_track(self):
-        return self.chain_contacts[1]
+        return self.chain_contacts[-1]
+
+    @property
+    def link_y(self):
+        return self.chain_contacts[0]
 
     @property
     def height(self):
@@ -96,30 +113,40 @@ def draw_compare(pen, plan, left):
     return dict(t0=t0, t1=t1, t2=t2, right=right, vb_x=vb_x, v_x=v_x)
 
 
+def edge_column(pen, plan, x):
+    """A chain contact column centred on x, strapped in li, with its mcon on the R track."""
+    pen.rect("ndiff", x - STRIP_END, plan.chain_bottom, x + STRIP_END, plan.chain_top)
+    for y in plan.chain_contacts:
+        pen.diff_contact("ndc", x, y)
+    strap(pen, x, plan.chain_contacts[0], plan.chain_contacts[-1])
+    pen.mcon(x, plan.r_track, m1_vertical=False)
+
+
 def draw_chain(pen, plan):
     """Match and don't-care devices in parallel on one strip, L | G | R | M | L,
-    with the left L contact column on the cell edge."""
-    yn, yp = plan.nmos_y, plan.pmos_y
+    with the left L column on the cell edge."""
+    bottom, yp = plan.chain_bottom, plan.pmos_y
     left_node, g_gate, right_node, m_gate, far_node = 0, PITCH // 2, PITCH, PITCH + PITCH // 2, 2 * PITCH
     contacts = plan.chain_contacts
 
-    pen.rect("ndiff", -STRIP_END, yn, far_node + STRIP_END, yn + CHAIN)
+    pen.rect("ndiff", -STRIP_END, bottom, far_node + STRIP_END, plan.chain_top)
     for x in (left_node, right_node, far_node):
         for y in contacts:
             pen.diff_contact("ndc", x, y)
+        strap(pen, x, contacts[0], contacts[-1])
 
-    # the two L columns meet under the strip
+    # the two L columns meet in metal 1 across the foot of the R column
     for x in (left_node, far_node):
-        strap(pen, x, plan.link_y, contacts[1])
-    hstrap(pen, plan.link_y, left_node, far_node)
-    pen.mcon(left_node, contacts[1], m1_vertical=False)
-    pen.at("m1", left_node, contacts[1], 290, 300)
+        pen.mcon(x, plan.link_y, m1_vertical=False)
+    hstrap(pen, plan.link_y, left_node, far_node, "m1", r.MCON + 2 * r.M1_MCON_ENCLOSURE)
+    pen.mcon(left_node, plan.r_track, m1_vertical=False)
+    pen.at("m1", left_node, plan.r_track, 290, 300)
 
     # gate contacts either side of the R strap
     g_x = right_node - CONTACT_OFFSET
     m_x = right_node + CONTACT_OFFSET
-    gate(pen, g_gate, yn - r.POLY_ENDCAP, plan.g_track)
-    gate(pen, m_gate, yn - r.POLY_ENDCAP, plan.m_contact_y)
+    gate(pen, g_gate, bottom - r.POLY_ENDCAP, plan.g_track)
+    gate(pen, m_gate, bottom - r.POLY_ENDCAP, plan.m_contact_y)
     pen.poly_contact(g_x, plan.g_track, li_vertical=True)
     pen.poly_contact(m_x, plan.m_contact_y, li_vertical=True)
     pen.mcon(g_x, plan.g_track, m1_vertical=False)
@@ -134,13 +161,13 @@ def draw_chain(pen, plan):
     pen.diff_contact("pdc", p_node, pcontact_y)
     pen.diff_contact("pdc", p_supply, pcontact_y)
     gate(pen, p_gate, yp - r.POLY_ENDCAP, plan.half_height)
-    strap(pen, right_node, contacts[0], jog)
+    strap(pen, right_node, contacts[-1], jog)
     hstrap(pen, jog, right_node, p_node)
     strap(pen, p_node, jog, pcontact_y)
     strap(pen, p_supply, pcontact_y, plan.half_height)
     pen.mcon(p_supply, plan.half_height)
 
-    pen.mcon(right_node, contacts[1], m1_vertical=False)
+    pen.mcon(right_node, plan.r_track, m1_vertical=False)
     return dict(left=left_node, right=right_node, far=far_node, g_x=g_x, m_x=m_x,
                 p_gate=p_gate, p_supply=p_supply)
 
@@ -151,7 +178,6 @@ def draw_column(pen, plan):
     mask = draw_latch(pen, plan, plan.mask_x)
     compare = draw_compare(pen, plan, plan.compare_x)
     value = draw_latch(pen, plan, plan.value_x)
-    yn = plan.nmos_y
 
     # word line: poly under the four access devices, strapped to metal 3 at the compare block
     wl_bottom, wl_top = plan.wl_poly
@@ -175,11 +201,7 @@ def draw_column(pen, plan):
 
     # R from the chain to the right edge, where the next pair's L column lands
     edge = plan.width
-    pen.rect("ndiff", edge - STRIP_END, yn, edge + STRIP_END, yn + CHAIN)
-    for y in plan.chain_contacts:
-        pen.diff_contact("ndc", edge, y)
-    strap(pen, edge, *plan.chain_contacts)
-    pen.mcon(edge, plan.r_track, m1_vertical=False)
+    edge_column(pen, plan, edge)
     hstrap(pen, plan.r_track, chain["right"], edge, "m1", r.M1_WIDTH)
 
     return dict(chain=chain, mask=mask, compare=compare, value=value)
@@ -193,17 +215,15 @@ def build(plan=Floorplan()):
     x = columns[0]
     hh, height, width = plan.half_height, plan.height, plan.width
 
-    # rails, with a substrate tap in each VSS rail and a well tap on VDD
+    # rails, with a substrate tap in each VSS rail and a well tap on VDD, all under the
+    # mask latch because the chain strip comes too close to the rail for a tap beside it
     for y in (0, height):
         cell.rect("m1", 0, y - plan.rail // 2, width, y + plan.rail // 2)
     cell.rect("m1", 0, hh - plan.rail // 2, width, hh + plan.rail // 2)
-    tap_x = x["chain"]["right"]
+    tap_x = x["mask"]["supply"]
     lower.tap("psc", tap_x, 0)
-    lower.mcon(tap_x, 0)
     upper.tap("psc", tap_x, 0)
-    upper.mcon(tap_x, 0)
-    well_tap_x = x["mask"]["supply"]
-    lower.tap("nsc", well_tap_x, hh)
+    lower.tap("nsc", tap_x, hh)
     cell.rect("nwell", 0, plan.pmos_y - r.NWELL_PDIFF_ENCLOSURE, width,
               height - plan.pmos_y + r.NWELL_PDIFF_ENCLOSURE)
 

@@ -60,8 +60,8 @@ def chain(sheet, x, y, column, g_end, m_bracket):
     g, m = f"G{column}", f"M{column}"
     left, right = f"ML{column}L", f"ML{column}R"
 
-    match = sheet.fet(NFET, f"MMAT{column}", x, y, dict(D=left, G=g, S=right, B="VSS"), 0.84)
-    care = sheet.fet(NFET, f"MDC{column}", x + 270, y, dict(D=left, G=m, S=right, B="VSS"), 0.84, flip=True)
+    match = sheet.fet(NFET, f"MMAT{column}", x, y, dict(D=left, G=g, S=right, B="VSS"), 1.26)
+    care = sheet.fet(NFET, f"MDC{column}", x + 270, y, dict(D=left, G=m, S=right, B="VSS"), 1.26, flip=True)
     body(sheet, match, "VSS")
     body(sheet, care, "VSS", flip=True)
     sheet.wire(g, g_end, match["G"])
