@@ -2,7 +2,7 @@ from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import nand_pair
-from .chain_edge import KEEP_OUT, SHORT_END, contact_rows, draw_pull_down
+from .chain_edge import KEEP_OUT, POLY_PAD, SHORT_END, contact_rows, draw_pull_down, pull_down_columns
 from .latch import LENGTH, PITCH, gate, hstrap, strap
 
 NAME = "tcam_repeater"
@@ -22,7 +22,7 @@ def pull_up_fingers():
     return 2 if PULL_UP >= 2 * PRECHARGE else 1
 
 
-def columns():
+def columns(plan=nand_pair.Floorplan()):
     """Columns of the p strip, ML_L | PCHB | VDD | ML_L | G | ML_L | VDD | PCHB | ML_R.
     A pull-up too narrow for two fingers gets one, and the strip breaks after G."""
     fingers = pull_up_fingers()
@@ -48,7 +48,12 @@ def columns():
         x["supply_b"] = x["g_end"] + r.DIFF_SPACE + SHORT_END
         x["output_precharge"] = x["supply_b"] + PITCH // 2
     x["output"] = x["output_precharge"] + PITCH // 2
-    x["width"] = x["output"] + SHORT_END + KEEP_OUT
+
+    # below the strip, the inverter pull-down's gate keeps a poly space from the input
+    # precharge contact, and the output pull-down a diffusion space from the inverter
+    inverter_drain = x["input_precharge"] + POLY_PAD // 2 + r.POLY_SPACE + LENGTH // 2 + PITCH // 2
+    pull_down_node = inverter_drain + 2 * SHORT_END + r.DIFF_SPACE
+    x["width"] = max(x["output"] + SHORT_END + KEEP_OUT, pull_down_node - pull_down_columns(plan, 0)["node"])
     return x
 
 
@@ -94,15 +99,14 @@ def draw_pull_ups(pen, plan, x):
 def draw_column(pen, plan, x):
     """One repeater in the lower-half frame."""
     width = x["width"]
-    yn = plan.nmos_y
     rows = draw_pull_ups(pen, plan, x)
     p_row = plan.pmos_y + PRECHARGE // 2
 
     # output pull-down on the next pair's L column, its gates contacted from G
-    down = draw_pull_down(pen, plan, width, width - 2 * PITCH)
+    down = draw_pull_down(pen, plan, width, pull_down_columns(plan, width)["node"])
 
     # inverter pull-down: VSS | ML_L | G, as far right as the pull-down's diffusion allows
-    top = yn + nand_pair.CHAIN
+    top = plan.chain_top
     bottom = top - INVERTER_DOWN
     drain = min(x["g"], down["left"] - r.DIFF_SPACE - SHORT_END)
     inverter_gate = drain - PITCH // 2
@@ -141,7 +145,7 @@ def draw_column(pen, plan, x):
 
 
 def build(plan=nand_pair.Floorplan()):
-    x = columns()
+    x = columns(plan)
     cell = Cell(NAME)
     lower = Pen(cell)
     upper = Pen(cell, axis=plan.half_height)

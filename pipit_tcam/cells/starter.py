@@ -2,8 +2,8 @@ from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import nand_pair
-from .chain_edge import KEEP_OUT, LI_END, POLY_PAD, SHORT_END, draw_pull_down
-from .latch import HALF_LI, PITCH, gate, strap
+from .chain_edge import KEEP_OUT, LI_END, POLY_PAD, SHORT_END, draw_pull_down, pull_down_columns
+from .latch import CONTACT_OFFSET, HALF_LI, gate, strap
 
 NAME = "tcam_starter"
 PORTS = ["EVAL", "PCHB", "ML0", "ML1", "VDD", "VSS"]
@@ -12,11 +12,13 @@ M2 = 200
 
 # two pull-down fingers on the chain strip, ML | EVAL | VSS | EVAL | ML, and the precharge
 # device above them on the same columns, whose well enclosure sets the left edge
-WIDTH = 2 * PITCH + SHORT_END + r.NWELL_PDIFF_ENCLOSURE
+WIDTH = SHORT_END + r.NWELL_PDIFF_ENCLOSURE - pull_down_columns(nand_pair.Floorplan(), 0)["node"]
 
-# EVAL is contacted as far right as the keep-out allows, and PCHB one metal 2 space left of it
+# EVAL is contacted as far right as the keep-out allows, and PCHB one metal 2 space left of
+# it, or further left where its li would come too close to the precharge supply strap
 EVAL_X = WIDTH - KEEP_OUT - POLY_PAD // 2
-PCHB_X = EVAL_X - M2 // 2 - r.M2_SPACE - r.VIA2 // 2
+PCHB_X = min(EVAL_X - M2 // 2 - r.M2_SPACE - r.VIA2 // 2,
+             pull_down_columns(nand_pair.Floorplan(), WIDTH)["source"] - CONTACT_OFFSET)
 
 
 def tap_strap(pen, tap_x, x, y):
