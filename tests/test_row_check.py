@@ -242,3 +242,21 @@ def test_a_port_named_like_a_parameter_must_stand_early(tmp_path):
     check_port_positions(late[:-2] + ["vdd"], names)
     with pytest.raises(check.CheckError, match="100th"):
         check_port_positions(late, names)
+
+
+def test_slowest_repeater_in_either_order():
+    deck = check.decks(BLOCK)[0]
+    nodes = check.chain_nodes(BLOCK, 0)["a"]
+    entry, exit_ = nodes[BLOCK // 2], nodes[BLOCK // 2 + 1]
+    for slow, fast in ((0, 2), (2, 0)):
+        waves = synthetic(deck)
+        time = waves["time"]
+        for cycle, delay in ((slow, 0.12), (fast, 0.05)):
+            start = check.cycle_start(cycle) + check.EVAL_ON + check.EVAL_EDGE
+            for node, at in ((entry, start + 0.2), (exit_, start + 0.2 + delay)):
+                wave = waves[f"v(xdut.{node})"]
+                window = (time >= at * 1e-9) & (time < (check.cycle_start(cycle) + check.PRECHARGE_ON) * 1e-9)
+                wave[window] = 0.0
+        result = check.evaluate(waves, deck, BLOCK, VDD)
+        slowest = max(result.repeater_delays)
+        assert slowest[0] == pytest.approx(0.12e-9, abs=3e-12) and slowest[2] == slow

@@ -211,6 +211,7 @@ class DeckResult:
     errors: int = 0
     report: list = field(default_factory=list)
     match_delays: list = field(default_factory=list)
+    repeater_delays: list = field(default_factory=list)
     precharge_levels: list = field(default_factory=list)
     peak: float = 0.0
     energy: dict = field(default_factory=dict)
@@ -259,6 +260,12 @@ def evaluate(waves, deck, block, vdd, finals=None):
                     result.errors += 1
                 else:
                     result.match_delays.append((rise - fired, deck.name, index, column))
+                for side, nodes in chain_nodes(block, column).items():
+                    before, after = (vector(waves, f"v(xdut.{nodes[k]})") for k in (block // 2, block // 2 + 1))
+                    entered = crossing(time, before, vdd / 2, fired)
+                    left = crossing(time, after, vdd / 2, fired)
+                    if entered is not None and left is not None:
+                        result.repeater_delays.append((left - entered, deck.name, index, f"{side}{column}"))
 
     pchb = vector(waves, "v(pchb)")
     for index, key in enumerate(deck.keys):
@@ -473,8 +480,8 @@ def run_check(header, netlist, folder, vdd, block, corner=None):
         if deck.name == "a":
             energy = search_energy(waves, deck, block, vdd)
     delays = [delay for result in results for delay in result.match_delays]
-    if not delays:
-        raise CheckError("no full match resolved, so no match delay can be given")
+    if not delays or not any(result.repeater_delays for result in results):
+        raise CheckError("no full match resolved through the repeaters, so no delay can be given")
 
     hand = None
     if corner == HAND_CORNER:
@@ -527,6 +534,9 @@ def report(result):
     print(f"* lowest precharge: deck {lowest[1]} cycle {lowest[2]} node {lowest[3]}")
     print(f"row_errors = {sum(deck.errors for deck in result['results'])}")
     print(f"row_match_ns = {slowest[0] * 1e9:.4f}")
+    repeater = max(delay for deck in result["results"] for delay in deck.repeater_delays)
+    print(f"* slowest repeater: deck {repeater[1]} cycle {repeater[2]} block and column {repeater[3]}")
+    print(f"row_repeater_ns = {repeater[0] * 1e9:.4f}")
     print(f"row_precharge_ratio = {lowest[0]:.4f}")
     print(f"row_peak_v = {max(deck.peak for deck in result['results']):.4f}")
     print(f"row_energy_fj = {total * 1e15:.2f}")
