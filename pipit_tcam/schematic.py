@@ -97,9 +97,25 @@ class Sheet:
         self.points.append((x, y, net, f"port {net}"))
 
     def label(self, net, x, y, flip=False, rotation=0):
+        """A net label on a pin or wire end, for a port or a net that leaves the sheet."""
         self.objects.append(f"C {{devices/lab_pin.sym}} {x} {y} {rotation} {int(flip)} "
                             f"{{name={self._name('l')} lab={net}}}")
         self.points.append((x, y, net, f"label {net}"))
+
+    def name_net(self, net, x, y):
+        """Name an internal net that is wired anyway, so that benches can probe it: one
+        label per net, lying on one of the net's own wires, which joins nothing."""
+        if any(what == f"name {net}" for *_, what in self.points):
+            raise SchematicError(f"{net} is named twice")
+        if not any(wire[4] == net and self._on(x, y, wire) for wire in self.wires):
+            raise SchematicError(f"the name of {net} at {(x, y)} lies on none of its wires")
+        self.objects.append(f"C {{devices/lab_wire.sym}} {x} {y} 0 0 {{name={self._name('l')} lab={net}}}")
+        self.points.append((x, y, net, f"name {net}"))
+
+    @staticmethod
+    def _on(x, y, wire):
+        x0, y0, x1, y1, _ = wire
+        return min(x0, x1) <= x <= max(x0, x1) and min(y0, y1) <= y <= max(y0, y1)
 
     def text(self, words, x, y, size=0.4):
         self.objects.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -107,10 +123,7 @@ class Sheet:
     def check(self):
         """Every junction that xschem would make joins objects of one net, and every
         pin, port and label touches something of its own net."""
-        def on_wire(x, y, wire):
-            x0, y0, x1, y1, _ = wire
-            return min(x0, x1) <= x <= max(x0, x1) and min(y0, y1) <= y <= max(y0, y1)
-
+        on_wire = self._on
         ends = [(x, y, net, f"wire {net}") for x0, y0, x1, y1, net in self.wires for x, y in ((x0, y0), (x1, y1))]
         for x, y, net, what in self.points + ends:
             for wire in self.wires:

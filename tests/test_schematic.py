@@ -59,3 +59,12 @@ def test_xschem_reads_the_drawing_as_drawn(tmp_path):
     devices = sorted(line.split()[:5] for line in (tmp_path / "inv_test.spice").read_text().splitlines()
                      if line.startswith("XM"))
     assert devices == [["XMN", "Y", "A", "VSS", "VSS"], ["XMP", "Y", "A", "VDD", "VDD"]]
+
+
+def test_a_net_name_joins_nothing_and_is_given_once():
+    sheet = inverter()
+    sheet.name_net("Y", 120, 0)
+    with pytest.raises(SchematicError, match="named twice"):
+        sheet.name_net("Y", 150, 0)
+    with pytest.raises(SchematicError, match="none of its wires"):
+        inverter().name_net("Y", 60, 0)
