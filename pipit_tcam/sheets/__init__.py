@@ -4,7 +4,7 @@ import importlib
 
 # cell name: module that draws it, with draw() returning a Sheet and, where the symbol
 # is drawn too, symbol(folder)
-MODULES = {}
+MODULES = {"tcam_main_match": "main_match"}
 
 
 def drawings():
