@@ -1039,19 +1039,24 @@ C {devices/lab_pin.sym} -100 1760 0 0 {name=l112 lab=VSS}
 N -220 1590 -220 1610 {lab=NORD_series}
 N -220 1670 -220 1730 {lab=D1}
 N -220 1730 -100 1730 {lab=D1}
-N -260 1640 -280 1640 {lab=P1B}
-N -280 1640 -280 1760 {lab=P1B}
-N -280 1760 -260 1760 {lab=P1B}
-N -420 1700 -280 1700 {lab=P1B}
-C {devices/lab_wire.sym} -360 1700 0 0 {name=l113 lab=P1B}
-C {devices/lab_pin.sym} -260 1560 0 0 {name=l114 lab=P0}
-C {devices/lab_pin.sym} -60 1760 0 1 {name=l115 lab=P0}
+N -260 1640 -280 1640 {lab=P0}
+N -280 1640 -280 1760 {lab=P0}
+N -280 1760 -260 1760 {lab=P0}
+N -420 1700 -380 1700 {lab=P1B}
+N -380 1560 -380 1860 {lab=P1B}
+N -380 1560 -260 1560 {lab=P1B}
+N -380 1860 -30 1860 {lab=P1B}
+N -30 1860 -30 1760 {lab=P1B}
+N -30 1760 -60 1760 {lab=P1B}
+C {devices/lab_wire.sym} -380 1780 0 0 {name=l113 lab=P1B}
+N -320 1700 -280 1700 {lab=P0}
+C {devices/lab_pin.sym} -320 1700 0 0 {name=l114 lab=P0}
 N -580 1700 -480 1700 {lab=P1}
 N -220 1700 0 1700 {lab=D1}
 N -580 2500 -280 2500 {lab=ML0B}
 N -580 2560 -280 2560 {lab=ML1B}
 T {ML0B and ML1B run through the cell to the partial match} -580 2600 0 0 0.3 0.3 {}
 N -580 0 -480 0 {lab=VDD}
-C {devices/lab_pin.sym} -480 0 0 1 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} -480 0 0 1 {name=l115 lab=VDD}
 N -580 60 -480 60 {lab=VSS}
-C {devices/lab_pin.sym} -480 60 0 1 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} -480 60 0 1 {name=l116 lab=VSS}

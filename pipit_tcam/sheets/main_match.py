@@ -192,13 +192,21 @@ def clock(sheet, x, y, spines):
 
 
 def data_logic(sheet, x, y):
-    """D1 = P1 and not P0, the data of the column 1 flip-flop, leaving at (x + 220, y)."""
+    """D1 = P1 and not P0, the data of the column 1 flip-flop, leaving at (x + 220, y).
+    P1B drives the pMOS at VDD, as in the layout."""
     invert = inverter(sheet, "INVP1", x, y, "P1", "P1B", (INPUT_P, INPUT_N))
-    merge = nor(sheet, "NORD", x + 200, y, "P1B", "P0", "D1", (INPUT_P, INPUT_N))
-    sheet.wire("P1B", invert["output"], merge["first"])
-    sheet.name_net("P1B", invert["output"][0] + 60, y)
-    sheet.label("P0", *merge["second_p"])
-    sheet.label("P0", *merge["second_n"], flip=True)
+    merge = nor(sheet, "NORD", x + 200, y, "P0", "P1B", "D1", (INPUT_P, INPUT_N))
+    turn = invert["output"][0] + 40
+    below = y + 160
+    px, py = merge["second_p"]
+    nx, ny = merge["second_n"]
+    sheet.wire("P1B", invert["output"], (turn, y))
+    sheet.wire("P1B", (turn, py), (turn, below))
+    sheet.wire("P1B", (turn, py), (px, py))
+    sheet.wire("P1B", (turn, below), (nx + 30, below), (nx + 30, ny), (nx, ny))
+    sheet.name_net("P1B", turn, y + 80)
+    sheet.wire("P0", (merge["first"][0] - 40, y), merge["first"])
+    sheet.label("P0", merge["first"][0] - 40, y)
     return invert["input"], merge["output"]
 
 
