@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BUILD := build
-CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2
+CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2 tcam_main_match
 SCHEMATICS := $(CELLS)
 
 XSCHEM_TCL := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory

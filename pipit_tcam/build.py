@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from .cells import arrays, nand_pair, nor_cell
+from .cells import arrays, main_match, nand_pair, nor_cell
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -33,6 +33,7 @@ CELLS = {
     "tcam_nand_pair_2x2": arrays.nand_pair_array,
     "tcam_nor_cell": nor_cell.build,
     "tcam_nor_cell_2x2": nor_cell.build_array,
+    "tcam_main_match": main_match.build,
 }
 
 
