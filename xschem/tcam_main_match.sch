@@ -856,8 +856,8 @@ T {column 0} 0 180 0 0 0.5 0.5 {}
 T {column 1, D1 = P1 and not P0} -580 1280 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -60 0 0 {name=MINVC1P
 L=0.15
-W=0.84
-nf=1
+W=1.68
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -870,8 +870,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=MINVC1N
 L=0.15
-W=0.42
-nf=1
+W=0.84
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -892,8 +892,8 @@ N 1580 -60 1580 60 {lab=STB2}
 N 1580 60 1600 60 {lab=STB2}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -60 0 0 {name=MINVC2P
 L=0.15
-W=0.84
-nf=1
+W=1.68
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -906,8 +906,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1820 60 0 0 {name=MINVC2N
 L=0.15
-W=0.42
-nf=1
+W=0.84
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -11,7 +11,7 @@ PORTS = ["P0", "P1", "STB2", "CLR", "ML0B", "ML1B", "MLOUT0", "MLOUT1", "VDD", "
 
 # device widths, nm; every nMOS is N_WIDTH wide and every length is the minimum
 N_WIDTH = 420
-CLOCK_P = 840
+CLOCK_P, CLOCK_N, CLOCK_FINGERS = 1680, 840, 2
 INPUT_P = 840
 NOR_P = 840
 LOOP_P = 420
@@ -24,9 +24,11 @@ MLOUT_Y = 1900
 STRIP = 230
 
 BREAK = 2 * STRIP_END + r.DIFF_SPACE
-HALF_PAD = (r.LICON + 2 * r.POLY_LICON_ENCLOSURE) // 2
+PAD_SHORT = (r.LICON + 2 * r.POLY_LICON_ENCLOSURE) // 2
+PAD_LONG = (r.LICON + 2 * r.POLY_LICON_ENCLOSURE_END) // 2
 HALF_VIA1 = r.VIA1 // 2
 M1_PAD = r.MCON + 2 * r.M1_MCON_ENCLOSURE
+M1_PAD_LONG = r.MCON + 2 * r.M1_MCON_ENCLOSURE_END
 M2_LINE = 200
 
 # a gate contact beside a strapped contact column sits this far from the column
@@ -76,16 +78,15 @@ class Floorplan:
     def under(self):
         return (self.clock_low + self.clock_high) // 2
 
-    # every nMOS sits in one row, its contacts near the top, so that their local
+    # every nMOS sits in one row with its contacts near the top, so that their local
     # interconnect clears the clock-track vias below
     @property
-    def nmos_y(self):
-        return self.clock_high + HALF_CONTACT + r.LI_SPACE + HALF_CONTACT + r.LI_LICON_ENCLOSURE_END \
-            - N_WIDTH + r.DIFF_LICON_ENCLOSURE_END + HALF_CONTACT
+    def n_contact(self):
+        return self.clock_high + HALF_CONTACT + r.LI_SPACE + HALF_CONTACT + r.LI_LICON_ENCLOSURE_END
 
     @property
-    def n_contact(self):
-        return self.nmos_y + N_WIDTH - r.DIFF_LICON_ENCLOSURE_END - HALF_CONTACT
+    def nmos_y(self):
+        return self.n_contact + HALF_CONTACT + r.DIFF_LICON_ENCLOSURE_END - N_WIDTH
 
     @property
     def n_top(self):
@@ -122,8 +123,8 @@ class Floorplan:
 
     @property
     def branch(self):
-        low = self.n_top + r.POLY_ENDCAP + r.POLY_SPACE + HALF_PAD
-        high = self.pmos_y - r.POLY_ENDCAP - r.POLY_SPACE - HALF_PAD
+        low = self.n_top + r.POLY_ENDCAP + r.POLY_SPACE + PAD_LONG
+        high = self.pmos_y - r.POLY_ENDCAP - r.POLY_SPACE - PAD_LONG
         return (low + high) // 2 // 5 * 5
 
     # pass-gate pMOS gates are contacted above their diffusion and taken to metal 2
@@ -203,7 +204,7 @@ class Half:
             strap(self.pen, x, y, track)
             self.pen.mcon(x, track, m1_vertical=False)
 
-    def inverter(self, supply, output, p_width, contact=None):
+    def inverter(self, supply, output, p_width):
         """SUP | gate | OUT, with the gate contact moved toward the supply column."""
         side = 1 if output > supply else -1
         self.strip(min(supply, output), max(supply, output), p_width)
@@ -248,8 +249,8 @@ class Half:
 
     def pass_gates(self, first, p_width=PASS_P):
         """Two transmission gates on one strip, IN | G1 | MID | G2 | OUT, with their nMOS
-        and pMOS gates drawn apart: the nMOS gates are contacted below the nMOS, the pMOS
-        gates above the pMOS, the right-hand gate's contacts 50 nm off its gate."""
+        and pMOS gates drawn apart: the nMOS gates are contacted below the nMOS and the
+        pMOS gates above the pMOS, where they are taken up to metal 2."""
         plan, pen = self.plan, self.pen
         cols = columns(first, 3)
         self.strip(cols[0], cols[-1], p_width)
@@ -257,13 +258,12 @@ class Half:
             self.contacts(x, p_width)
             self.link(x)
         gates = [cols[0] + PITCH // 2, cols[1] + PITCH // 2]
+        # the second gate's contacts sit off the gate, so that the two poly pads and the
+        # metal 2 lines above them keep their spacing
         places = [gates[0], gates[1] + 50]
         for x_gate, x_contact in zip(gates, places):
             gate(pen, x_gate, plan.under, plan.n_top + r.POLY_ENDCAP)
             gate(pen, x_gate, plan.pmos_y - r.POLY_ENDCAP, plan.over)
-            if x_contact != x_gate:
-                pen.rect("poly", x_gate, plan.under - HALF_PAD, x_contact, plan.under + HALF_PAD)
-                pen.rect("poly", x_gate, plan.over - HALF_PAD, x_contact, plan.over + HALF_PAD)
             pen.poly_contact(x_contact, plan.under, poly_wide=False)
             pen.poly_contact(x_contact, plan.over, poly_wide=False)
             strap(pen, x_contact, plan.over, plan.stack)
@@ -296,9 +296,8 @@ def place(plan):
     first = plan.margin + STRIP_END
     upper_inverter = columns(first, 2)
     upper_nor = columns(upper_inverter[-1] + BREAK, 3)
-    lower_first = columns(first, 2)
-    lower_second = columns(lower_first[-1] + BREAK, 2)
-    start = max(upper_nor[-1], lower_second[-1]) + BREAK
+    clock = columns(first, 2 * CLOCK_FINGERS + 1)
+    start = max(upper_nor[-1], clock[-1]) + BREAK
     nor_m = columns(start, 3)
     master = columns(nor_m[-1] + BREAK, 3)
     slave = columns(master[-1] + BREAK, 4)
@@ -307,14 +306,13 @@ def place(plan):
     drive = columns(loop[-1] + BREAK, 2)
     # the pair's chain column reaches STRIP_END into the cell at its right edge
     width = drive[-1] + STRIP_END + r.DIFF_SPACE + STRIP_END
-    front = dict(upper_inverter=upper_inverter, upper_nor=upper_nor, lower_first=lower_first,
-                 lower_second=lower_second)
+    front = dict(upper_inverter=upper_inverter, upper_nor=upper_nor, clock=clock)
     core = dict(nor_m=nor_m, master=master, slave=slave, nor_s=nor_s, loop=loop, drive=drive)
     return Columns(front, core, width)
 
 
 def track(pen, y, x0, x1):
-    pen.rect("m1", min(x0, x1) - M1_PAD // 2 - 30, y - M1_PAD // 2, max(x0, x1) + M1_PAD // 2 + 30, y + M1_PAD // 2)
+    pen.rect("m1", min(x0, x1) - M1_PAD_LONG // 2, y - M1_PAD // 2, max(x0, x1) + M1_PAD_LONG // 2, y + M1_PAD // 2)
 
 
 def flip_flop(half, core):
@@ -376,7 +374,7 @@ def flip_flop(half, core):
     # OUTS drives MLOUT from S3, by a branch back to the INVS output
     j = core["drive"]
     outs, _ = half.inverter(j[0], j[1], OUTPUT_P)
-    reach = invs + LENGTH // 2 + r.POLY_SPACE + HALF_PAD
+    reach = invs + LENGTH // 2 + r.POLY_SPACE + PAD_SHORT
     half.branch(outs, reach)
     pen.rect("li", i[1], plan.branch - HALF_CONTACT - r.LI_LICON_ENCLOSURE_END, reach,
              plan.branch + HALF_CONTACT + r.LI_LICON_ENCLOSURE_END)
@@ -387,30 +385,52 @@ def flip_flop(half, core):
 
 
 def clock_front(half, front, core_lines):
-    """INVC1: STB2 to CKB, and INVC2: CKB to CK, with the clock tracks they feed."""
+    """INVC1: STB2 to CKB, and INVC2: CKB to CK, two fingers each on one strip,
+    SUP | STB2 | CKB | STB2 | SUP | CKB | CK | CKB | SUP, with the clock tracks they feed.
+    The fingers of each inverter meet in poly below the nMOS."""
     plan, pen = half.plan, half.pen
     low = plan.tracks[0]
-    first, second = front["lower_first"], front["lower_second"]
-    _, stb2 = half.inverter(first[0], first[1], CLOCK_P)
+    c = front["clock"]
+    p_width = CLOCK_P // CLOCK_FINGERS
+    half.strip(c[0], c[-1], p_width)
+    for x in c:
+        half.contacts(x, p_width)
+    for x in c[::2]:
+        half.vss(x)
+        half.vdd(x)
+    for x in c[1::2]:
+        half.link(x)
+    gates = [x + PITCH // 2 for x in c[:-1]]
+    for x in gates:
+        half.full_gate(x, p_width)
+    bottom = plan.under - LENGTH // 2
+    for first, second in (gates[0:2], gates[2:4]):
+        pen.rect("poly", first - LENGTH // 2, bottom, second + LENGTH // 2, plan.under + LENGTH // 2)
+        for x in (first, second):
+            gate(pen, x, bottom, plan.nmos_y)
+
+    # STB2 from its line to the first finger, moved toward the supply column
+    stb2 = c[1] - CLEAR
     half.gate_contact(stb2, plan.gate_low, low)
     pen.via1(stb2, plan.via_rows[0], vertical=False)
-    strap(pen, first[1], plan.clock_low, plan.n_contact)
-    pen.mcon(first[1], plan.clock_low, m1_vertical=False)
 
-    x_gate, _ = half.inverter(second[0], second[1], CLOCK_P)
-    below = second[0] + CLEAR
-    gate(pen, x_gate, plan.under, plan.nmos_y)
-    pen.poly_contact(below, plan.under, poly_wide=False)
-    half.to_clock(below, plan.clock_low)
-    pen.mcon(second[1], low, m1_vertical=False)
+    # CKB down to its track and back up to INVC2 through a contact under CK
+    strap(pen, c[1], plan.clock_low, plan.n_contact)
+    pen.mcon(c[1], plan.clock_low, m1_vertical=False)
+    pen.poly_contact(c[3], plan.under, poly_wide=False)
+    pen.rect("poly", gates[2] - LENGTH // 2, bottom, gates[3] + LENGTH // 2, plan.under + PAD_LONG)
+    half.to_clock(c[3], plan.clock_low)
+
+    # CK from its column to the high track through metal 2
+    pen.mcon(c[3], low, m1_vertical=False)
     for y in (plan.via_rows[0], plan.clock_high):
-        pen.via1(second[1], y, vertical=False)
-    pen.rect("m2", second[1] - M2_LINE // 2, plan.clock_high, second[1] + M2_LINE // 2, plan.via_rows[0])
+        pen.via1(c[3], y, vertical=False)
+    pen.rect("m2", c[3] - M2_LINE // 2, plan.clock_high, c[3] + M2_LINE // 2, plan.via_rows[0])
 
     right = max(core_lines["ckb"] + core_lines["ck"])
-    track(pen, plan.clock_low, first[1], right)
-    track(pen, plan.clock_high, second[1], right)
-    return dict(stb2=stb2, ck_stub=second[1])
+    track(pen, plan.clock_low, c[1], right)
+    track(pen, plan.clock_high, c[3], right)
+    return dict(stb2=stb2, ck_stub=c[3])
 
 
 def data_front(half, front, d_column):
@@ -481,9 +501,9 @@ def build(plan=None):
         lower.pen.tap("nsc", x, half)
     cell.rect("nwell", 0, plan.well[0], width, plan.well[1])
 
-    # chain ends B and the match outputs run to the right edge; the outputs start one
-    # area's length in, which takes them back past their vias
-    mlout_start = width - (r.M3_AREA // r.M3_WIDTH + 200) // 5 * 5
+    # chain ends B and the match outputs run to the right edge; the outputs start a
+    # pitch before their vias to meet the metal 3 area rule
+    mlout_start = lines["mlout"] - PITCH
     strip = STRIP // 2
     for y in (plan.chain_y, height - plan.chain_y):
         cell.rect("m1", 0, y - strip, width, y + strip)

@@ -3,7 +3,7 @@ from ..schematic import FET_PINS, FET_TEMPLATE, Sheet, write_symbol
 NAME = "tcam_main_match"
 
 # device widths, um; every length is 0.15
-CLOCK_P, CLOCK_N = 0.84, 0.42
+CLOCK_P, CLOCK_N, CLOCK_FINGERS = 1.68, 0.84, 2
 INPUT_P, INPUT_N = 0.84, 0.42
 NOR_P, NOR_N = 0.84, 0.42
 LOOP_P, LOOP_N = 0.42, 0.42
@@ -42,15 +42,15 @@ def supplies(sheet, pins, supply, flip, source=True):
     sheet.label(supply, *pins["B"], flip=not flip)
 
 
-def inverter(sheet, name, x, y, source, output, widths, facing_left=False):
+def inverter(sheet, name, x, y, source, output, widths, facing_left=False, fingers=1):
     """pMOS above nMOS; the input joins at (x -+ 40, y) and the output leaves at
     (x +- 20, y)."""
     side = -1 if facing_left else 1
     wp, wn = widths
     up = sheet.fet("pfet_01v8", f"M{name}P", x, y - 60, dict(D=output, G=source, S="VDD", B="VDD"), wp,
-                   flip=facing_left)
+                   fingers=fingers, flip=facing_left)
     down = sheet.fet("nfet_01v8", f"M{name}N", x, y + 60, dict(D=output, G=source, S="VSS", B="VSS"), wn,
-                     flip=facing_left)
+                     fingers=fingers, flip=facing_left)
     supplies(sheet, up, "VDD", facing_left)
     supplies(sheet, down, "VSS", facing_left)
     sheet.wire(output, up["D"], down["D"])
@@ -180,8 +180,8 @@ def flip_flop(sheet, index, x, y, data, spines):
 
 def clock(sheet, x, y, spines):
     """STB2 through two inverters to CKB and CK, which run right to their spines."""
-    first = inverter(sheet, "INVC1", x, y, "STB2", "CKB", (CLOCK_P, CLOCK_N))
-    second = inverter(sheet, "INVC2", x + 200, y, "CKB", "CK", (CLOCK_P, CLOCK_N))
+    first = inverter(sheet, "INVC1", x, y, "STB2", "CKB", (CLOCK_P, CLOCK_N), fingers=CLOCK_FINGERS)
+    second = inverter(sheet, "INVC2", x + 200, y, "CKB", "CK", (CLOCK_P, CLOCK_N), fingers=CLOCK_FINGERS)
     sheet.wire("CKB", first["output"], second["input"])
     branch = (first["output"][0] + 60, y)
     sheet.wire("CKB", branch, (branch[0], y - 140), (spines["CKB"], y - 140))
