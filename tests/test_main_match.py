@@ -109,3 +109,19 @@ def test_right_edge_holds_only_the_interface(cell):
 def test_every_layer_has_a_magic_name(cell):
     from pipit_tcam.layout import magic
     assert {layer for layer, _ in cell.shapes} <= set(magic.LAYER_NAMES)
+
+
+def test_rail_vias_meet_when_rows_stack(cell):
+    # a row's top VSS rail is the next row's bottom one, and both halves reach the VDD
+    # rail, so their rail vias either coincide or keep the via spacing
+    plan = nand_pair.Floorplan()
+    spacing = 170 + 190
+
+    def centres(y):
+        return {(box.x0 + box.x1) // 2 for layer, box in cell.shapes
+                if layer == "mcon" and box.y0 < y < box.y1}
+
+    for group in (centres(0) | centres(plan.height), centres(plan.half_height)):
+        for a in group:
+            for b in group:
+                assert a == b or abs(a - b) >= spacing, (a, b)

@@ -181,13 +181,19 @@ class Half:
             return [plan.p_contact]
         return [plan.p_contact, plan.p_contact + PASS_P]
 
-    def vss(self, x):
+    def vss(self, x, via=None):
         strap(self.pen, x, 0, self.plan.n_contact)
-        self.pen.mcon(x, 0)
+        self.rail_via(x, 0, via)
 
-    def vdd(self, x):
+    def vdd(self, x, via=None):
         strap(self.pen, x, self.plan.p_contact, self.plan.half)
-        self.pen.mcon(x, self.plan.half)
+        self.rail_via(x, self.plan.half, via)
+
+    def rail_via(self, x, y, via):
+        if via is not None and via != x:
+            hstrap(self.pen, y, x, via)
+            x = via
+        self.pen.mcon(x, y)
 
     def link(self, x):
         strap(self.pen, x, self.plan.n_contact, self.plan.p_contact)
@@ -384,6 +390,13 @@ def flip_flop(half, core):
                 d=m[2], mlout=j[1], clocks=(min(m_places), max(g_places)))
 
 
+def aligned(x, others):
+    """Where the rail via of a supply column at x goes: onto a via of the other half
+    that would otherwise overlap it, or at x."""
+    near = [other for other in others if abs(other - x) < r.MCON + r.MCON_SPACE]
+    return near[0] if near else x
+
+
 def clock_front(half, front, core_lines):
     """INVC1: STB2 to CKB, and INVC2: CKB to CK, two fingers each on one strip,
     SUP | STB2 | CKB | STB2 | SUP | CKB | CK | CKB | SUP, with the clock tracks they feed.
@@ -395,9 +408,11 @@ def clock_front(half, front, core_lines):
     half.strip(c[0], c[-1], p_width)
     for x in c:
         half.contacts(x, p_width)
+    # rail vias meet those of the data front, which the next row up sees on this VSS rail
+    inverter, nor_columns = front["upper_inverter"], front["upper_nor"]
     for x in c[::2]:
-        half.vss(x)
-        half.vdd(x)
+        half.vss(x, aligned(x, [inverter[0], nor_columns[0], nor_columns[2]]))
+        half.vdd(x, aligned(x, [inverter[0], nor_columns[0]]))
     for x in c[1::2]:
         half.link(x)
     gates = [x + PITCH // 2 for x in c[:-1]]
