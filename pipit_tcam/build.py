@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from .cells import arrays, nand_pair, nor_cell, partial_match, repeater, starter
+from .cells import arrays, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -36,6 +36,9 @@ CELLS = {
     "tcam_starter": starter.build,
     "tcam_repeater": repeater.build,
     "tcam_partial_match": partial_match.build,
+    "tcam_main_match": main_match.build,
+    "tcam_nand_row6": lambda: row.build(6),
+    "tcam_nand_row8": lambda: row.build(8),
 }
 
 

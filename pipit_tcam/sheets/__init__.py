@@ -12,6 +12,9 @@ MODULES = {
     "tcam_starter": "starter",
     "tcam_repeater": "repeater",
     "tcam_partial_match": "partial_match",
+    "tcam_main_match": "main_match",
+    "tcam_nand_row6": ("row", {"block": 6}),
+    "tcam_nand_row8": ("row", {"block": 8}),
 }
 
 

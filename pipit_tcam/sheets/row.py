@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from ..model.rows import bit_of_cell, row_name
@@ -6,7 +7,9 @@ from ..schematic import Sheet, symbol_pins, write_symbol
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 GAP = 240
 JOG = 30
+PORT_ROWS = 12
 LINES = ("SL", "SLB", "BLV", "BLVB", "BLM", "BLMB")
+CHAIN_NET = re.compile(r"^ML[01][AB]")
 
 
 def chain(block, column, side):
@@ -84,7 +87,7 @@ def draw(block):
     sheet = Sheet(row_name(block), "pipit_tcam.sheets.row")
     row = placements(block)
     pins = {cell: symbol_pins(SYMBOLS / f"{cell}.sym") for cell in {cell for _, cell, _, _ in row}}
-    internal = {net for _, _, nets, _ in row for net in nets.values() if net.startswith("ML") or net in ("P0", "P1")}
+    internal = {net for _, _, nets, _ in row for net in nets.values() if CHAIN_NET.match(net) or net in ("P0", "P1")}
 
     # instances left to right, each clear of the last by GAP
     x, placed = 0, []
@@ -94,20 +97,46 @@ def draw(block):
         placed.append((name, sheet.instance(f"{cell}.sym", name, x, 0, pins[cell], nets, flip=flipped), nets))
         x += max(offsets) + GAP
 
-    # internal nets wired between neighbours, every other pin labelled with its port
-    named = set()
-    for (_, left, left_nets), (_, right, right_nets) in zip(placed, placed[1:]):
-        joins = [(net, left[pin], right[other]) for pin, net in left_nets.items() if net in internal
-                 for other, also in right_nets.items() if also == net]
-        for slot, (net, start, end) in enumerate(sorted(joins, key=lambda join: join[1][1])):
+    # internal nets: facing pins of neighbours in a Z through the gap between them; a
+    # pin on the far side of its neighbour (the main match's feed-through) over the top
+    def side(where, point):
+        xs = [px for px, _ in where.values()]
+        return "right" if point[0] == max(xs) else "left" if point[0] == min(xs) else "other"
+
+    named, corners, done = set(), {}, set()
+    for index, ((_, left, left_nets), (_, right, right_nets)) in enumerate(zip(placed, placed[1:])):
+        joins = [(net, left[pin], right[other], pin, other) for pin, net in left_nets.items() if net in internal
+                 for other, also in right_nets.items() if also == net
+                 and side(left, left[pin]) == "right" and side(right, right[other]) == "left"]
+        for slot, (net, start, end, pin, other) in enumerate(sorted(joins, key=lambda join: join[1][1])):
             middle = start[0] + JOG * (slot + 1)
             if start[1] == end[1]:
                 sheet.wire(net, start, end)
             else:
                 sheet.wire(net, start, (middle, start[1]), (middle, end[1]), end)
+            corners[(net, index)] = (middle, start[1])
+            done |= {(index, pin), (index + 1, other)}
             if net not in named:
                 sheet.name_net(net, middle, start[1])
                 named.add(net)
+    top = min(py for _, where, _ in placed for _, py in where.values()) - 4 * JOG
+    for index, ((_, left, left_nets), (_, right, right_nets)) in enumerate(zip(placed, placed[1:])):
+        overs = [(net, left[pin], pin, other) for pin, net in left_nets.items() if net in internal
+                 for other, also in right_nets.items() if also == net
+                 and side(left, left[pin]) == "right" and side(right, right[other]) == "right"]
+        for slot, (net, start, pin, other) in enumerate(sorted(overs, key=lambda over: over[1][1])):
+            if (net, index + 1) not in corners:
+                raise ValueError(f"{net} passes over {placed[index + 1][0]} to nothing")
+            landing = corners[(net, index + 1)]
+            stub = start[0] + JOG // 3 * (slot + 1)
+            track = top - JOG * (slot + 1)
+            sheet.wire(net, start, (stub, start[1]), (stub, track), (landing[0], track), landing)
+            done |= {(index, pin), (index + 1, other)}
+    for index, (name, where, nets) in enumerate(placed):
+        for pin, net in nets.items():
+            if net in internal and (index, pin) not in done:
+                raise ValueError(f"{name}.{pin} ({net}) is left unwired")
+
     for _, where, nets in placed:
         for pin, net in nets.items():
             if net in internal:
@@ -122,12 +151,13 @@ def draw(block):
             else:
                 sheet.label(net, px, py, flip=px > centre_x)
 
-    # ports, in a column at the left of the sheet
+    # ports, in columns of PORT_ROWS at the left of the row
     for index, port in enumerate(ports(block)):
-        y = -400 - 30 * len(ports(block)) + 30 * index
-        sheet.port(port, -400, y, direction(port))
-        sheet.wire(port, (-400, y), (-360, y))
-        sheet.label(port, -360, y, flip=True)
+        column, line = divmod(index, PORT_ROWS)
+        x, y = -400 - 200 * (len(ports(block)) // PORT_ROWS - column), -30 * (PORT_ROWS - 1) // 2 + 30 * line
+        sheet.port(port, x, y, direction(port))
+        sheet.wire(port, (x, y), (x + 40, y))
+        sheet.label(port, x + 40, y, flip=True)
     missing = internal - named
     if missing:
         raise ValueError(f"internal nets left unwired: {sorted(missing)}")
