@@ -32,7 +32,7 @@ def synthetic(deck, block=BLOCK, delays=None, ends=None, peaks=None, outputs=Non
     for index, key in enumerate(deck.keys):
         start = check.cycle_start(index)
         expected = check.expected_outputs(deck.words, key)
-        at = start + (check.STROBE_OFF if key == check.CLEAR else check.STROBE_ON) + 0.05
+        at = start + check.STROBE_ON + (check.STROBE_WIDTH if key == check.CLEAR else 0) + 0.05
         for column in (0, 1):
             mlout[column].append((at, expected[column]))
             if key != check.CLEAR and check.matches(deck.words[column], key):
@@ -260,3 +260,14 @@ def test_slowest_repeater_in_either_order():
         result = check.evaluate(waves, deck, BLOCK, VDD)
         slowest = max(result.repeater_delays)
         assert slowest[0] == pytest.approx(0.12e-9, abs=3e-12) and slowest[2] == slow
+
+
+def test_the_strobe_widens_at_the_slow_corner():
+    assert check.strobe_width("ss") > check.strobe_width("tt") > check.strobe_width("ff")
+    assert check.strobe_width("sf") == check.strobe_width(None) == check.STROBE_WIDTH
+    deck = check.decks(BLOCK)[2]
+    waves = check.control_waves(deck, BLOCK, check.strobe_width("ss"))
+    rise, fall = waves["stb2"][0][0], waves["stb2"][1][0]
+    assert fall - rise == pytest.approx(0.35)
+    start = check.cycle_start(0)
+    assert fall - start < check.EVAL_OFF < check.PRECHARGE_ON

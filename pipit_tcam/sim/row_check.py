@@ -22,7 +22,12 @@ from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
 PERIOD = 3.5
-SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, STROBE_OFF, EVAL_OFF, PRECHARGE_ON = 0.1, 0.4, 0.7, 2.4, 2.6, 2.6, 2.9
+SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, EVAL_OFF, PRECHARGE_ON = 0.1, 0.4, 0.7, 2.4, 2.8, 3.0
+
+# the strobe comes from an edge detector whose delay chain slows with the process, and the
+# main match needs at least 0.28 ns of it at ss (doc/cells.rst)
+STROBE_WIDTHS = {"ss": 0.35, "ff": 0.2}
+STROBE_WIDTH = 0.25
 EDGE, STROBE_EDGE = 0.1, 0.05
 
 # the bank's precharge and evaluate drivers load every row, so their edges are slow; a
@@ -112,8 +117,12 @@ def cycle_start(index):
     return WARM_UP + index * PERIOD
 
 
-def control_waves(deck, block):
-    """Events (ns, level) of every driven input of one deck."""
+def strobe_width(process):
+    return STROBE_WIDTHS.get(process, STROBE_WIDTH)
+
+
+def control_waves(deck, block, width=STROBE_WIDTH):
+    """Events (ns, level) of every driven input of one deck, with strobes `width` ns long."""
     searches = {f"sl_b{bit}": [] for bit in range(2 * block)}
     searches.update({f"slb_b{bit}": [] for bit in range(2 * block)})
     pchb, evaluate, strobe, clear = [], [], [], [(0.0, 1), (CLEAR_END, 0)]
@@ -121,14 +130,14 @@ def control_waves(deck, block):
         start = cycle_start(index)
         if key == CLEAR:
             # a bank that is not enabled keeps its precharge and only clears its outputs
-            clear += [(start + EVAL_ON, 1), (start + STROBE_OFF, 0)]
+            clear += [(start + EVAL_ON, 1), (start + STROBE_ON + width, 0)]
             continue
         for bit, value in enumerate(key):
             rising = f"sl_b{bit}" if value == "1" else f"slb_b{bit}"
             searches[rising] += [(start + SEARCH_ON, 1), (start + EVAL_OFF, 0)]
         pchb += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
         evaluate += [(start + EVAL_ON, 1), (start + EVAL_OFF, 0)]
-        strobe += [(start + STROBE_ON, 1), (start + STROBE_OFF, 0)]
+        strobe += [(start + STROBE_ON, 1), (start + STROBE_ON + width, 0)]
     return dict(searches=searches, pchb=pchb, eval=evaluate, stb2=strobe, clr=clear)
 
 
@@ -167,8 +176,8 @@ def initial_conditions(block, words):
     return [f".ic v(xdut.{net})={{{level}*vdd}}" for net, level in stored_levels(block, words).items()]
 
 
-def search_deck(header, netlist, ports, block, deck):
-    waves = control_waves(deck, block)
+def search_deck(header, netlist, ports, block, deck, width=STROBE_WIDTH):
+    waves = control_waves(deck, block, width)
     lines = [f"* search check of {row_name(block)}, deck {deck.name}"] + circuit(header, netlist, ports, block)
     for name, events in waves["searches"].items():
         lines.append(f"v{name} {name} 0 {step_wave(events, EDGE)}")
@@ -462,7 +471,7 @@ def line_capacitance(raw_path):
 HAND_CORNER = "tt"
 
 
-def run_check(header, netlist, folder, vdd, block, corner=None):
+def run_check(header, netlist, folder, vdd, block, corner=None, process=None):
     if block not in BLOCKS:
         raise CheckError(f"no row with {block} cells in a block")
     cell = row_name(block)
@@ -473,7 +482,8 @@ def run_check(header, netlist, folder, vdd, block, corner=None):
 
     results, energy = [], None
     for deck in decks(block):
-        log = spice.run(search_deck(header, netlist, ports, block, deck), folder, f"deck_{deck.name}")
+        log = spice.run(search_deck(header, netlist, ports, block, deck, strobe_width(process)), folder,
+                        f"deck_{deck.name}")
         waves = spice.read_raw(folder / f"deck_{deck.name}.raw")
         finals = final_levels(log.read_text(errors="replace"), stored_levels(block, deck.words))
         results.append(evaluate(waves, deck, block, vdd, finals))
@@ -561,6 +571,8 @@ def arguments(parser):
     parser.add_argument("--block", type=int, required=True, help="cells in each half word (6 or 8)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="the corner run, which decides whether the hand estimates are made")
+    parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"),
+                        help="the process corner, which sets the strobe width")
 
 
 def main(argv=None):
