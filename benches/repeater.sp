@@ -1,13 +1,6 @@
 * delay of the match-line repeater into the next half block of the extra bank
 * the input falls through the last pair of the half block before it, whose own input
-* is pulled low by a step; the output drives four matching pairs and a partial match.
-* a fan-out-of-4 inverter chain beside it gives the delay of one gate stage (fo4_ns),
-* the unit in which the repeater's share of the chain budget is set
-
-.subckt fo4_inverter a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-.ends
+* is pulled low by a step; the output drives four matching pairs and a partial match
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,27 +22,6 @@ xload1 wl wl pchb sl slb bl bl bl bl n0a n0b n1a n1b vdd vss tcam_nand_pair
 xload2 wl wl pchb sl slb bl bl bl bl n0b n0c n1b n1c vdd vss tcam_nand_pair
 xload3 wl wl pchb sl slb bl bl bl bl n0c end0 n1c end1 vdd vss tcam_nand_pair
 xend pchb end0 end1 other0 other1 p0 p1 vdd vss tcam_partial_match
-
-vfo4 fo4_in 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0)
-xshape fo4_in a vdd vss fo4_inverter
-xa1 a b vdd vss fo4_inverter
-xa2 a b2 vdd vss fo4_inverter
-xa3 a b3 vdd vss fo4_inverter
-xa4 a b4 vdd vss fo4_inverter
-xb1 b c vdd vss fo4_inverter
-xb2 b c2 vdd vss fo4_inverter
-xb3 b c3 vdd vss fo4_inverter
-xb4 b c4 vdd vss fo4_inverter
-xc1 c d1 vdd vss fo4_inverter
-xc2 c d2 vdd vss fo4_inverter
-xc3 c d3 vdd vss fo4_inverter
-xc4 c d4 vdd vss fo4_inverter
-xl2 c2 e2 vdd vss fo4_inverter
-xl3 c3 e3 vdd vss fo4_inverter
-xl4 c4 e4 vdd vss fo4_inverter
-xm2 b2 f2 vdd vss fo4_inverter
-xm3 b3 f3 vdd vss fo4_inverter
-xm4 b4 f4 vdd vss fo4_inverter
 
 * every pair stores 1 in both columns, so both chains conduct once SL rises
 .ic v(xprev.v0)={vdd} v(xprev.vb0)=0 v(xprev.m0)=0 v(xprev.mb0)={vdd}
@@ -77,14 +49,8 @@ if delay0 > delay1
 else
   let repeater_delay_ns = delay1
 end
-meas tran b_rise when v(b)=$&half rise=1
-meas tran c_fall when v(c)=$&half fall=1
-meas tran b_fall when v(b)=$&half fall=1
-meas tran c_rise when v(c)=$&half rise=1
-let fo4_ns = ((c_fall - b_rise) + (c_rise - b_fall)) / 2 * 1e9
 print delay0 delay1
 print repeater_delay_ns
-print fo4_ns
 .endc
 
 .end

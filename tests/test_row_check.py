@@ -262,12 +262,25 @@ def test_slowest_repeater_in_either_order():
         assert slowest[0] == pytest.approx(0.12e-9, abs=3e-12) and slowest[2] == slow
 
 
-def test_the_strobe_widens_at_the_slow_corner():
-    assert check.strobe_width("ss") > check.strobe_width("tt") > check.strobe_width("ff")
-    assert check.strobe_width("sf") == check.strobe_width(None) == check.STROBE_WIDTH
+def test_the_strobe_follows_the_gate_delay_and_fits_the_cycle():
+    assert check.strobe_width(0.103) == pytest.approx(3.5 * 0.103)
+    assert check.strobe_width(0.103) > check.strobe_width(0.070) > check.strobe_width(0.052)
+    with pytest.raises(check.CheckError, match="does not fit"):
+        check.strobe_width(0.15)
+    with pytest.raises(check.CheckError):
+        check.strobe_width(0.0)
     deck = check.decks(BLOCK)[2]
-    waves = check.control_waves(deck, BLOCK, check.strobe_width("ss"))
+    waves = check.control_waves(deck, BLOCK, check.strobe_width(0.103))
     rise, fall = waves["stb2"][0][0], waves["stb2"][1][0]
-    assert fall - rise == pytest.approx(0.35)
     start = check.cycle_start(0)
+    assert fall - rise == pytest.approx(0.3605)
     assert fall - start < check.EVAL_OFF < check.PRECHARGE_ON
+
+
+def test_the_gate_delay_is_read_or_fails():
+    from pipit_tcam.sim.bench import printed_value
+    assert printed_value("fo4_ns = 1.032705e-01\n", "fo4_ns") == pytest.approx(0.1032705)
+    with pytest.raises(check.CheckError):
+        printed_value("fo4_ns = nan(ind)\n", "fo4_ns")
+    with pytest.raises(check.CheckError):
+        printed_value("nothing here\n", "fo4_ns")

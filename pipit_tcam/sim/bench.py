@@ -44,6 +44,48 @@ def check_port_positions(ports, parameters, limit=99):
             raise CheckError(f"port {port} stands {index + 1}th, where ngspice drops a name that a .param shares")
 
 
+def fo4_deck(header):
+    """A chain of inverters (pfet 0.84 um over nfet 0.42 um) in which the middle stage
+    drives four copies of itself; prints the mean of its rise and fall delays."""
+    lines = ["* fan-out-of-4 inverter delay", f".include {header}",
+             ".subckt fo4_inverter a y vdd vss",
+             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", ".ends",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "vin in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)",
+             "xshape in a vdd vss fo4_inverter"]
+    for stage, (source, target) in enumerate((("a", "b"), ("b", "c"), ("c", "d"))):
+        for copy in range(4):
+            name = target if copy == 0 else f"{target}{copy}"
+            lines.append(f"x{target}{copy} {source} {name} vdd vss fo4_inverter")
+            if stage < 2 and copy:
+                lines.append(f"x{target}{copy}load {name} {name}_load vdd vss fo4_inverter")
+    lines += [".control", "tran 1p 5n", "let half = 0.5 * v(vdd)[0]",
+              "meas tran b_rise when v(b)=$&half rise=1", "meas tran c_fall when v(c)=$&half fall=1",
+              "meas tran b_fall when v(b)=$&half fall=1", "meas tran c_rise when v(c)=$&half rise=1",
+              "let fo4_ns = ((c_fall - b_rise) + (c_rise - b_fall)) / 2 * 1e9", "print fo4_ns", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed_value(log_text, name):
+    for line in log_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise CheckError(f"no readable {name} in the log")
+
+
+def gate_delay(header, folder):
+    """Fan-out-of-4 inverter delay at the corner of `header`, ns."""
+    log = spice.run(fo4_deck(header), Path(folder) / "fo4", "fo4")
+    value = printed_value(log.read_text(errors="replace"), "fo4_ns")
+    if not 0 < value < 10:
+        raise CheckError(f"fan-out-of-4 delay of {value} ns is not a delay")
+    return value
+
+
 def switching_resistance(header, width, length, folder, vdd):
     folder = Path(folder) / f"device_{width}_{length}"
     spice.run(resistance_deck(header, width, length), folder, "resistance")

@@ -16,17 +16,17 @@ from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
-from .bench import (RAMP, CheckError, check_port_positions, command, extracted_netlist, parameter_names,
-                    ramped_capacitance, switching_resistance, switching_resistance_pmos)
+from .bench import (RAMP, CheckError, check_port_positions, command, extracted_netlist, gate_delay,
+                    parameter_names, ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
 PERIOD = 3.5
-SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, EVAL_OFF, PRECHARGE_ON = 0.1, 0.4, 0.7, 2.4, 2.8, 3.0
+SEARCH_ON, PRECHARGE_OFF, EVAL_ON, STROBE_ON, EVAL_OFF, PRECHARGE_ON = 0.1, 0.4, 0.7, 2.3, 2.85, 3.05
 
-# the strobe comes from an edge detector whose delay chain slows with the process, and the
-# main match needs at least 0.28 ns of it at ss (doc/cells.rst)
-STROBE_WIDTHS = {"ss": 0.35, "ff": 0.2}
+# the strobe comes from an edge detector whose delay chain tracks the gate delay, so it is
+# this many fan-out-of-4 delays of the corner wide; the main match needs 0.28 ns at ss
+STROBE_FO4 = 3.5
 STROBE_WIDTH = 0.25
 EDGE, STROBE_EDGE = 0.1, 0.05
 
@@ -117,8 +117,11 @@ def cycle_start(index):
     return WARM_UP + index * PERIOD
 
 
-def strobe_width(process):
-    return STROBE_WIDTHS.get(process, STROBE_WIDTH)
+def strobe_width(fo4):
+    width = STROBE_FO4 * fo4
+    if not 0 < width < EVAL_OFF - STROBE_ON - STROBE_EDGE:
+        raise CheckError(f"a strobe of {width:.3f} ns does not fit before EVAL falls")
+    return width
 
 
 def control_waves(deck, block, width=STROBE_WIDTH):
@@ -452,13 +455,29 @@ def admittance_capacitance(log_text):
     raise CheckError("no susceptance printed")
 
 
-def elmore_estimate(stages, resistances, capacitances):
-    """Sum of the 50% delays of the stages, each an Elmore ladder."""
+def elmore_estimate(stages, resistances, capacitances, vdd=None, starts=None):
+    """Sum of the 50% delays of the stages, each an Elmore ladder.  A chain stage falls
+    from the level its far node holds when EVAL fires (starts), which the precharge
+    release lifts above the supply; a gate's output rises from the other rail."""
     total = 0.0
     for stage in stages:
         keys = [(kind, width, length) for kind, width, length, _ in stage]
-        total += fifty_percent_delay([resistances[key] for key in keys], [capacitances[node] for *_, node in stage])
+        far = stage[-1][3]
+        start = (starts or {}).get(far)
+        total += fifty_percent_delay([resistances[key] for key in keys], [capacitances[node] for *_, node in stage],
+                                     vdd if start is not None else None, start)
     return total
+
+
+def start_levels(waves, block, vdd):
+    """Levels of the far nodes of block A's two chain stages, column 0, when EVAL fires in
+    the first search of deck a, a full match of column 0."""
+    time = vector(waves, "time")
+    fired = crossing(time, vector(waves, "v(eval)"), vdd / 2, cycle_start(0) * 1e-9, falling=False)
+    if fired is None:
+        raise CheckError("EVAL never rose in the first search")
+    nodes = chain_nodes(block, 0)["a"]
+    return {node: sample(time, vector(waves, f"v(xdut.{node})"), fired) for node in (nodes[block // 2], nodes[-1])}
 
 
 def line_capacitance(raw_path):
@@ -471,7 +490,7 @@ def line_capacitance(raw_path):
 HAND_CORNER = "tt"
 
 
-def run_check(header, netlist, folder, vdd, block, corner=None, process=None):
+def run_check(header, netlist, folder, vdd, block, corner=None):
     if block not in BLOCKS:
         raise CheckError(f"no row with {block} cells in a block")
     cell = row_name(block)
@@ -480,26 +499,28 @@ def run_check(header, netlist, folder, vdd, block, corner=None, process=None):
     check_port_positions(ports, parameter_names(header))
     folder = Path(folder)
 
+    fo4 = gate_delay(header, folder)
+    width = strobe_width(fo4)
     results, energy = [], None
     for deck in decks(block):
-        log = spice.run(search_deck(header, netlist, ports, block, deck, strobe_width(process)), folder,
-                        f"deck_{deck.name}")
+        log = spice.run(search_deck(header, netlist, ports, block, deck, width), folder, f"deck_{deck.name}")
         waves = spice.read_raw(folder / f"deck_{deck.name}.raw")
         finals = final_levels(log.read_text(errors="replace"), stored_levels(block, deck.words))
         results.append(evaluate(waves, deck, block, vdd, finals))
         if deck.name == "a":
             energy = search_energy(waves, deck, block, vdd)
+            starts = start_levels(waves, block, vdd)
     delays = [delay for result in results for delay in result.match_delays]
     if not delays or not any(result.repeater_delays for result in results):
         raise CheckError("no full match resolved through the repeaters, so no delay can be given")
 
     hand = None
     if corner == HAND_CORNER:
-        hand = hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd)
-    return dict(block=block, results=results, delays=delays, energy=energy, hand=hand, vdd=vdd)
+        hand = hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd, starts)
+    return dict(block=block, results=results, delays=delays, energy=energy, hand=hand, vdd=vdd, fo4=fo4, width=width)
 
 
-def hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd):
+def hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd, starts):
     """Elmore estimate of block A from EVAL to P, and the capacitance of one search line."""
     stages = elmore_stages(netlist_text, block)
     words = decks(block)[0].words
@@ -521,7 +542,7 @@ def hand_estimates(header, netlist, netlist_text, ports, block, folder, vdd):
             else:
                 one = switching_resistance_pmos(header, width, length, folder, vdd)
                 resistances[(kind, width, length)] = 2 * one if kind == "p2" else one
-    return dict(estimate=elmore_estimate(stages, resistances, capacitances),
+    return dict(estimate=elmore_estimate(stages, resistances, capacitances, vdd, starts), starts=starts,
                 line_capacitance=line_capacitance(folder / "line.raw"), capacitances=capacitances)
 
 
@@ -542,6 +563,8 @@ def report(result):
     bits = 2 * block
     print(f"* slowest full match: deck {slowest[1]} cycle {slowest[2]} column {slowest[3]}")
     print(f"* lowest precharge: deck {lowest[1]} cycle {lowest[2]} node {lowest[3]}")
+    print(f"* strobe {result['width']:.3f} ns wide")
+    print(f"row_fo4_ns = {result['fo4']:.4f}")
     print(f"row_errors = {sum(deck.errors for deck in result['results'])}")
     print(f"row_match_ns = {slowest[0] * 1e9:.4f}")
     repeater = max(delay for deck in result["results"] for delay in deck.repeater_delays)
@@ -562,6 +585,8 @@ def report(result):
         print(f"* node {node} {value * 1e15:.2f} fF")
     print(f"* search-line capacitance {hand['line_capacitance'] * 1e15:.2f} fF, "
           f"hand search-line energy {line_energy * 1e15:.1f} fJ")
+    for node, level in hand["starts"].items():
+        print(f"* node {node} starts at {level:.3f} V")
     print(f"row_elmore_ns = {hand['estimate'] * 1e9:.4f}")
     print(f"row_elmore_ratio = {slowest[0] / hand['estimate']:.4f}")
     print(f"row_energy_line_ratio = {energy['search_lines'] / line_energy:.4f}")
@@ -571,8 +596,6 @@ def arguments(parser):
     parser.add_argument("--block", type=int, required=True, help="cells in each half word (6 or 8)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="the corner run, which decides whether the hand estimates are made")
-    parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"),
-                        help="the process corner, which sets the strobe width")
 
 
 def main(argv=None):
