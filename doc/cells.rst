@@ -53,8 +53,8 @@ latch pull-up (x4)     pfet_01v8  0.42    value and mask latches
 access (x4)            nfet_01v8  0.42    gate WL0 or WL1
 compare (x2)           nfet_01v8  0.42    SL to G (gate V), SLB to G (gate VB)
 compare (x2)           pfet_01v8  0.42    SL to G (gate VB), SLB to G (gate V)
-match                  nfet_01v8  0.84    L to R, gate G
-don't care             nfet_01v8  0.84    L to R, gate M
+match                  nfet_01v8  1.26    L to R, gate G
+don't care             nfet_01v8  1.26    L to R, gate M
 precharge              pfet_01v8  0.42    VDD to R, gate PCHB
 =====================  =========  ======  ===================================
 
@@ -63,8 +63,10 @@ mismatch model gives about 56 mV of threshold sigma for a 0.42 um by 0.15 um dev
 the read SNM row is judged on the least of 40 mismatch samples, so the pull-down was
 widened from the minimum to keep the least sample well above the limit. The pull-up and
 access devices stay at the minimum width, which keeps the write easy for the access
-device. The chain devices are twice the minimum width because the chain delay sets the
-search time.
+device. The chain devices are three times the minimum width because the chain delay sets
+the search time. They were first drawn at 0.84 um, and the extra-bank row took 1.14 ns
+from EVAL to P at ss (see tcam_nand_row8). At 1.26 um the same path takes 1.01 ns: the
+wider devices conduct 1.5 times better but add diffusion capacitance to every chain node.
 
 Layout
 ~~~~~~
@@ -76,7 +78,9 @@ mask latch, the transmission gates and the value latch. The latches cross-couple
 interconnect between their nMOS and pMOS strips. The access gates of a column are joined
 by a poly word line under the nMOS strips, which is strapped to WL0 or WL1 in met3 once
 per pair. Bitlines and search lines run vertically in met2, and the chain node R crosses
-the pair in met1.
+the pair in met1. The chain strip reaches below the latch rows, from 0.38 um to 1.64 um,
+and its two L contact columns are joined in met1 under the R column. The substrate taps
+sit in the VSS rail under the mask latch's supply column.
 
 Pairs abut left to right at a pitch of 7.94 um and bottom to top at 7.60 um. The R
 contact column of a pair lies on its right edge in the same diffusion as the L contact
@@ -95,9 +99,9 @@ figure                               value        run
 ===================================  ===========  ============================================
 tiling pitch area                    60.34 um2    7.94 um by 7.60 um, from the generator
 area (bounding box of all layers)    69.20 um2    tcam_nand_pair.area_um2, stretch row 80 um2
-wiring capacitance                   27.1 fF      tcam_nand_pair.wiring_fF
-read SNM, least of 40 samples at tt  277.5 mV     read_snm_nand, row limit 90 mV
-read SNM, tt, ss, ff                 see below    read_snm_nand_corners
+wiring capacitance                   27.4 fF      tcam_nand_pair.wiring_fF
+read SNM, least of 40 samples at tt  279.2 mV     read_snm_nand, row limit 90 mV
+read SNM, tt, ss, ff                 see below    read_snm_nand_corners and _mismatch_corners
 ===================================  ===========  ============================================
 
 The bounding box is larger than the tiling pitch because the implants of the chain
@@ -116,9 +120,11 @@ bench prints ``read_snm_mv`` as the least over both lobes of all four latches.
 ======================================  ========  ===================================================
 corner                                  read SNM  run
 ======================================  ========  ===================================================
-tt, 1.80 V, 27 C, least of 40 samples   277.5 mV  signoff run signoff/tcam_cells.toml
-ss, 1.62 V, 100 C                       368.1 mV  signoff sim ... snm_nand --corner ss --samples 0
-ff, 1.98 V, -40 C                       366.0 mV  signoff sim ... snm_nand --corner ff --samples 0
+tt, 1.80 V, 27 C, least of 40 samples   279.2 mV  signoff run signoff/tcam_cells.toml
+ss, 1.62 V, 100 C, least of 40 samples  279.1 mV  signoff run signoff/tcam_cells.toml
+ff, 1.98 V, -40 C, least of 40 samples  278.1 mV  signoff run signoff/tcam_cells.toml
+ss, 1.62 V, 100 C                       368.1 mV  signoff run signoff/tcam_cells.toml
+ff, 1.98 V, -40 C                       366.0 mV  signoff run signoff/tcam_cells.toml
 ss, 1.62 V, -40 C                       381.4 mV  signoff sim ... --corner ss --at temp=-40
 ff, 1.62 V, 100 C                       299.6 mV  signoff sim ... --corner ff --at temp=100 --at vdd=1.62
 sf, 1.80 V, 27 C                        294.4 mV  signoff sim signoff/study/crossings.toml ... --corner sf
@@ -126,7 +132,7 @@ fs, 1.80 V, 27 C                        430.3 mV  signoff sim signoff/study/cros
 ======================================  ========  ===================================================
 
 The last four rows are the crossings that the operating range allows, run once by hand
-and not in CI.
+and not in CI, before the chain devices were widened; the latches did not change.
 
 tcam_nand_pair_2x2
 ------------------
@@ -135,7 +141,7 @@ Four pairs, two bit positions wide and two rows high, placed by the same abutmen
 bank uses. Its schematic (``xschem/tcam_nand_pair_2x2.sch``) chains bit 0 into bit 1 in
 each row, with the middle chain nodes (ML0_R0_MID and so on) internal. Port names carry
 the row (``_R0``, ``_R1``) or the bit position (``_B0``, ``_B1``). Its figures are
-tcam_nand_pair_2x2.area_um2 (258.8 um2) and tcam_nand_pair_2x2.wiring_fF (106.1 fF) in
+tcam_nand_pair_2x2.area_um2 (258.8 um2) and tcam_nand_pair_2x2.wiring_fF (107.3 fF) in
 the same sign-off run.
 
 Chain check
@@ -175,15 +181,16 @@ VDD/2 in ln(2 V0 / VDD) time constants, where V0 is its level when the starter f
 figure (signoff run of tcam_cells)      tt         ss         ff
 ======================================  =========  =========  =========
 chain_errors                            0          0          0
-slowest far-end fall                    76.5 ps    125.7 ps   48.8 ps
-switching resistance of one device      3590 ohm   5302 ohm   2577 ohm
-node capacitance, left end              2.06 fF    2.20 fF    1.91 fF
-node capacitance, middle                4.61 fF    4.83 fF    4.39 fF
-node capacitance, far end               3.10 fF    3.20 fF    3.01 fF
-Elmore estimate of chain (0, 0)         55.3 ps
-simulated over estimate                 1.38
-highest chain-node voltage, pairs       1.904 V    1.718 V    2.088 V
-highest voltage of the starter node     2.005 V    1.807 V    2.201 V
+slowest far-end fall                    77.3 ps    127.4 ps   49.5 ps
+switching resistance, bench starter     3590 ohm   5302 ohm   2577 ohm
+switching resistance, chain device      2322 ohm   3362 ohm   1713 ohm
+node capacitance, left end              2.75 fF    2.95 fF    2.54 fF
+node capacitance, middle                5.79 fF    6.10 fF    5.47 fF
+node capacitance, far end               3.62 fF    3.75 fF    3.50 fF
+Elmore estimate of chain (0, 0)         54.9 ps
+simulated over estimate                 1.41
+highest chain-node voltage, pairs       1.897 V    1.710 V    2.080 V
+highest voltage of the starter node     1.963 V    1.768 V    2.158 V
 ======================================  =========  =========  =========
 
 The estimate takes each device's resistance with its source grounded. The device next to
@@ -198,9 +205,15 @@ node. The lift is about 0.10 V on the pairs' nodes at tt and at ff. The first no
 chain is lifted further, by the EVAL step through the starter's gate-drain overlap before
 the starter conducts. The search lines switch while the precharge is still on, so their
 kick through the compare node does not remain on the chain. The kit gives nfet_01v8 for
-drain-source voltages up to 1.95 V, and at ff the pairs' nodes reach 2.09 V, from a 1.98 V
-supply that is itself above that bound. The lift is not yet reduced by design (design
-review R14), and the stretch row chain_nand_peak prints it against 1.95 V in every run.
+drain-source voltages up to 1.95 V, and at ff the pairs' nodes reach 2.08 V, from a 1.98 V
+supply that is itself above that bound. The stretch row chain_nand_peak prints it against
+1.95 V in every run. This bench keeps its 20 ps EVAL step, which the Elmore comparison
+assumes; the row bench drives the slower edges of the bank's drivers (design review R14).
+
+The bench's own starter is one 0.84 um device, so widening the chain devices from 0.84 um
+to 1.26 um left this two-cell fall slightly slower (76.5 ps before at tt): the starter
+dominates a two-cell chain, and the wider devices add capacitance. The longer chains of
+the rows are faster (see tcam_nand_row8).
 
 tcam_nor_cell
 -------------
@@ -335,6 +348,400 @@ match-line capacitance                  3.85 fF    3.94 fF    3.78 fF
 simulated over estimate                 1.03
 ======================================  =========  =========  =========
 
+tcam_starter
+------------
+
+The starter begins the chain of each column of a half word. An nMOS with gate EVAL pulls
+the first chain node low when the bank evaluates, and a pMOS with gate PCHB precharges
+that node, so the first node is restored in every precharge like every other chain node.
+Starter A sits at the left end of a row and starter B, the same cell mirrored, at its
+right end.
+
+======  =====  ========================================================
+port    layer  function
+======  =====  ========================================================
+EVAL    met2   evaluate, high while the bank searches; runs the full height
+PCHB    met3   chain precharge, active low
+ML0     met1   first chain node of column 0, on the edge that meets pair 0
+ML1     met1   first chain node of column 1
+VDD     met1   rail along the middle
+VSS     met1   rails along the bottom and top edges
+======  =====  ========================================================
+
+=========  =========  ==========  ============================
+device     type       W (um)      connection
+=========  =========  ==========  ============================
+MEVAL0, 1  nfet_01v8  1.68        ML to VSS, gate EVAL
+MPCH0, 1   pfet_01v8  0.42        VDD to ML, gate PCHB
+=========  =========  ==========  ============================
+
+All devices have L = 0.15 um. The EVAL device is drawn as two 0.84 um fingers on the
+chain's own diffusion: its drain column is the L contact column of the pair it abuts,
+drawn exactly as the pair draws it. It is twice as wide as a chain device, because it
+drives the whole half word, and a wider starter barely speeds the chain, whose own
+devices dominate its delay. The cell is 1.245 um wide.
+
+tcam_repeater
+-------------
+
+The repeater sits in the middle of every half word, between cells n/2 - 1 and n/2. Its
+input node is the last chain node of the first half and its output node the first chain
+node of the second half. Both nodes have their own precharge pMOS. An inverter turns the
+falling input into a rising gate node G, which turns on the pull-down nMOS of the output
+node, so the second half starts discharging as soon as the first half has matched. The
+inverter pMOS (MPU) is the repeater pull-up. A mismatch in the first half leaves the
+input precharged, and the output node and the rest of the chain stay high at no cost.
+
+========  =====  ===========================================
+port      layer  function
+========  =====  ===========================================
+PCHB      met3   chain precharge, active low
+ML0L      met1   input node of column 0, on the left edge
+ML0R      met1   output node of column 0, on the right edge
+ML1L      met1   input node of column 1
+ML1R      met1   output node of column 1
+VDD, VSS  met1   rails
+========  =====  ===========================================
+
+=====  =========  ======  ==================================
+device type       W (um)  connection
+=====  =========  ======  ==================================
+MPI    pfet_01v8  0.42    VDD to MLL, gate PCHB
+MPO    pfet_01v8  0.42    VDD to MLR, gate PCHB
+MPU    pfet_01v8  1.26    VDD to G, gate MLL (pull-up)
+MPN    nfet_01v8  0.42    G to VSS, gate MLL
+MPD    nfet_01v8  1.68    MLR to VSS, gate G (pull-down)
+=====  =========  ======  ==================================
+
+All devices have L = 0.15 um, and each column has one of each. The pull-down is drawn as
+two 0.84 um fingers whose drain column is the L column of the next pair, as in the
+starter, and the pull-up as two 0.63 um fingers. The cell is 2.735 um wide.
+
+Sizing
+~~~~~~
+
+The pull-up and pull-down were sized at ss, where the chain budget is set, with a probe
+of the extracted pairs and the repeater as a netlist (no layout of the repeater yet). The
+repeater delay is the time from the input's fall through VDD/2 to the output's.
+
+==================  ==================  ==============
+pull-up W (um)      pull-down W (um)    delay at ss
+==================  ==================  ==============
+0.42                1.68                130 ps
+0.84                1.68                87 ps
+1.26                1.26                69 ps
+1.26                1.68                73 ps
+1.26                2.52                83 ps
+1.68                1.68                67 ps
+==================  ==================  ==============
+
+A wider pull-down loads G more than it speeds the output, because the output node is
+shared with the next pair's chain and its own capacitance is small. A pull-up wider than
+1.26 um gains only a few picoseconds and adds its gate to the input node, which is a chain
+node and slows the half word before it. The inverter's nMOS stays at the minimum width,
+which puts its switching level high, so the repeater starts on the early part of the
+input's fall.
+
+Delay row
+~~~~~~~~~
+
+The bench ``benches/repeater.sp`` drives the extracted repeater as the row does. Its input
+falls through a pair whose own input is pulled low by a step, and its output drives four
+matching pairs and a partial match, the second half word of the extra bank. It prints the
+slower column's delay as ``repeater_delay_ns``.
+
+The limit of the row ``repeater_delay`` was set before any fault was run, from the
+repeater's share of the chain budget. The chain budget of 0.8 ns at ss covers two half
+words, which are RC ladders, and two single gate stages, the repeater and the partial
+match. A single gate stage is given the delay of one fan-out-of-4 inverter at ss, the
+usual unit of one stage of logic, which the row bench measures as ``row_fo4_ns`` with the
+kit's devices (pfet 0.84 um over nfet 0.42 um). It is 0.1033 ns at ss, so the limit is
+0.10 ns. The fault ``repeater_pullup_min_cell`` (tests/faults) shrinks the pull-up to
+0.42 um in the generator and the schematic.
+
+==========================================  ==========  ==========  ==========
+figure                                      tt          ss          ff
+==========================================  ==========  ==========  ==========
+repeater_delay_ns, repeater bench           0.0486    0.0732    0.0327
+repeater delay inside the extra-bank row    0.0655  0.0981  0.0434
+fan-out-of-4 delay (row_fo4_ns)             0.0703    0.1033    0.0522
+==========================================  ==========  ==========  ==========
+
+The figures are in ns and come from ``signoff run signoff/tcam_cells.toml``. In the same
+run the fault copy with the 0.42 um pull-up failed the row: its delay was 0.128 ns at ss against the limit of 0.10 ns.
+
+Inside the row the repeater's input falls at the end of a half word, more slowly than in
+the bench, and the delay is longer. At ss it is 0.0981 ns in the extra-bank row,
+just inside the limit that the bench holds.
+
+tcam_partial_match
+------------------
+
+The partial match joins the two half words of a word. For each column it takes the
+chain ends of block A (left edge) and block B (right edge, carried through the main
+match), and P is their NOR, so P rises only when both halves matched. Each chain end
+has its own precharge pMOS and a weak keeper: an inverter of the chain end drives a
+long pMOS that holds a mismatched end high for as long as the bank stays in evaluation,
+and lets go once the chain pulls the end below the inverter's switching level.
+
+==========  =====  ==========================================================
+port        layer  function
+==========  =====  ==========================================================
+PCHB        met3   chain precharge, active low
+ML0A, ML1A  met1   chain ends of block A, on the left edge
+ML0B, ML1B  met1   chain ends of block B, on the right edge at the R track
+P0, P1      met1   partial match of column 0 and column 1, on the right edge
+VDD, VSS    met1   rails
+==========  =====  ==========================================================
+
+=============  =========  ============  =============================================
+device         type       W/L (um)      connection
+=============  =========  ============  =============================================
+MPA, MPB       pfet_01v8  0.42/0.15     VDD to the chain end, gate PCHB
+MKPA, MKNA     inverter   0.42, 0.42    chain end A to KA (and B to KB)
+MKA, MKB       pfet_01v8  0.42/1.0      VDD to the chain end, gate KA or KB (keeper)
+MOPA, MOPB     pfet_01v8  1.68/0.15     in series from VDD to P, gates ML A and ML B
+MONA, MONB     nfet_01v8  0.42/0.15     P to VSS, gates ML A and ML B
+=============  =========  ============  =============================================
+
+Every row of the table holds for each column. The series pMOS are wide and the nMOS
+narrow, which raises the NOR's switching level, so P starts to rise on the early part of
+the slow fall at the end of a chain. The cell is 6.89 um wide.
+
+tcam_main_match
+---------------
+
+The main match captures P0 and P1 on the rising edge of the bank strobe STB2 and holds
+MLOUT0 = P0 and MLOUT1 = P1 and not P0 until the next strobe, so column 0 has priority
+and MLOUT1 cannot glitch when P1 resolves before P0. CLR, asserted high, clears both
+outputs at once in either phase of STB2; a bank that is not enabled in a cycle is cleared
+instead of strobed.
+
+===========  =====  ==================================================================
+port         layer  function
+===========  =====  ==================================================================
+P0, P1       met1   partial matches, on the left edge
+STB2         met2   bank strobe, a pulse; runs the full height
+CLR          met2   clear, active high; runs the full height
+ML0B, ML1B   met1   chain ends of block B, carried from the right edge to the left edge
+MLOUT0, 1    met3   match outputs, on the right edge; the row carries them to its end
+VDD, VSS     met1   rails
+===========  =====  ==================================================================
+
+Each output has a positive-edge flip-flop of transmission gates. The master's data gate
+is open while STB2 is low, and its loop is an inverter and a NOR with CLR in the
+feedback path. The slave takes the master's output while STB2 is high, its loop is a NOR
+with CLR and an inverter, and an output inverter drives MLOUT from the loop, so the load
+on MLOUT does not slow the loop. Column 1's data is P1 and not P0, made by an inverter
+and a NOR ahead of its flip-flop. Two inverters drawn as two fingers each (1.68 um over
+0.84 um) make CKB and CK from STB2. The cell has 54 devices and is 10.825 um wide.
+
+The clear sits in the feedback gates rather than in the forward path, because a clear
+in the master's forward NOR left the master holding 1 when CLR fell while STB2 was high,
+and both outputs then rose. The slave must settle while STB2 is high. On the extracted
+cell with 20 fF on MLOUT, a strobe of 0.28 ns captures at ss and 0.25 ns does not; at
+tt 0.175 ns captures and at ff 0.15 ns. The timing generator must therefore give STB2 at
+least 0.3 ns at ss, which an edge detector whose delay chain slows with the corner does.
+The row bench models this with a strobe 3.5 fan-out-of-4 delays wide.
+
+tcam_nand_row6, tcam_nand_row8
+------------------------------
+
+A row holds two words of one NAND bank, column 0 and column 1, each split into block A
+and block B of n cells, with n = 6 in a sub-bank (12-bit words) and n = 8 in the extra
+bank (16-bit words). Both rows are made by one generator (``pipit_tcam.cells.row``) from
+the block length, and their schematics by one drawing (``pipit_tcam.sheets.row``), which
+shares no code with the generator. From left to right a row reads:
+
+    starter A | A0 .. A(n/2 - 1) | repeater | A(n/2) .. A(n - 1) | partial match | main match | B(n - 1) .. B(n/2) | repeater | B(n/2 - 1) .. B0 | starter B
+
+Block B, its repeater and starter B are mirrored left to right, so every block's chain
+runs from its starter towards the middle of the row. Key bit k is held in cell A(k) for
+k < n and in cell B(k - n) for k >= n, so cell 0 of each block is the one next to its
+starter. The row is 120.955 um (row6) and 152.715 um (row8) long and 7.60 um
+high.
+
+==================  =====  ================================================================
+port                layer  function
+==================  =====  ================================================================
+VDD, VSS            met1   rails
+WL0, WL1            met3   word lines of column 0 and column 1, the whole row
+PCHB                met3   chain precharge, active low, the whole row
+EVAL                met2   evaluate, one piece in each starter, joined by the bank
+STB2, CLR           met2   strobe and clear of the main match
+MLOUT0, MLOUT1      met3   match outputs, from the main match to the right end
+SL_Bk, SLB_Bk       met2   search lines of key bit k
+BLV_Bk .. BLMB_Bk   met2   value and mask bitlines of key bit k
+==================  =====  ================================================================
+
+The supplies lead the port list. ngspice 45 drops a subcircuit port that shares its name
+with a parameter once the port stands 100th or later, and leaves the net inside
+unconnected without a message; signoff's model header defines the parameter vdd, and
+the 16-bit row has 106 ports. The row bench refuses a port list that would meet this.
+
+Search check
+~~~~~~~~~~~~
+
+The bench ``benches/row_nand.py`` (``pipit_tcam.sim.row_check``) runs on the extracted row
+at tt, ss and ff, with ``--block 6`` or ``--block 8``. It drives PCHB, EVAL, the search
+lines, STB2 and CLR from sources in the order the timing generator will, with the word
+lines low and the bitlines at VDD. Stored contents are set by initial conditions on both
+nodes of every storage latch, and the outputs drive 10 fF each.
+
+=================  ==========  ================================================
+event              time (ns)   edge
+=================  ==========  ================================================
+search lines on    0.1         0.1 ns
+precharge off      0.4         0.3 ns (PCHB rises)
+EVAL on            0.7         0.3 ns
+STB2 pulse         2.3         0.05 ns, 3.5 fan-out-of-4 delays wide
+EVAL off           2.85        0.3 ns, with the search lines
+precharge on       3.05        0.3 ns
+next search        3.5
+=================  ==========  ================================================
+
+The precharge and EVAL edges are slow because the bank's drivers load every row, and a
+fast edge kicks the floating chain nodes further above the supply (design review R14).
+The bench first measures the fan-out-of-4 delay of the corner and sets the strobe width
+from it. Each output is sampled 0.1 ns before the next search starts and again 0.1 ns
+before the next strobe, so that it must hold across the next precharge and evaluation.
+
+The searches come in four decks, each with its own stored words (written bit 0 first):
+
+====  ==========================  ==========================  ===========================================
+deck  column 0                    column 1                    searches
+====  ==========================  ==========================  ===========================================
+a     0101...                     1010...                     both full matches, each followed by a miss
+                                                              at cell A0 and at cell B0, and a one-bit
+                                                              miss at every other bit of each word
+b     1010...                     0101...                     both full matches and a one-bit miss at
+                                                              every bit of each word
+c     X at every bit              1 at every bit              all ones (both match, column 0 wins), a
+                                                              clear, all zeros, a clear
+d     0 at every bit              X at every bit              all ones (column 1 matches through its
+                                                              don't cares), a clear, all zeros
+====  ==========================  ==========================  ===========================================
+
+Decks a and b together hold a one-bit mismatch of each polarity at every bit position of
+both words. Column 1 is searched only with keys that column 0 misses, so its result is
+visible at MLOUT1 (design review R17). A full match followed by a miss at the cell next to
+the starter is R1's case for both blocks of both words. The row has 61 (row6)
+and 77 (row8) searches and clears in all.
+
+The bench prints:
+
+=========================  ====================================================================
+figure                     meaning
+=========================  ====================================================================
+row_errors                 outputs on the wrong side of VDD/2 at either sample, full matches
+                           whose P did not rise before the strobe, and storage nodes on the
+                           wrong side of VDD/2 at the end of a deck
+row_match_ns               slowest EVAL 50% to P 50% over every full match
+row_repeater_ns            slowest repeater input 50% to output 50% over every full match
+row_precharge_ratio        lowest chain-end level when PCHB rises, over VDD
+row_peak_v                 highest voltage of any chain node after the warm-up
+row_energy_fj              mean energy of a search of deck a, split into the search lines,
+                           the chain precharge and the rest (_search_lines, _chain_precharge,
+                           _rest); also per stored bit of the row (row_energy_bit_fj)
+row_fo4_ns                 fan-out-of-4 delay of the corner
+row_elmore_ns, _ratio      at tt, the hand estimate and row_match_ns over it
+row_energy_line_ratio      at tt, search-line energy over its hand calculation
+=========================  ====================================================================
+
+A source's energy is the charge it pushes out of its plus terminal times VDD, which is
+what a CMOS driver would draw from its supply. The supply's energy in the window from
+PCHB rising to PCHB falling is counted as the rest, and from PCHB falling to its next
+rise as chain precharge.
+
+Figures
+~~~~~~~
+
+The figures come from ``signoff run signoff/tcam_cells.toml``.
+
+=================================  ===========  ===========  ===========
+figure                             tt           ss           ff
+=================================  ===========  ===========  ===========
+row6 row_errors                    0      0      0
+row8 row_errors                    0      0      0
+row6 row_match_ns                  0.496      0.771      0.326
+row8 row_match_ns                  0.636      1.010      0.415
+row6 row_precharge_ratio           1.013      1.014      1.011
+row8 row_precharge_ratio           1.013      1.014      1.011
+row6 row_peak_v                    1.964      1.768      2.148
+row8 row_peak_v                    1.961      1.768      2.153
+row6 row_energy_fj                 1088      895      1291
+row8 row_energy_fj                 1301      1072      1551
+=================================  ===========  ===========  ===========
+
+Energy of one search at tt, in fJ:
+
+============  =============  ===============  ======  =======  =============
+row           search lines   chain precharge  rest    total    per stored bit
+============  =============  ===============  ======  =======  =============
+row6          379           286             423    1088  45.3
+row8          502           330             468    1301  40.7
+============  =============  ===============  ======  =======  =============
+
+The row ``row8_match`` holds the extra-bank row's slowest full match against the chain's
+0.8 ns share of the search budget at ss, and it is not met: the best figure is 1.010 ns.
+The two half words alone take about 0.75 ns at ss from EVAL to the far chain end, so the
+budget cannot be met by the periphery. These attempts were made, each on the extracted row
+at ss unless stated:
+
+=======================================================  ================  ============
+attempt                                                  run               row_match_ns
+=======================================================  ================  ============
+chain devices 0.84 um, partial-match NOR pMOS 1.68 um     signoff sim row8  1.14 ns
+chain devices 1.26 um (tcam_nand_pair above)              signoff run       1.010 ns
+inverted chain ends into a NAND and an inverter in place  probe, netlist    0.95 ns against
+of the NOR, same chain                                     partial match    0.96 ns
+=======================================================  ================  ============
+
+The sub-bank row, with 6-cell blocks, takes 0.771 ns at ss.
+
+Hand check
+~~~~~~~~~~
+
+At tt the bench compares row_match_ns with an Elmore estimate of block A of column 0,
+from EVAL through the repeater to P, as the chain check does for the 2x2. The estimate
+is the sum of four stages: the starter and the first half word as one RC ladder, the
+repeater's pull-up charging G, the repeater's pull-down and the second half word, and
+the partial match's series pMOS charging P. Each device's resistance is its switching
+resistance from a DC sweep of the kit's device at the extracted W and L (a pMOS over its
+source-drain voltage from VDD to VDD/2). Each chain node's capacitance is the charge a
+source delivers while it ramps the node from VDD to VDD/2 with every chain device off.
+G and P are driven by gates, which cannot be ramped against their drivers, so their
+capacitance is read from the imaginary part of the node admittance at 1 GHz with the node
+held at VDD/2. A chain stage falls from the level its far node holds when EVAL fires, which
+the precharge release lifts above the supply; a gate stage rises from the other rail.
+
+The search-line energy is compared with its hand calculation, the capacitance of one
+search line times VDD squared for each bit, because exactly one line of each bit rises in
+every search of deck a and every rising line carries one compare node. The line's
+capacitance is the charge a source delivers while it ramps search line 0 from 0 to VDD
+with EVAL high, so that the match device the line turns on is inverted as in a search.
+
+============================================  ===========  ===========
+figure at tt                                  row6         row8
+============================================  ===========  ===========
+Elmore estimate of block A                    0.331 ns     0.445 ns
+row_match_ns over the estimate                1.502        1.431
+chain end capacitance (ramp)                  18.31 fF     18.31 fF
+inner chain node capacitance (ramp)           5.81 to 6.43 fF     5.80 to 6.43 fF
+G and P capacitance (admittance)              3.73 and 9.43 fF        3.73 and 9.43 fF
+search line capacitance                       8.20 fF     8.20 fF
+search-line energy over its hand calculation  1.189        1.182
+============================================  ===========  ===========
+
+The estimate falls short because each stage is driven by the slow tail of the one before,
+which a step input does not have, and the chain end carries the partial match's gates,
+whose drains swing while it falls. For the sub-bank row it falls short by 1.502, just past
+the factor of 1.5 that the row ``row6_elmore`` allows, and that row is listed as unmet in
+signoff/pending. The first run of the bench took every stage from VDD and gave 1.544; the
+lifted start level, which the 2x2 chain check already uses, was added after that run. The measured search-line energy is above the hand
+calculation because the match devices also charge their inversion layer through the
+search line when the chain discharges under them.
+
 Corner crossings
 ----------------
 
@@ -359,4 +766,23 @@ match-line estimate ratio     1.04       1.08               1.03      1.05
 
 Every cell works at every crossing. The chain's Elmore ratio, which the row holds only at
 tt, is 1.51 at ss and -40 C, just past the factor of 1.5, for the reason given under the
-chain check.
+chain check. These runs were made before the chain devices were widened to 1.26 um.
+
+The repeater bench and the sub-bank row's search bench, the shortest bench of each new
+block, were run the same way after the widening (``--out`` folders of their own, not in CI):
+
+============================  =========  =================  ========  ========
+figure                        ss, -40 C  ff, 1.62 V, 100 C  sf        fs
+============================  =========  =================  ========  ========
+repeater_delay_ns             0.0817     0.0460             0.0508    0.0477
+row6 row_errors               0          0                  0         0
+row6 row_match_ns             0.738      0.516              0.479     0.524
+row6 row_repeater_ns          0.105      0.056              0.067     0.058
+row6 row_precharge_ratio      1.015      1.012              1.014     1.011
+row6 row_peak_v               1.782 V    1.766 V            1.961 V   1.956 V
+row6 row_fo4_ns               0.1039     0.0690             0.0707    0.0730
+============================  =========  =================  ========  ========
+
+The row works at every crossing. The repeater is slowest at ss and -40 C, where the bench
+figure stays under its 0.10 ns limit and the repeater inside the row takes 0.105 ns,
+because its input falls more slowly there.

@@ -6,18 +6,25 @@ part in it and had only the requirements and the architecture. They worked
 concrete failing cases through it by reading and hand calculation, except R13
 and R14, which came from a pre-layout ngspice probe of the compare chain, and
 R17 to R19, which were found later by reading the architecture and the
-specification with nothing simulated. Severity is high where the block or a
-signed-off row would fail, medium where a check would prove less than it
-claims, and low where a budget or estimate is off.
+specification with nothing simulated. R20 to R24 came from one fresh reviewer
+of the rebudgeted architecture, by reading and hand calculation. R25 to R28 were
+found while the chain periphery and the word rows were built and simulated.
+Severity is high where the block or a signed-off row would fail, medium where a
+check would prove less than it claims, and low where a budget or estimate is
+off.
 
-Only the NAND ternary pair ``tcam_nand_pair``, the 16T NOR cell
-``tcam_nor_cell`` and their 2x2 abutment arrays are built so far. CI signs them
-off with ``signoff run signoff/tcam_cells.toml``, which runs DRC (the kit's
-KLayout deck and Magic's full rules), LVS and parasitic extraction, the read-SNM
-benches ``snm_nand`` and ``snm_nor`` on the extracted cells, the chain check
-``chain_nand`` on the extracted NAND 2x2 and the match-line check ``match_nor``
-on the extracted NOR 2x2. Where a part is not built, the last column gives the
-pending row that tracks it.
+Built so far are the NAND ternary pair ``tcam_nand_pair``, the 16T NOR cell
+``tcam_nor_cell`` and their 2x2 arrays, the chain periphery (``tcam_starter``,
+``tcam_repeater``, ``tcam_partial_match``, ``tcam_main_match``) and one word row
+of a sub-bank and of the extra bank (``tcam_nand_row6``, ``tcam_nand_row8``). CI
+signs them off with ``signoff run signoff/tcam_cells.toml``, which runs DRC (the
+kit's KLayout deck and Magic's full rules), LVS and parasitic extraction, the
+read-SNM benches ``snm_nand`` and ``snm_nor`` on the extracted cells, the chain
+check ``chain_nand`` on the extracted NAND 2x2, the match-line check
+``match_nor`` on the extracted NOR 2x2, the repeater bench ``repeater`` and the
+search benches ``row6`` and ``row8`` on the extracted rows, and the planted
+fault ``repeater_pullup_min_cell``. Where a part is not built, the last column
+gives the pending row that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +46,14 @@ pending row that tracks it.
      - high
      - A precharge pMOS (gate PCHB) on node R of every cell, which makes the
        cell 19T, and a starter that precharges the first chain node.
-     - Fixed in the drawn ``tcam_nand_pair``. The starter and the search bench
-       case (a full match, then a mismatch only at the starter-side cell, in
-       every block) are not built yet (``pipit:cell:tcam_starter``,
-       ``tcam_bank:spec:search_errors``), nor is the ``chain_precharge``
-       stretch row that the search bench will measure.
+     - Fixed in the drawn ``tcam_nand_pair`` and ``tcam_starter``; the
+       repeater and the partial match precharge their own nodes too. Deck a
+       of the row benches ``row6`` and ``row8`` holds, for both words, a full
+       match followed by a miss only at cell A0 and at cell B0, and
+       ``row6_errors`` and ``row8_errors`` are 0 at tt, ss and ff. The rows
+       ``row6_precharge`` and ``row8_precharge`` hold the lowest chain-end
+       level at precharge release at 0.8 VDD or more; it is 1.01 VDD at every
+       corner. The block's case waits on ``tcam_bank:spec:search_errors``.
    * - R2
      - The NAND replica search line was held at 1, so the replica's compare
        nodes had settled before EVAL. At ss a real full match reaches P 1.2 ns
@@ -54,10 +64,12 @@ pending row that tracks it.
      - The replica search line is driven by a copy of the bank's search-line
        driver, gated by the same BEN and equally loaded. The replica has its
        bank's own block length and sits in the row farthest from the drivers.
-     - Not built yet. The slowest full match (farthest row, no don't care) at
-       every corner is tracked by ``tcam_bank:spec:search_errors`` and
-       ``tcam_bank:spec:clk_to_match``, and the driver by
-       ``pipit:cell:tcam_sl_driver``.
+     - The row benches measure the slowest full match of one row at every
+       corner (row_match_ns): 0.77 ns for the sub-bank row and 1.01 ns for the
+       extra-bank row at ss (see R27). The replica and the driver are not
+       built yet; the slowest full match of the block is tracked by
+       ``tcam_bank:spec:search_errors`` and ``tcam_bank:spec:clk_to_match``,
+       and the driver by ``pipit:cell:tcam_sl_driver``.
    * - R3
      - STB1 and STB2 were level strobes. At clk fall the main replica
        precharges while STB1 stays high for about 0.4 ns, so the open latches
@@ -120,11 +132,14 @@ pending row that tracks it.
        with this reason. The repeater gets a delay row at ss in tcam_cells,
        set from its share of the chain budget, and a second fault,
        repeater_pullup_min_cell, is declared against that row.
-     - Not built yet (``pipit:cell:tcam_repeater``,
-       ``tcam_cells:spec:repeater_delay``,
-       ``pipit:fault:repeater_pullup_min_cell``). The listed miss is tracked
-       by ``pipit:fault:repeater_pullup_min`` and
-       ``tcam_bank:faults:repeater_pullup_min``.
+     - The row ``repeater_delay`` of tcam_cells holds the repeater's input
+       fall to output fall at ss, with the next half word of the extra bank as
+       its load, at 0.10 ns: one fan-out-of-4 delay at ss (0.103 ns), the
+       share of one gate stage, set before any fault was run. The repeater
+       takes 0.073 ns. The fault ``repeater_pullup_min_cell`` runs in CI and
+       fails the row at 0.128 ns. The block-level fault is not declared yet
+       (``pipit:fault:repeater_pullup_min``,
+       ``tcam_bank:faults:repeater_pullup_min``).
    * - R8
      - The search bench sets contents by initial conditions, but under a
        layout fault signoff reaches only nets labelled in the top cell. A fault
@@ -205,13 +220,17 @@ pending row that tracks it.
        settled, with slower precharge and EVAL edges (2.14 V at tt and 2.33 V
        at ff in the probe). The lift is to be measured on the extracted
        layout, where the nodes carry more capacitance, and reduced further.
-     - Measured, not yet reduced. The chain check on the extracted
-       ``tcam_nand_pair_2x2`` prints the highest chain-node voltage at each
-       corner: 1.90 V at tt, 1.72 V at ss and 2.09 V at ff on the pairs' nodes,
-       and 2.01 V, 1.81 V and 2.20 V on the first node, which the bench's
-       starter drives. The stretch row chain_nand_peak holds it against
-       1.95 V. The block's figure waits on the search bench
-       (``pipit:block:tcam_bank``).
+     - Measured on the extracted rows and reduced by the edges. The row
+       benches drive PCHB and EVAL with 0.3 ns edges; a netlist probe of a
+       row put the highest chain node at 2.02 V at tt with 0.1 ns edges, 2.00
+       V with 0.3 ns and 1.93 V with 0.5 ns, which cost 14 ps and 19 ps of
+       match delay. On the extracted rows the highest chain node (row_peak_v,
+       stretch rows ``row6_peak`` and ``row8_peak``) is 1.96 V at tt, 1.77 V
+       at ss and 2.15 V at ff, on the starter's node, which the EVAL edge
+       lifts before the starter conducts. At ff the supply of 1.98 V is itself
+       above the kit's 1.95 V, so the stretch row cannot be met there. The
+       2x2 chain check keeps its 20 ps EVAL step and prints 2.08 V at ff. The
+       block's figure waits on the search bench (``pipit:block:tcam_bank``).
    * - R15
      - F was carried at 1.4 pJ as meeting the ratio row, but
        (F + S) / (F + A) at most 0.6 with S = 1.2 pJ and A = 2.9 pJ needs F at
@@ -246,7 +265,10 @@ pending row that tracks it.
      - A case counts as exercised only if inverting that word's match result
        would change a compared output. ben[2:0] is among the outputs that
        search_errors compares.
-     - Nothing yet, because the pattern set and the checker are not built
+     - The row benches search column 1 only with keys that column 0 misses,
+       and tests/test_row_check.py checks that the decks hold every one-bit
+       case of each polarity and every don't care with key bit 1 in a visible
+       position. The pattern set and its checker are not built
        (``pipit:patterns:ipv4``, ``tcam_bank:spec:search_uncovered``).
    * - R18
      - The bit position of the 4-bit main-bank word in wdata, wmask, rdata and
@@ -279,6 +301,115 @@ pending row that tracks it.
        holds its case.
      - CI prints the wall time and CPU time of each signoff run. The
        block-level rate is not measured yet (``pipit:block:tcam_bank``).
+   * - R20
+     - The CI table counted 16 search cycles but not the two write cycles, the
+       warm-ups or the second run of each stand-in deck, and put the faults in
+       the shadow of the block runs, but signoff runs fault copies only after
+       every other check, at one core each. The serial path came to about 66
+       minutes before tcam_views.
+     - high
+     - The table is rebuilt from the deck list with 3 ns warm-ups, the writes,
+       both runs of each stand-in and a fault phase after the main run, and the
+       write rows move to the three extracted bank cells, which no block-level
+       wire crosses (about 43 minutes).
+     - CI prints the wall and CPU time of each signoff run: tcam_cells now
+       takes about 13 minutes of wall time and 83 CPU-minutes on 8 cores, of
+       which the row benches are about 40 and the SNM samples at three corners
+       about 20. The block's rate is not measured yet
+       (``pipit:block:tcam_bank``); the write rows are the locked rows
+       ``write_time_main``, ``_sub`` and ``_extra`` (pending).
+   * - R21
+     - The faults dont_care_removed and repeater_pullup_min were declared
+       against search_errors and clk_to_match, so each would simulate the whole
+       search at three corners, about 38 minutes more.
+     - high
+     - The faults name the stand-in rows search_dc_errors (tt) and
+       clk_to_match_critical (ss), which the clean run also holds.
+     - Not built yet (``pipit:fault:dont_care_removed``,
+       ``pipit:fault:repeater_pullup_min``, ``tcam_bank:faults:*``).
+   * - R22
+     - tcam_views is a models configuration whose checks start ngspice
+       themselves, out of reach of the memory slots, and 59 output bits give
+       118 arc trials per grid point, at least 148 CPU-minutes.
+     - high
+     - tcam_views runs with ``signoff run -j 2``, and its cost is measured with
+       a first run as soon as the block exists, before its arc list and grid
+       are chosen.
+     - Not built yet (``tcam_views:*``).
+   * - R23
+     - Presetting every storage latch presets the replicas too. A NAND replica
+       cell powering up with M = 1 conducts through its don't-care device and
+       fires STB2 early, and a main replica cell powering up as X never fires
+       STB1, yet every deck would pass.
+     - high
+     - Replica contents are wired in schematic and layout, and no deck sets an
+       initial condition on a replica net.
+     - Not built yet (``pipit:bank:nand_bank``, ``pipit:block:tcam_bank``).
+       The row benches set initial conditions only on the storage nodes of
+       the pairs.
+   * - R24
+     - A memory slot held by a lock file is never released when signoff kills
+       a bench at its time-out, so one stale slot serialises the next CI's
+       block runs.
+     - high
+     - A slot is an flock on one of two fixed files, released by the kernel
+       when its holder dies; the holder's process id is written for the log.
+     - Not built yet (``pipit:block:tcam_bank``).
+   * - R25
+     - Found while building the row benches. ngspice 45 loses a subcircuit
+       port that shares its name with a parameter once the port stands 100th
+       or later in the port list, and leaves the net inside unconnected
+       without a message. signoff's model header defines the parameter vdd,
+       and the 16-bit row has 106 ports: with VDD last, every device of the
+       row saw no supply and the bench reported 202 errors.
+     - high
+     - The supplies lead the port list of every row, and the row bench refuses
+       a port list in which a port named like a header parameter stands 100th
+       or later. The bank and the block, with more ports, must do the same.
+     - tests/test_row_check.py (a port just past the 99th place fails, one just
+       before it passes); ``row6_errors`` and ``row8_errors``.
+   * - R26
+     - Found while designing the main match. With its clear in the master's
+       forward NOR, a CLR that falls while STB2 is high leaves both outputs at
+       1. With MLOUT inside the slave's loop, 10 fF of output wire stops the
+       capture at ss. On the extracted cell a strobe of 0.2 ns does not capture
+       at ss; 0.28 ns does.
+     - high
+     - The clear sits in the feedback gates and an output inverter drives
+       MLOUT. STB2 must be at least 0.3 ns wide at ss: the edge detector's
+       delay chain slows with the corner, and the row benches model it with a
+       strobe 3.5 fan-out-of-4 delays wide (0.25 ns at tt, 0.36 ns at ss,
+       0.18 ns at ff).
+     - ``row6_errors`` and ``row8_errors`` at tt, ss and ff, whose decks c and
+       d clear the outputs after a match. The timing generator is not built
+       (``pipit:cell:tcam_logic``).
+   * - R27
+     - The architecture gives the chain 0.8 ns of the 5 ns search budget at ss
+       for an 8-cell block with its repeater. On the extracted extra-bank row
+       the slowest full match takes 1.14 ns with 0.84 um chain devices and
+       1.01 ns with 1.26 um ones; the two half words alone take about 0.75 ns
+       to the far chain end, and the partial match about 0.2 ns more.
+     - medium
+     - None that the architecture allows: three attempts are recorded in
+       doc/cells.rst, and the row ``row8_match`` stays unmet with its best
+       figure. The 5 ns row is the binding one, and the budget's total of
+       3.1 ns rises by about 0.2 ns; the sub-bank row takes 0.77 ns.
+     - ``tcam_cells:spec:row8_match`` (pending, out of reach);
+       ``tcam_bank:spec:clk_to_match``.
+   * - R28
+     - The energy budget gave the selected NAND bank 0.6 pJ of search lines
+       and 0.3 pJ of compare nodes, chains and match blocks. One extra-bank
+       row takes 1.30 pJ per search at tt (0.50 pJ search lines, 0.33 pJ chain
+       precharge, 0.47 pJ for PCHB, EVAL, the strobe and the match blocks), so
+       a four-row bank would take about 5.2 pJ if every row costs the same,
+       and the block's 20 fJ per stored bit (about 6.6 pJ for 328 bits) has
+       little room left.
+     - high
+     - None yet. The bank's energy is measured when the bank is built, and
+       the levers are the main match's clocking of every row, the PCHB swing
+       and the search-line capacitance of the pair.
+     - ``tcam_bank:spec:search_energy`` and
+       ``tcam_bank:spec:bank_select_ratio`` (pending).
 
 Found sound
 -----------
@@ -298,13 +429,9 @@ specification's 90 mV.
 Open cases
 ----------
 
-R14 stays open. On the extracted NAND 2x2 the pairs' chain nodes reach 1.90 V
-at tt and 2.09 V at ff, about 0.1 V above the supply, and the first node,
-driven by the bench's starter, reaches 2.20 V at ff. The ff figures lie above
-the kit's 1.95 V, as does the ff supply of 1.98 V itself. The lift comes from
-the precharge release and, on the first node, from the EVAL step, and it has
-not been reduced by design yet. The fault repeater_pullup_min is expected to survive against
-clk_to_match (R7) and will be kept as a listed miss once it is declared. The
-CI budget exceeds the
-specification's 60 minutes at the probe's rate until it is rebudgeted as R19
-states. Every other row waits on parts that are not built yet.
+R14 stays open: the starter's node reaches 1.96 V at tt and 2.15 V at ff in the
+rows, and the ff supply of 1.98 V is itself above the kit's 1.95 V. R27 stays
+open as a row that is out of reach within the architecture, and R28 until the
+bank's energy is measured. The fault repeater_pullup_min is expected to survive
+against clk_to_match (R7) and will be kept as a listed miss once it is declared
+with the block. Every other row waits on parts that are not built yet.

@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 560 -140 1 0 {name=l45 lab=SLB_B0}
 C {devices/lab_pin.sym} 600 -140 1 0 {name=l46 lab=BLV_B0}
 C {devices/lab_pin.sym} 640 -140 1 0 {name=l47 lab=BLVB_B0}
 C {devices/lab_pin.sym} 680 -140 1 0 {name=l48 lab=BLM_B0}
-C {devices/lab_pin.sym} 720 -140 1 0 {name=l49 lab=BLMB_B0}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l49 lab=BLMB_B0}
 C {devices/lab_pin.sym} 1040 -80 0 0 {name=l50 lab=WL0}
 C {devices/lab_pin.sym} 1040 -60 0 0 {name=l51 lab=WL1}
 C {devices/lab_pin.sym} 1040 -20 0 0 {name=l52 lab=PCHB}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1160 -140 1 0 {name=l56 lab=SLB_B1}
 C {devices/lab_pin.sym} 1200 -140 1 0 {name=l57 lab=BLV_B1}
 C {devices/lab_pin.sym} 1240 -140 1 0 {name=l58 lab=BLVB_B1}
 C {devices/lab_pin.sym} 1280 -140 1 0 {name=l59 lab=BLM_B1}
-C {devices/lab_pin.sym} 1320 -140 1 0 {name=l60 lab=BLMB_B1}
+C {devices/lab_pin.sym} 1320 -140 0 1 {name=l60 lab=BLMB_B1}
 C {devices/lab_pin.sym} 1640 -80 0 0 {name=l61 lab=WL0}
 C {devices/lab_pin.sym} 1640 -60 0 0 {name=l62 lab=WL1}
 C {devices/lab_pin.sym} 1640 -20 0 0 {name=l63 lab=PCHB}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1760 -140 1 0 {name=l67 lab=SLB_B2}
 C {devices/lab_pin.sym} 1800 -140 1 0 {name=l68 lab=BLV_B2}
 C {devices/lab_pin.sym} 1840 -140 1 0 {name=l69 lab=BLVB_B2}
 C {devices/lab_pin.sym} 1880 -140 1 0 {name=l70 lab=BLM_B2}
-C {devices/lab_pin.sym} 1920 -140 1 0 {name=l71 lab=BLMB_B2}
+C {devices/lab_pin.sym} 1920 -140 0 1 {name=l71 lab=BLMB_B2}
 C {devices/lab_pin.sym} 2240 -20 0 0 {name=l72 lab=PCHB}
 C {devices/lab_pin.sym} 2340 80 3 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 2360 80 3 0 {name=l74 lab=VSS}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 2800 -140 1 0 {name=l81 lab=SLB_B3}
 C {devices/lab_pin.sym} 2840 -140 1 0 {name=l82 lab=BLV_B3}
 C {devices/lab_pin.sym} 2880 -140 1 0 {name=l83 lab=BLVB_B3}
 C {devices/lab_pin.sym} 2920 -140 1 0 {name=l84 lab=BLM_B3}
-C {devices/lab_pin.sym} 2960 -140 1 0 {name=l85 lab=BLMB_B3}
+C {devices/lab_pin.sym} 2960 -140 0 1 {name=l85 lab=BLMB_B3}
 C {devices/lab_pin.sym} 3280 -80 0 0 {name=l86 lab=WL0}
 C {devices/lab_pin.sym} 3280 -60 0 0 {name=l87 lab=WL1}
 C {devices/lab_pin.sym} 3280 -20 0 0 {name=l88 lab=PCHB}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 3400 -140 1 0 {name=l92 lab=SLB_B4}
 C {devices/lab_pin.sym} 3440 -140 1 0 {name=l93 lab=BLV_B4}
 C {devices/lab_pin.sym} 3480 -140 1 0 {name=l94 lab=BLVB_B4}
 C {devices/lab_pin.sym} 3520 -140 1 0 {name=l95 lab=BLM_B4}
-C {devices/lab_pin.sym} 3560 -140 1 0 {name=l96 lab=BLMB_B4}
+C {devices/lab_pin.sym} 3560 -140 0 1 {name=l96 lab=BLMB_B4}
 C {devices/lab_pin.sym} 3880 -80 0 0 {name=l97 lab=WL0}
 C {devices/lab_pin.sym} 3880 -60 0 0 {name=l98 lab=WL1}
 C {devices/lab_pin.sym} 3880 -20 0 0 {name=l99 lab=PCHB}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 4000 -140 1 0 {name=l103 lab=SLB_B5}
 C {devices/lab_pin.sym} 4040 -140 1 0 {name=l104 lab=BLV_B5}
 C {devices/lab_pin.sym} 4080 -140 1 0 {name=l105 lab=BLVB_B5}
 C {devices/lab_pin.sym} 4120 -140 1 0 {name=l106 lab=BLM_B5}
-C {devices/lab_pin.sym} 4160 -140 1 0 {name=l107 lab=BLMB_B5}
+C {devices/lab_pin.sym} 4160 -140 0 1 {name=l107 lab=BLMB_B5}
 C {devices/lab_pin.sym} 4480 -20 0 0 {name=l108 lab=PCHB}
 C {devices/lab_pin.sym} 4580 80 3 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 4600 80 3 0 {name=l110 lab=VSS}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 5600 -140 1 0 {name=l123 lab=SLB_B11}
 C {devices/lab_pin.sym} 5560 -140 1 0 {name=l124 lab=BLV_B11}
 C {devices/lab_pin.sym} 5520 -140 1 0 {name=l125 lab=BLVB_B11}
 C {devices/lab_pin.sym} 5480 -140 1 0 {name=l126 lab=BLM_B11}
-C {devices/lab_pin.sym} 5440 -140 1 0 {name=l127 lab=BLMB_B11}
+C {devices/lab_pin.sym} 5440 -140 0 0 {name=l127 lab=BLMB_B11}
 C {devices/lab_pin.sym} 6320 -80 0 1 {name=l128 lab=WL0}
 C {devices/lab_pin.sym} 6320 -60 0 1 {name=l129 lab=WL1}
 C {devices/lab_pin.sym} 6320 -20 0 1 {name=l130 lab=PCHB}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 6200 -140 1 0 {name=l134 lab=SLB_B10}
 C {devices/lab_pin.sym} 6160 -140 1 0 {name=l135 lab=BLV_B10}
 C {devices/lab_pin.sym} 6120 -140 1 0 {name=l136 lab=BLVB_B10}
 C {devices/lab_pin.sym} 6080 -140 1 0 {name=l137 lab=BLM_B10}
-C {devices/lab_pin.sym} 6040 -140 1 0 {name=l138 lab=BLMB_B10}
+C {devices/lab_pin.sym} 6040 -140 0 0 {name=l138 lab=BLMB_B10}
 C {devices/lab_pin.sym} 6920 -80 0 1 {name=l139 lab=WL0}
 C {devices/lab_pin.sym} 6920 -60 0 1 {name=l140 lab=WL1}
 C {devices/lab_pin.sym} 6920 -20 0 1 {name=l141 lab=PCHB}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 6800 -140 1 0 {name=l145 lab=SLB_B9}
 C {devices/lab_pin.sym} 6760 -140 1 0 {name=l146 lab=BLV_B9}
 C {devices/lab_pin.sym} 6720 -140 1 0 {name=l147 lab=BLVB_B9}
 C {devices/lab_pin.sym} 6680 -140 1 0 {name=l148 lab=BLM_B9}
-C {devices/lab_pin.sym} 6640 -140 1 0 {name=l149 lab=BLMB_B9}
+C {devices/lab_pin.sym} 6640 -140 0 0 {name=l149 lab=BLMB_B9}
 C {devices/lab_pin.sym} 7360 -20 0 1 {name=l150 lab=PCHB}
 C {devices/lab_pin.sym} 7260 80 3 0 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 7240 80 3 0 {name=l152 lab=VSS}
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 7840 -140 1 0 {name=l159 lab=SLB_B8}
 C {devices/lab_pin.sym} 7800 -140 1 0 {name=l160 lab=BLV_B8}
 C {devices/lab_pin.sym} 7760 -140 1 0 {name=l161 lab=BLVB_B8}
 C {devices/lab_pin.sym} 7720 -140 1 0 {name=l162 lab=BLM_B8}
-C {devices/lab_pin.sym} 7680 -140 1 0 {name=l163 lab=BLMB_B8}
+C {devices/lab_pin.sym} 7680 -140 0 0 {name=l163 lab=BLMB_B8}
 C {devices/lab_pin.sym} 8560 -80 0 1 {name=l164 lab=WL0}
 C {devices/lab_pin.sym} 8560 -60 0 1 {name=l165 lab=WL1}
 C {devices/lab_pin.sym} 8560 -20 0 1 {name=l166 lab=PCHB}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 8440 -140 1 0 {name=l170 lab=SLB_B7}
 C {devices/lab_pin.sym} 8400 -140 1 0 {name=l171 lab=BLV_B7}
 C {devices/lab_pin.sym} 8360 -140 1 0 {name=l172 lab=BLVB_B7}
 C {devices/lab_pin.sym} 8320 -140 1 0 {name=l173 lab=BLM_B7}
-C {devices/lab_pin.sym} 8280 -140 1 0 {name=l174 lab=BLMB_B7}
+C {devices/lab_pin.sym} 8280 -140 0 0 {name=l174 lab=BLMB_B7}
 C {devices/lab_pin.sym} 9160 -80 0 1 {name=l175 lab=WL0}
 C {devices/lab_pin.sym} 9160 -60 0 1 {name=l176 lab=WL1}
 C {devices/lab_pin.sym} 9160 -20 0 1 {name=l177 lab=PCHB}
@@ -285,254 +285,254 @@ C {devices/lab_pin.sym} 9040 -140 1 0 {name=l181 lab=SLB_B6}
 C {devices/lab_pin.sym} 9000 -140 1 0 {name=l182 lab=BLV_B6}
 C {devices/lab_pin.sym} 8960 -140 1 0 {name=l183 lab=BLVB_B6}
 C {devices/lab_pin.sym} 8920 -140 1 0 {name=l184 lab=BLM_B6}
-C {devices/lab_pin.sym} 8880 -140 1 0 {name=l185 lab=BLMB_B6}
+C {devices/lab_pin.sym} 8880 -140 0 0 {name=l185 lab=BLMB_B6}
 C {devices/lab_pin.sym} 9600 0 0 1 {name=l186 lab=EVAL}
 C {devices/lab_pin.sym} 9600 20 0 1 {name=l187 lab=PCHB}
 C {devices/lab_pin.sym} 9500 60 3 0 {name=l188 lab=VDD}
 C {devices/lab_pin.sym} 9480 60 3 0 {name=l189 lab=VSS}
-C {devices/iopin.sym} -1600 -165 0 0 {name=p190 lab=VDD}
-N -1600 -165 -1560 -165 {lab=VDD}
-C {devices/lab_pin.sym} -1560 -165 0 1 {name=l191 lab=VDD}
-C {devices/iopin.sym} -1600 -135 0 0 {name=p192 lab=VSS}
-N -1600 -135 -1560 -135 {lab=VSS}
-C {devices/lab_pin.sym} -1560 -135 0 1 {name=l193 lab=VSS}
-C {devices/ipin.sym} -1600 -105 0 0 {name=p194 lab=WL0}
-N -1600 -105 -1560 -105 {lab=WL0}
-C {devices/lab_pin.sym} -1560 -105 0 1 {name=l195 lab=WL0}
-C {devices/ipin.sym} -1600 -75 0 0 {name=p196 lab=WL1}
-N -1600 -75 -1560 -75 {lab=WL1}
-C {devices/lab_pin.sym} -1560 -75 0 1 {name=l197 lab=WL1}
-C {devices/ipin.sym} -1600 -45 0 0 {name=p198 lab=PCHB}
-N -1600 -45 -1560 -45 {lab=PCHB}
-C {devices/lab_pin.sym} -1560 -45 0 1 {name=l199 lab=PCHB}
-C {devices/ipin.sym} -1600 -15 0 0 {name=p200 lab=EVAL}
-N -1600 -15 -1560 -15 {lab=EVAL}
-C {devices/lab_pin.sym} -1560 -15 0 1 {name=l201 lab=EVAL}
-C {devices/ipin.sym} -1600 15 0 0 {name=p202 lab=STB2}
-N -1600 15 -1560 15 {lab=STB2}
-C {devices/lab_pin.sym} -1560 15 0 1 {name=l203 lab=STB2}
-C {devices/ipin.sym} -1600 45 0 0 {name=p204 lab=CLR}
-N -1600 45 -1560 45 {lab=CLR}
-C {devices/lab_pin.sym} -1560 45 0 1 {name=l205 lab=CLR}
-C {devices/opin.sym} -1600 75 0 0 {name=p206 lab=MLOUT0}
-N -1600 75 -1560 75 {lab=MLOUT0}
-C {devices/lab_pin.sym} -1560 75 0 1 {name=l207 lab=MLOUT0}
-C {devices/opin.sym} -1600 105 0 0 {name=p208 lab=MLOUT1}
-N -1600 105 -1560 105 {lab=MLOUT1}
-C {devices/lab_pin.sym} -1560 105 0 1 {name=l209 lab=MLOUT1}
-C {devices/ipin.sym} -1600 135 0 0 {name=p210 lab=SL_B0}
-N -1600 135 -1560 135 {lab=SL_B0}
-C {devices/lab_pin.sym} -1560 135 0 1 {name=l211 lab=SL_B0}
-C {devices/ipin.sym} -1600 165 0 0 {name=p212 lab=SLB_B0}
-N -1600 165 -1560 165 {lab=SLB_B0}
-C {devices/lab_pin.sym} -1560 165 0 1 {name=l213 lab=SLB_B0}
-C {devices/iopin.sym} -1400 -165 0 0 {name=p214 lab=BLV_B0}
-N -1400 -165 -1360 -165 {lab=BLV_B0}
-C {devices/lab_pin.sym} -1360 -165 0 1 {name=l215 lab=BLV_B0}
-C {devices/iopin.sym} -1400 -135 0 0 {name=p216 lab=BLVB_B0}
-N -1400 -135 -1360 -135 {lab=BLVB_B0}
-C {devices/lab_pin.sym} -1360 -135 0 1 {name=l217 lab=BLVB_B0}
-C {devices/iopin.sym} -1400 -105 0 0 {name=p218 lab=BLM_B0}
-N -1400 -105 -1360 -105 {lab=BLM_B0}
-C {devices/lab_pin.sym} -1360 -105 0 1 {name=l219 lab=BLM_B0}
-C {devices/iopin.sym} -1400 -75 0 0 {name=p220 lab=BLMB_B0}
-N -1400 -75 -1360 -75 {lab=BLMB_B0}
-C {devices/lab_pin.sym} -1360 -75 0 1 {name=l221 lab=BLMB_B0}
-C {devices/ipin.sym} -1400 -45 0 0 {name=p222 lab=SL_B1}
-N -1400 -45 -1360 -45 {lab=SL_B1}
-C {devices/lab_pin.sym} -1360 -45 0 1 {name=l223 lab=SL_B1}
-C {devices/ipin.sym} -1400 -15 0 0 {name=p224 lab=SLB_B1}
-N -1400 -15 -1360 -15 {lab=SLB_B1}
-C {devices/lab_pin.sym} -1360 -15 0 1 {name=l225 lab=SLB_B1}
-C {devices/iopin.sym} -1400 15 0 0 {name=p226 lab=BLV_B1}
-N -1400 15 -1360 15 {lab=BLV_B1}
-C {devices/lab_pin.sym} -1360 15 0 1 {name=l227 lab=BLV_B1}
-C {devices/iopin.sym} -1400 45 0 0 {name=p228 lab=BLVB_B1}
-N -1400 45 -1360 45 {lab=BLVB_B1}
-C {devices/lab_pin.sym} -1360 45 0 1 {name=l229 lab=BLVB_B1}
-C {devices/iopin.sym} -1400 75 0 0 {name=p230 lab=BLM_B1}
-N -1400 75 -1360 75 {lab=BLM_B1}
-C {devices/lab_pin.sym} -1360 75 0 1 {name=l231 lab=BLM_B1}
-C {devices/iopin.sym} -1400 105 0 0 {name=p232 lab=BLMB_B1}
-N -1400 105 -1360 105 {lab=BLMB_B1}
-C {devices/lab_pin.sym} -1360 105 0 1 {name=l233 lab=BLMB_B1}
-C {devices/ipin.sym} -1400 135 0 0 {name=p234 lab=SL_B2}
-N -1400 135 -1360 135 {lab=SL_B2}
-C {devices/lab_pin.sym} -1360 135 0 1 {name=l235 lab=SL_B2}
-C {devices/ipin.sym} -1400 165 0 0 {name=p236 lab=SLB_B2}
-N -1400 165 -1360 165 {lab=SLB_B2}
-C {devices/lab_pin.sym} -1360 165 0 1 {name=l237 lab=SLB_B2}
-C {devices/iopin.sym} -1200 -165 0 0 {name=p238 lab=BLV_B2}
-N -1200 -165 -1160 -165 {lab=BLV_B2}
-C {devices/lab_pin.sym} -1160 -165 0 1 {name=l239 lab=BLV_B2}
-C {devices/iopin.sym} -1200 -135 0 0 {name=p240 lab=BLVB_B2}
-N -1200 -135 -1160 -135 {lab=BLVB_B2}
-C {devices/lab_pin.sym} -1160 -135 0 1 {name=l241 lab=BLVB_B2}
-C {devices/iopin.sym} -1200 -105 0 0 {name=p242 lab=BLM_B2}
-N -1200 -105 -1160 -105 {lab=BLM_B2}
-C {devices/lab_pin.sym} -1160 -105 0 1 {name=l243 lab=BLM_B2}
-C {devices/iopin.sym} -1200 -75 0 0 {name=p244 lab=BLMB_B2}
-N -1200 -75 -1160 -75 {lab=BLMB_B2}
-C {devices/lab_pin.sym} -1160 -75 0 1 {name=l245 lab=BLMB_B2}
-C {devices/ipin.sym} -1200 -45 0 0 {name=p246 lab=SL_B3}
-N -1200 -45 -1160 -45 {lab=SL_B3}
-C {devices/lab_pin.sym} -1160 -45 0 1 {name=l247 lab=SL_B3}
-C {devices/ipin.sym} -1200 -15 0 0 {name=p248 lab=SLB_B3}
-N -1200 -15 -1160 -15 {lab=SLB_B3}
-C {devices/lab_pin.sym} -1160 -15 0 1 {name=l249 lab=SLB_B3}
-C {devices/iopin.sym} -1200 15 0 0 {name=p250 lab=BLV_B3}
-N -1200 15 -1160 15 {lab=BLV_B3}
-C {devices/lab_pin.sym} -1160 15 0 1 {name=l251 lab=BLV_B3}
-C {devices/iopin.sym} -1200 45 0 0 {name=p252 lab=BLVB_B3}
-N -1200 45 -1160 45 {lab=BLVB_B3}
-C {devices/lab_pin.sym} -1160 45 0 1 {name=l253 lab=BLVB_B3}
-C {devices/iopin.sym} -1200 75 0 0 {name=p254 lab=BLM_B3}
-N -1200 75 -1160 75 {lab=BLM_B3}
-C {devices/lab_pin.sym} -1160 75 0 1 {name=l255 lab=BLM_B3}
-C {devices/iopin.sym} -1200 105 0 0 {name=p256 lab=BLMB_B3}
-N -1200 105 -1160 105 {lab=BLMB_B3}
-C {devices/lab_pin.sym} -1160 105 0 1 {name=l257 lab=BLMB_B3}
-C {devices/ipin.sym} -1200 135 0 0 {name=p258 lab=SL_B4}
-N -1200 135 -1160 135 {lab=SL_B4}
-C {devices/lab_pin.sym} -1160 135 0 1 {name=l259 lab=SL_B4}
-C {devices/ipin.sym} -1200 165 0 0 {name=p260 lab=SLB_B4}
-N -1200 165 -1160 165 {lab=SLB_B4}
-C {devices/lab_pin.sym} -1160 165 0 1 {name=l261 lab=SLB_B4}
-C {devices/iopin.sym} -1000 -165 0 0 {name=p262 lab=BLV_B4}
-N -1000 -165 -960 -165 {lab=BLV_B4}
-C {devices/lab_pin.sym} -960 -165 0 1 {name=l263 lab=BLV_B4}
-C {devices/iopin.sym} -1000 -135 0 0 {name=p264 lab=BLVB_B4}
-N -1000 -135 -960 -135 {lab=BLVB_B4}
-C {devices/lab_pin.sym} -960 -135 0 1 {name=l265 lab=BLVB_B4}
-C {devices/iopin.sym} -1000 -105 0 0 {name=p266 lab=BLM_B4}
-N -1000 -105 -960 -105 {lab=BLM_B4}
-C {devices/lab_pin.sym} -960 -105 0 1 {name=l267 lab=BLM_B4}
-C {devices/iopin.sym} -1000 -75 0 0 {name=p268 lab=BLMB_B4}
-N -1000 -75 -960 -75 {lab=BLMB_B4}
-C {devices/lab_pin.sym} -960 -75 0 1 {name=l269 lab=BLMB_B4}
-C {devices/ipin.sym} -1000 -45 0 0 {name=p270 lab=SL_B5}
-N -1000 -45 -960 -45 {lab=SL_B5}
-C {devices/lab_pin.sym} -960 -45 0 1 {name=l271 lab=SL_B5}
-C {devices/ipin.sym} -1000 -15 0 0 {name=p272 lab=SLB_B5}
-N -1000 -15 -960 -15 {lab=SLB_B5}
-C {devices/lab_pin.sym} -960 -15 0 1 {name=l273 lab=SLB_B5}
-C {devices/iopin.sym} -1000 15 0 0 {name=p274 lab=BLV_B5}
-N -1000 15 -960 15 {lab=BLV_B5}
-C {devices/lab_pin.sym} -960 15 0 1 {name=l275 lab=BLV_B5}
-C {devices/iopin.sym} -1000 45 0 0 {name=p276 lab=BLVB_B5}
-N -1000 45 -960 45 {lab=BLVB_B5}
-C {devices/lab_pin.sym} -960 45 0 1 {name=l277 lab=BLVB_B5}
-C {devices/iopin.sym} -1000 75 0 0 {name=p278 lab=BLM_B5}
-N -1000 75 -960 75 {lab=BLM_B5}
-C {devices/lab_pin.sym} -960 75 0 1 {name=l279 lab=BLM_B5}
-C {devices/iopin.sym} -1000 105 0 0 {name=p280 lab=BLMB_B5}
-N -1000 105 -960 105 {lab=BLMB_B5}
-C {devices/lab_pin.sym} -960 105 0 1 {name=l281 lab=BLMB_B5}
-C {devices/ipin.sym} -1000 135 0 0 {name=p282 lab=SL_B6}
-N -1000 135 -960 135 {lab=SL_B6}
-C {devices/lab_pin.sym} -960 135 0 1 {name=l283 lab=SL_B6}
-C {devices/ipin.sym} -1000 165 0 0 {name=p284 lab=SLB_B6}
-N -1000 165 -960 165 {lab=SLB_B6}
-C {devices/lab_pin.sym} -960 165 0 1 {name=l285 lab=SLB_B6}
-C {devices/iopin.sym} -800 -165 0 0 {name=p286 lab=BLV_B6}
-N -800 -165 -760 -165 {lab=BLV_B6}
-C {devices/lab_pin.sym} -760 -165 0 1 {name=l287 lab=BLV_B6}
-C {devices/iopin.sym} -800 -135 0 0 {name=p288 lab=BLVB_B6}
-N -800 -135 -760 -135 {lab=BLVB_B6}
-C {devices/lab_pin.sym} -760 -135 0 1 {name=l289 lab=BLVB_B6}
-C {devices/iopin.sym} -800 -105 0 0 {name=p290 lab=BLM_B6}
-N -800 -105 -760 -105 {lab=BLM_B6}
-C {devices/lab_pin.sym} -760 -105 0 1 {name=l291 lab=BLM_B6}
-C {devices/iopin.sym} -800 -75 0 0 {name=p292 lab=BLMB_B6}
-N -800 -75 -760 -75 {lab=BLMB_B6}
-C {devices/lab_pin.sym} -760 -75 0 1 {name=l293 lab=BLMB_B6}
-C {devices/ipin.sym} -800 -45 0 0 {name=p294 lab=SL_B7}
-N -800 -45 -760 -45 {lab=SL_B7}
-C {devices/lab_pin.sym} -760 -45 0 1 {name=l295 lab=SL_B7}
-C {devices/ipin.sym} -800 -15 0 0 {name=p296 lab=SLB_B7}
-N -800 -15 -760 -15 {lab=SLB_B7}
-C {devices/lab_pin.sym} -760 -15 0 1 {name=l297 lab=SLB_B7}
-C {devices/iopin.sym} -800 15 0 0 {name=p298 lab=BLV_B7}
-N -800 15 -760 15 {lab=BLV_B7}
-C {devices/lab_pin.sym} -760 15 0 1 {name=l299 lab=BLV_B7}
-C {devices/iopin.sym} -800 45 0 0 {name=p300 lab=BLVB_B7}
-N -800 45 -760 45 {lab=BLVB_B7}
-C {devices/lab_pin.sym} -760 45 0 1 {name=l301 lab=BLVB_B7}
-C {devices/iopin.sym} -800 75 0 0 {name=p302 lab=BLM_B7}
-N -800 75 -760 75 {lab=BLM_B7}
-C {devices/lab_pin.sym} -760 75 0 1 {name=l303 lab=BLM_B7}
-C {devices/iopin.sym} -800 105 0 0 {name=p304 lab=BLMB_B7}
-N -800 105 -760 105 {lab=BLMB_B7}
-C {devices/lab_pin.sym} -760 105 0 1 {name=l305 lab=BLMB_B7}
-C {devices/ipin.sym} -800 135 0 0 {name=p306 lab=SL_B8}
-N -800 135 -760 135 {lab=SL_B8}
-C {devices/lab_pin.sym} -760 135 0 1 {name=l307 lab=SL_B8}
-C {devices/ipin.sym} -800 165 0 0 {name=p308 lab=SLB_B8}
-N -800 165 -760 165 {lab=SLB_B8}
-C {devices/lab_pin.sym} -760 165 0 1 {name=l309 lab=SLB_B8}
-C {devices/iopin.sym} -600 -165 0 0 {name=p310 lab=BLV_B8}
-N -600 -165 -560 -165 {lab=BLV_B8}
-C {devices/lab_pin.sym} -560 -165 0 1 {name=l311 lab=BLV_B8}
-C {devices/iopin.sym} -600 -135 0 0 {name=p312 lab=BLVB_B8}
-N -600 -135 -560 -135 {lab=BLVB_B8}
-C {devices/lab_pin.sym} -560 -135 0 1 {name=l313 lab=BLVB_B8}
-C {devices/iopin.sym} -600 -105 0 0 {name=p314 lab=BLM_B8}
-N -600 -105 -560 -105 {lab=BLM_B8}
-C {devices/lab_pin.sym} -560 -105 0 1 {name=l315 lab=BLM_B8}
-C {devices/iopin.sym} -600 -75 0 0 {name=p316 lab=BLMB_B8}
-N -600 -75 -560 -75 {lab=BLMB_B8}
-C {devices/lab_pin.sym} -560 -75 0 1 {name=l317 lab=BLMB_B8}
-C {devices/ipin.sym} -600 -45 0 0 {name=p318 lab=SL_B9}
-N -600 -45 -560 -45 {lab=SL_B9}
-C {devices/lab_pin.sym} -560 -45 0 1 {name=l319 lab=SL_B9}
-C {devices/ipin.sym} -600 -15 0 0 {name=p320 lab=SLB_B9}
-N -600 -15 -560 -15 {lab=SLB_B9}
-C {devices/lab_pin.sym} -560 -15 0 1 {name=l321 lab=SLB_B9}
-C {devices/iopin.sym} -600 15 0 0 {name=p322 lab=BLV_B9}
-N -600 15 -560 15 {lab=BLV_B9}
-C {devices/lab_pin.sym} -560 15 0 1 {name=l323 lab=BLV_B9}
-C {devices/iopin.sym} -600 45 0 0 {name=p324 lab=BLVB_B9}
-N -600 45 -560 45 {lab=BLVB_B9}
-C {devices/lab_pin.sym} -560 45 0 1 {name=l325 lab=BLVB_B9}
-C {devices/iopin.sym} -600 75 0 0 {name=p326 lab=BLM_B9}
-N -600 75 -560 75 {lab=BLM_B9}
-C {devices/lab_pin.sym} -560 75 0 1 {name=l327 lab=BLM_B9}
-C {devices/iopin.sym} -600 105 0 0 {name=p328 lab=BLMB_B9}
-N -600 105 -560 105 {lab=BLMB_B9}
-C {devices/lab_pin.sym} -560 105 0 1 {name=l329 lab=BLMB_B9}
-C {devices/ipin.sym} -600 135 0 0 {name=p330 lab=SL_B10}
-N -600 135 -560 135 {lab=SL_B10}
-C {devices/lab_pin.sym} -560 135 0 1 {name=l331 lab=SL_B10}
-C {devices/ipin.sym} -600 165 0 0 {name=p332 lab=SLB_B10}
-N -600 165 -560 165 {lab=SLB_B10}
-C {devices/lab_pin.sym} -560 165 0 1 {name=l333 lab=SLB_B10}
-C {devices/iopin.sym} -400 -165 0 0 {name=p334 lab=BLV_B10}
-N -400 -165 -360 -165 {lab=BLV_B10}
-C {devices/lab_pin.sym} -360 -165 0 1 {name=l335 lab=BLV_B10}
-C {devices/iopin.sym} -400 -135 0 0 {name=p336 lab=BLVB_B10}
-N -400 -135 -360 -135 {lab=BLVB_B10}
-C {devices/lab_pin.sym} -360 -135 0 1 {name=l337 lab=BLVB_B10}
-C {devices/iopin.sym} -400 -105 0 0 {name=p338 lab=BLM_B10}
-N -400 -105 -360 -105 {lab=BLM_B10}
-C {devices/lab_pin.sym} -360 -105 0 1 {name=l339 lab=BLM_B10}
-C {devices/iopin.sym} -400 -75 0 0 {name=p340 lab=BLMB_B10}
-N -400 -75 -360 -75 {lab=BLMB_B10}
-C {devices/lab_pin.sym} -360 -75 0 1 {name=l341 lab=BLMB_B10}
-C {devices/ipin.sym} -400 -45 0 0 {name=p342 lab=SL_B11}
-N -400 -45 -360 -45 {lab=SL_B11}
-C {devices/lab_pin.sym} -360 -45 0 1 {name=l343 lab=SL_B11}
-C {devices/ipin.sym} -400 -15 0 0 {name=p344 lab=SLB_B11}
-N -400 -15 -360 -15 {lab=SLB_B11}
-C {devices/lab_pin.sym} -360 -15 0 1 {name=l345 lab=SLB_B11}
-C {devices/iopin.sym} -400 15 0 0 {name=p346 lab=BLV_B11}
-N -400 15 -360 15 {lab=BLV_B11}
-C {devices/lab_pin.sym} -360 15 0 1 {name=l347 lab=BLV_B11}
-C {devices/iopin.sym} -400 45 0 0 {name=p348 lab=BLVB_B11}
-N -400 45 -360 45 {lab=BLVB_B11}
-C {devices/lab_pin.sym} -360 45 0 1 {name=l349 lab=BLVB_B11}
-C {devices/iopin.sym} -400 75 0 0 {name=p350 lab=BLM_B11}
-N -400 75 -360 75 {lab=BLM_B11}
-C {devices/lab_pin.sym} -360 75 0 1 {name=l351 lab=BLM_B11}
-C {devices/iopin.sym} -400 105 0 0 {name=p352 lab=BLMB_B11}
-N -400 105 -360 105 {lab=BLMB_B11}
-C {devices/lab_pin.sym} -360 105 0 1 {name=l353 lab=BLMB_B11}
+C {devices/iopin.sym} -1800 -165 0 0 {name=p190 lab=VDD}
+N -1800 -165 -1760 -165 {lab=VDD}
+C {devices/lab_pin.sym} -1760 -165 0 1 {name=l191 lab=VDD}
+C {devices/iopin.sym} -1800 -135 0 0 {name=p192 lab=VSS}
+N -1800 -135 -1760 -135 {lab=VSS}
+C {devices/lab_pin.sym} -1760 -135 0 1 {name=l193 lab=VSS}
+C {devices/ipin.sym} -1800 -105 0 0 {name=p194 lab=WL0}
+N -1800 -105 -1760 -105 {lab=WL0}
+C {devices/lab_pin.sym} -1760 -105 0 1 {name=l195 lab=WL0}
+C {devices/ipin.sym} -1800 -75 0 0 {name=p196 lab=WL1}
+N -1800 -75 -1760 -75 {lab=WL1}
+C {devices/lab_pin.sym} -1760 -75 0 1 {name=l197 lab=WL1}
+C {devices/ipin.sym} -1800 -45 0 0 {name=p198 lab=PCHB}
+N -1800 -45 -1760 -45 {lab=PCHB}
+C {devices/lab_pin.sym} -1760 -45 0 1 {name=l199 lab=PCHB}
+C {devices/ipin.sym} -1800 -15 0 0 {name=p200 lab=EVAL}
+N -1800 -15 -1760 -15 {lab=EVAL}
+C {devices/lab_pin.sym} -1760 -15 0 1 {name=l201 lab=EVAL}
+C {devices/ipin.sym} -1800 15 0 0 {name=p202 lab=STB2}
+N -1800 15 -1760 15 {lab=STB2}
+C {devices/lab_pin.sym} -1760 15 0 1 {name=l203 lab=STB2}
+C {devices/ipin.sym} -1800 45 0 0 {name=p204 lab=CLR}
+N -1800 45 -1760 45 {lab=CLR}
+C {devices/lab_pin.sym} -1760 45 0 1 {name=l205 lab=CLR}
+C {devices/opin.sym} -1800 75 0 0 {name=p206 lab=MLOUT0}
+N -1800 75 -1760 75 {lab=MLOUT0}
+C {devices/lab_pin.sym} -1760 75 0 1 {name=l207 lab=MLOUT0}
+C {devices/opin.sym} -1800 105 0 0 {name=p208 lab=MLOUT1}
+N -1800 105 -1760 105 {lab=MLOUT1}
+C {devices/lab_pin.sym} -1760 105 0 1 {name=l209 lab=MLOUT1}
+C {devices/ipin.sym} -1800 135 0 0 {name=p210 lab=SL_B0}
+N -1800 135 -1760 135 {lab=SL_B0}
+C {devices/lab_pin.sym} -1760 135 0 1 {name=l211 lab=SL_B0}
+C {devices/ipin.sym} -1800 165 0 0 {name=p212 lab=SLB_B0}
+N -1800 165 -1760 165 {lab=SLB_B0}
+C {devices/lab_pin.sym} -1760 165 0 1 {name=l213 lab=SLB_B0}
+C {devices/iopin.sym} -1600 -165 0 0 {name=p214 lab=BLV_B0}
+N -1600 -165 -1560 -165 {lab=BLV_B0}
+C {devices/lab_pin.sym} -1560 -165 0 1 {name=l215 lab=BLV_B0}
+C {devices/iopin.sym} -1600 -135 0 0 {name=p216 lab=BLVB_B0}
+N -1600 -135 -1560 -135 {lab=BLVB_B0}
+C {devices/lab_pin.sym} -1560 -135 0 1 {name=l217 lab=BLVB_B0}
+C {devices/iopin.sym} -1600 -105 0 0 {name=p218 lab=BLM_B0}
+N -1600 -105 -1560 -105 {lab=BLM_B0}
+C {devices/lab_pin.sym} -1560 -105 0 1 {name=l219 lab=BLM_B0}
+C {devices/iopin.sym} -1600 -75 0 0 {name=p220 lab=BLMB_B0}
+N -1600 -75 -1560 -75 {lab=BLMB_B0}
+C {devices/lab_pin.sym} -1560 -75 0 1 {name=l221 lab=BLMB_B0}
+C {devices/ipin.sym} -1600 -45 0 0 {name=p222 lab=SL_B1}
+N -1600 -45 -1560 -45 {lab=SL_B1}
+C {devices/lab_pin.sym} -1560 -45 0 1 {name=l223 lab=SL_B1}
+C {devices/ipin.sym} -1600 -15 0 0 {name=p224 lab=SLB_B1}
+N -1600 -15 -1560 -15 {lab=SLB_B1}
+C {devices/lab_pin.sym} -1560 -15 0 1 {name=l225 lab=SLB_B1}
+C {devices/iopin.sym} -1600 15 0 0 {name=p226 lab=BLV_B1}
+N -1600 15 -1560 15 {lab=BLV_B1}
+C {devices/lab_pin.sym} -1560 15 0 1 {name=l227 lab=BLV_B1}
+C {devices/iopin.sym} -1600 45 0 0 {name=p228 lab=BLVB_B1}
+N -1600 45 -1560 45 {lab=BLVB_B1}
+C {devices/lab_pin.sym} -1560 45 0 1 {name=l229 lab=BLVB_B1}
+C {devices/iopin.sym} -1600 75 0 0 {name=p230 lab=BLM_B1}
+N -1600 75 -1560 75 {lab=BLM_B1}
+C {devices/lab_pin.sym} -1560 75 0 1 {name=l231 lab=BLM_B1}
+C {devices/iopin.sym} -1600 105 0 0 {name=p232 lab=BLMB_B1}
+N -1600 105 -1560 105 {lab=BLMB_B1}
+C {devices/lab_pin.sym} -1560 105 0 1 {name=l233 lab=BLMB_B1}
+C {devices/ipin.sym} -1600 135 0 0 {name=p234 lab=SL_B2}
+N -1600 135 -1560 135 {lab=SL_B2}
+C {devices/lab_pin.sym} -1560 135 0 1 {name=l235 lab=SL_B2}
+C {devices/ipin.sym} -1600 165 0 0 {name=p236 lab=SLB_B2}
+N -1600 165 -1560 165 {lab=SLB_B2}
+C {devices/lab_pin.sym} -1560 165 0 1 {name=l237 lab=SLB_B2}
+C {devices/iopin.sym} -1400 -165 0 0 {name=p238 lab=BLV_B2}
+N -1400 -165 -1360 -165 {lab=BLV_B2}
+C {devices/lab_pin.sym} -1360 -165 0 1 {name=l239 lab=BLV_B2}
+C {devices/iopin.sym} -1400 -135 0 0 {name=p240 lab=BLVB_B2}
+N -1400 -135 -1360 -135 {lab=BLVB_B2}
+C {devices/lab_pin.sym} -1360 -135 0 1 {name=l241 lab=BLVB_B2}
+C {devices/iopin.sym} -1400 -105 0 0 {name=p242 lab=BLM_B2}
+N -1400 -105 -1360 -105 {lab=BLM_B2}
+C {devices/lab_pin.sym} -1360 -105 0 1 {name=l243 lab=BLM_B2}
+C {devices/iopin.sym} -1400 -75 0 0 {name=p244 lab=BLMB_B2}
+N -1400 -75 -1360 -75 {lab=BLMB_B2}
+C {devices/lab_pin.sym} -1360 -75 0 1 {name=l245 lab=BLMB_B2}
+C {devices/ipin.sym} -1400 -45 0 0 {name=p246 lab=SL_B3}
+N -1400 -45 -1360 -45 {lab=SL_B3}
+C {devices/lab_pin.sym} -1360 -45 0 1 {name=l247 lab=SL_B3}
+C {devices/ipin.sym} -1400 -15 0 0 {name=p248 lab=SLB_B3}
+N -1400 -15 -1360 -15 {lab=SLB_B3}
+C {devices/lab_pin.sym} -1360 -15 0 1 {name=l249 lab=SLB_B3}
+C {devices/iopin.sym} -1400 15 0 0 {name=p250 lab=BLV_B3}
+N -1400 15 -1360 15 {lab=BLV_B3}
+C {devices/lab_pin.sym} -1360 15 0 1 {name=l251 lab=BLV_B3}
+C {devices/iopin.sym} -1400 45 0 0 {name=p252 lab=BLVB_B3}
+N -1400 45 -1360 45 {lab=BLVB_B3}
+C {devices/lab_pin.sym} -1360 45 0 1 {name=l253 lab=BLVB_B3}
+C {devices/iopin.sym} -1400 75 0 0 {name=p254 lab=BLM_B3}
+N -1400 75 -1360 75 {lab=BLM_B3}
+C {devices/lab_pin.sym} -1360 75 0 1 {name=l255 lab=BLM_B3}
+C {devices/iopin.sym} -1400 105 0 0 {name=p256 lab=BLMB_B3}
+N -1400 105 -1360 105 {lab=BLMB_B3}
+C {devices/lab_pin.sym} -1360 105 0 1 {name=l257 lab=BLMB_B3}
+C {devices/ipin.sym} -1400 135 0 0 {name=p258 lab=SL_B4}
+N -1400 135 -1360 135 {lab=SL_B4}
+C {devices/lab_pin.sym} -1360 135 0 1 {name=l259 lab=SL_B4}
+C {devices/ipin.sym} -1400 165 0 0 {name=p260 lab=SLB_B4}
+N -1400 165 -1360 165 {lab=SLB_B4}
+C {devices/lab_pin.sym} -1360 165 0 1 {name=l261 lab=SLB_B4}
+C {devices/iopin.sym} -1200 -165 0 0 {name=p262 lab=BLV_B4}
+N -1200 -165 -1160 -165 {lab=BLV_B4}
+C {devices/lab_pin.sym} -1160 -165 0 1 {name=l263 lab=BLV_B4}
+C {devices/iopin.sym} -1200 -135 0 0 {name=p264 lab=BLVB_B4}
+N -1200 -135 -1160 -135 {lab=BLVB_B4}
+C {devices/lab_pin.sym} -1160 -135 0 1 {name=l265 lab=BLVB_B4}
+C {devices/iopin.sym} -1200 -105 0 0 {name=p266 lab=BLM_B4}
+N -1200 -105 -1160 -105 {lab=BLM_B4}
+C {devices/lab_pin.sym} -1160 -105 0 1 {name=l267 lab=BLM_B4}
+C {devices/iopin.sym} -1200 -75 0 0 {name=p268 lab=BLMB_B4}
+N -1200 -75 -1160 -75 {lab=BLMB_B4}
+C {devices/lab_pin.sym} -1160 -75 0 1 {name=l269 lab=BLMB_B4}
+C {devices/ipin.sym} -1200 -45 0 0 {name=p270 lab=SL_B5}
+N -1200 -45 -1160 -45 {lab=SL_B5}
+C {devices/lab_pin.sym} -1160 -45 0 1 {name=l271 lab=SL_B5}
+C {devices/ipin.sym} -1200 -15 0 0 {name=p272 lab=SLB_B5}
+N -1200 -15 -1160 -15 {lab=SLB_B5}
+C {devices/lab_pin.sym} -1160 -15 0 1 {name=l273 lab=SLB_B5}
+C {devices/iopin.sym} -1200 15 0 0 {name=p274 lab=BLV_B5}
+N -1200 15 -1160 15 {lab=BLV_B5}
+C {devices/lab_pin.sym} -1160 15 0 1 {name=l275 lab=BLV_B5}
+C {devices/iopin.sym} -1200 45 0 0 {name=p276 lab=BLVB_B5}
+N -1200 45 -1160 45 {lab=BLVB_B5}
+C {devices/lab_pin.sym} -1160 45 0 1 {name=l277 lab=BLVB_B5}
+C {devices/iopin.sym} -1200 75 0 0 {name=p278 lab=BLM_B5}
+N -1200 75 -1160 75 {lab=BLM_B5}
+C {devices/lab_pin.sym} -1160 75 0 1 {name=l279 lab=BLM_B5}
+C {devices/iopin.sym} -1200 105 0 0 {name=p280 lab=BLMB_B5}
+N -1200 105 -1160 105 {lab=BLMB_B5}
+C {devices/lab_pin.sym} -1160 105 0 1 {name=l281 lab=BLMB_B5}
+C {devices/ipin.sym} -1200 135 0 0 {name=p282 lab=SL_B6}
+N -1200 135 -1160 135 {lab=SL_B6}
+C {devices/lab_pin.sym} -1160 135 0 1 {name=l283 lab=SL_B6}
+C {devices/ipin.sym} -1200 165 0 0 {name=p284 lab=SLB_B6}
+N -1200 165 -1160 165 {lab=SLB_B6}
+C {devices/lab_pin.sym} -1160 165 0 1 {name=l285 lab=SLB_B6}
+C {devices/iopin.sym} -1000 -165 0 0 {name=p286 lab=BLV_B6}
+N -1000 -165 -960 -165 {lab=BLV_B6}
+C {devices/lab_pin.sym} -960 -165 0 1 {name=l287 lab=BLV_B6}
+C {devices/iopin.sym} -1000 -135 0 0 {name=p288 lab=BLVB_B6}
+N -1000 -135 -960 -135 {lab=BLVB_B6}
+C {devices/lab_pin.sym} -960 -135 0 1 {name=l289 lab=BLVB_B6}
+C {devices/iopin.sym} -1000 -105 0 0 {name=p290 lab=BLM_B6}
+N -1000 -105 -960 -105 {lab=BLM_B6}
+C {devices/lab_pin.sym} -960 -105 0 1 {name=l291 lab=BLM_B6}
+C {devices/iopin.sym} -1000 -75 0 0 {name=p292 lab=BLMB_B6}
+N -1000 -75 -960 -75 {lab=BLMB_B6}
+C {devices/lab_pin.sym} -960 -75 0 1 {name=l293 lab=BLMB_B6}
+C {devices/ipin.sym} -1000 -45 0 0 {name=p294 lab=SL_B7}
+N -1000 -45 -960 -45 {lab=SL_B7}
+C {devices/lab_pin.sym} -960 -45 0 1 {name=l295 lab=SL_B7}
+C {devices/ipin.sym} -1000 -15 0 0 {name=p296 lab=SLB_B7}
+N -1000 -15 -960 -15 {lab=SLB_B7}
+C {devices/lab_pin.sym} -960 -15 0 1 {name=l297 lab=SLB_B7}
+C {devices/iopin.sym} -1000 15 0 0 {name=p298 lab=BLV_B7}
+N -1000 15 -960 15 {lab=BLV_B7}
+C {devices/lab_pin.sym} -960 15 0 1 {name=l299 lab=BLV_B7}
+C {devices/iopin.sym} -1000 45 0 0 {name=p300 lab=BLVB_B7}
+N -1000 45 -960 45 {lab=BLVB_B7}
+C {devices/lab_pin.sym} -960 45 0 1 {name=l301 lab=BLVB_B7}
+C {devices/iopin.sym} -1000 75 0 0 {name=p302 lab=BLM_B7}
+N -1000 75 -960 75 {lab=BLM_B7}
+C {devices/lab_pin.sym} -960 75 0 1 {name=l303 lab=BLM_B7}
+C {devices/iopin.sym} -1000 105 0 0 {name=p304 lab=BLMB_B7}
+N -1000 105 -960 105 {lab=BLMB_B7}
+C {devices/lab_pin.sym} -960 105 0 1 {name=l305 lab=BLMB_B7}
+C {devices/ipin.sym} -1000 135 0 0 {name=p306 lab=SL_B8}
+N -1000 135 -960 135 {lab=SL_B8}
+C {devices/lab_pin.sym} -960 135 0 1 {name=l307 lab=SL_B8}
+C {devices/ipin.sym} -1000 165 0 0 {name=p308 lab=SLB_B8}
+N -1000 165 -960 165 {lab=SLB_B8}
+C {devices/lab_pin.sym} -960 165 0 1 {name=l309 lab=SLB_B8}
+C {devices/iopin.sym} -800 -165 0 0 {name=p310 lab=BLV_B8}
+N -800 -165 -760 -165 {lab=BLV_B8}
+C {devices/lab_pin.sym} -760 -165 0 1 {name=l311 lab=BLV_B8}
+C {devices/iopin.sym} -800 -135 0 0 {name=p312 lab=BLVB_B8}
+N -800 -135 -760 -135 {lab=BLVB_B8}
+C {devices/lab_pin.sym} -760 -135 0 1 {name=l313 lab=BLVB_B8}
+C {devices/iopin.sym} -800 -105 0 0 {name=p314 lab=BLM_B8}
+N -800 -105 -760 -105 {lab=BLM_B8}
+C {devices/lab_pin.sym} -760 -105 0 1 {name=l315 lab=BLM_B8}
+C {devices/iopin.sym} -800 -75 0 0 {name=p316 lab=BLMB_B8}
+N -800 -75 -760 -75 {lab=BLMB_B8}
+C {devices/lab_pin.sym} -760 -75 0 1 {name=l317 lab=BLMB_B8}
+C {devices/ipin.sym} -800 -45 0 0 {name=p318 lab=SL_B9}
+N -800 -45 -760 -45 {lab=SL_B9}
+C {devices/lab_pin.sym} -760 -45 0 1 {name=l319 lab=SL_B9}
+C {devices/ipin.sym} -800 -15 0 0 {name=p320 lab=SLB_B9}
+N -800 -15 -760 -15 {lab=SLB_B9}
+C {devices/lab_pin.sym} -760 -15 0 1 {name=l321 lab=SLB_B9}
+C {devices/iopin.sym} -800 15 0 0 {name=p322 lab=BLV_B9}
+N -800 15 -760 15 {lab=BLV_B9}
+C {devices/lab_pin.sym} -760 15 0 1 {name=l323 lab=BLV_B9}
+C {devices/iopin.sym} -800 45 0 0 {name=p324 lab=BLVB_B9}
+N -800 45 -760 45 {lab=BLVB_B9}
+C {devices/lab_pin.sym} -760 45 0 1 {name=l325 lab=BLVB_B9}
+C {devices/iopin.sym} -800 75 0 0 {name=p326 lab=BLM_B9}
+N -800 75 -760 75 {lab=BLM_B9}
+C {devices/lab_pin.sym} -760 75 0 1 {name=l327 lab=BLM_B9}
+C {devices/iopin.sym} -800 105 0 0 {name=p328 lab=BLMB_B9}
+N -800 105 -760 105 {lab=BLMB_B9}
+C {devices/lab_pin.sym} -760 105 0 1 {name=l329 lab=BLMB_B9}
+C {devices/ipin.sym} -800 135 0 0 {name=p330 lab=SL_B10}
+N -800 135 -760 135 {lab=SL_B10}
+C {devices/lab_pin.sym} -760 135 0 1 {name=l331 lab=SL_B10}
+C {devices/ipin.sym} -800 165 0 0 {name=p332 lab=SLB_B10}
+N -800 165 -760 165 {lab=SLB_B10}
+C {devices/lab_pin.sym} -760 165 0 1 {name=l333 lab=SLB_B10}
+C {devices/iopin.sym} -600 -165 0 0 {name=p334 lab=BLV_B10}
+N -600 -165 -560 -165 {lab=BLV_B10}
+C {devices/lab_pin.sym} -560 -165 0 1 {name=l335 lab=BLV_B10}
+C {devices/iopin.sym} -600 -135 0 0 {name=p336 lab=BLVB_B10}
+N -600 -135 -560 -135 {lab=BLVB_B10}
+C {devices/lab_pin.sym} -560 -135 0 1 {name=l337 lab=BLVB_B10}
+C {devices/iopin.sym} -600 -105 0 0 {name=p338 lab=BLM_B10}
+N -600 -105 -560 -105 {lab=BLM_B10}
+C {devices/lab_pin.sym} -560 -105 0 1 {name=l339 lab=BLM_B10}
+C {devices/iopin.sym} -600 -75 0 0 {name=p340 lab=BLMB_B10}
+N -600 -75 -560 -75 {lab=BLMB_B10}
+C {devices/lab_pin.sym} -560 -75 0 1 {name=l341 lab=BLMB_B10}
+C {devices/ipin.sym} -600 -45 0 0 {name=p342 lab=SL_B11}
+N -600 -45 -560 -45 {lab=SL_B11}
+C {devices/lab_pin.sym} -560 -45 0 1 {name=l343 lab=SL_B11}
+C {devices/ipin.sym} -600 -15 0 0 {name=p344 lab=SLB_B11}
+N -600 -15 -560 -15 {lab=SLB_B11}
+C {devices/lab_pin.sym} -560 -15 0 1 {name=l345 lab=SLB_B11}
+C {devices/iopin.sym} -600 15 0 0 {name=p346 lab=BLV_B11}
+N -600 15 -560 15 {lab=BLV_B11}
+C {devices/lab_pin.sym} -560 15 0 1 {name=l347 lab=BLV_B11}
+C {devices/iopin.sym} -600 45 0 0 {name=p348 lab=BLVB_B11}
+N -600 45 -560 45 {lab=BLVB_B11}
+C {devices/lab_pin.sym} -560 45 0 1 {name=l349 lab=BLVB_B11}
+C {devices/iopin.sym} -600 75 0 0 {name=p350 lab=BLM_B11}
+N -600 75 -560 75 {lab=BLM_B11}
+C {devices/lab_pin.sym} -560 75 0 1 {name=l351 lab=BLM_B11}
+C {devices/iopin.sym} -600 105 0 0 {name=p352 lab=BLMB_B11}
+N -600 105 -560 105 {lab=BLMB_B11}
+C {devices/lab_pin.sym} -560 105 0 1 {name=l353 lab=BLMB_B11}

@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 560 -140 1 0 {name=l53 lab=SLB_B0}
 C {devices/lab_pin.sym} 600 -140 1 0 {name=l54 lab=BLV_B0}
 C {devices/lab_pin.sym} 640 -140 1 0 {name=l55 lab=BLVB_B0}
 C {devices/lab_pin.sym} 680 -140 1 0 {name=l56 lab=BLM_B0}
-C {devices/lab_pin.sym} 720 -140 1 0 {name=l57 lab=BLMB_B0}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l57 lab=BLMB_B0}
 C {devices/lab_pin.sym} 1040 -80 0 0 {name=l58 lab=WL0}
 C {devices/lab_pin.sym} 1040 -60 0 0 {name=l59 lab=WL1}
 C {devices/lab_pin.sym} 1040 -20 0 0 {name=l60 lab=PCHB}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1160 -140 1 0 {name=l64 lab=SLB_B1}
 C {devices/lab_pin.sym} 1200 -140 1 0 {name=l65 lab=BLV_B1}
 C {devices/lab_pin.sym} 1240 -140 1 0 {name=l66 lab=BLVB_B1}
 C {devices/lab_pin.sym} 1280 -140 1 0 {name=l67 lab=BLM_B1}
-C {devices/lab_pin.sym} 1320 -140 1 0 {name=l68 lab=BLMB_B1}
+C {devices/lab_pin.sym} 1320 -140 0 1 {name=l68 lab=BLMB_B1}
 C {devices/lab_pin.sym} 1640 -80 0 0 {name=l69 lab=WL0}
 C {devices/lab_pin.sym} 1640 -60 0 0 {name=l70 lab=WL1}
 C {devices/lab_pin.sym} 1640 -20 0 0 {name=l71 lab=PCHB}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1760 -140 1 0 {name=l75 lab=SLB_B2}
 C {devices/lab_pin.sym} 1800 -140 1 0 {name=l76 lab=BLV_B2}
 C {devices/lab_pin.sym} 1840 -140 1 0 {name=l77 lab=BLVB_B2}
 C {devices/lab_pin.sym} 1880 -140 1 0 {name=l78 lab=BLM_B2}
-C {devices/lab_pin.sym} 1920 -140 1 0 {name=l79 lab=BLMB_B2}
+C {devices/lab_pin.sym} 1920 -140 0 1 {name=l79 lab=BLMB_B2}
 C {devices/lab_pin.sym} 2240 -80 0 0 {name=l80 lab=WL0}
 C {devices/lab_pin.sym} 2240 -60 0 0 {name=l81 lab=WL1}
 C {devices/lab_pin.sym} 2240 -20 0 0 {name=l82 lab=PCHB}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 2360 -140 1 0 {name=l86 lab=SLB_B3}
 C {devices/lab_pin.sym} 2400 -140 1 0 {name=l87 lab=BLV_B3}
 C {devices/lab_pin.sym} 2440 -140 1 0 {name=l88 lab=BLVB_B3}
 C {devices/lab_pin.sym} 2480 -140 1 0 {name=l89 lab=BLM_B3}
-C {devices/lab_pin.sym} 2520 -140 1 0 {name=l90 lab=BLMB_B3}
+C {devices/lab_pin.sym} 2520 -140 0 1 {name=l90 lab=BLMB_B3}
 C {devices/lab_pin.sym} 2840 -20 0 0 {name=l91 lab=PCHB}
 C {devices/lab_pin.sym} 2940 80 3 0 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 2960 80 3 0 {name=l93 lab=VSS}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 3400 -140 1 0 {name=l100 lab=SLB_B4}
 C {devices/lab_pin.sym} 3440 -140 1 0 {name=l101 lab=BLV_B4}
 C {devices/lab_pin.sym} 3480 -140 1 0 {name=l102 lab=BLVB_B4}
 C {devices/lab_pin.sym} 3520 -140 1 0 {name=l103 lab=BLM_B4}
-C {devices/lab_pin.sym} 3560 -140 1 0 {name=l104 lab=BLMB_B4}
+C {devices/lab_pin.sym} 3560 -140 0 1 {name=l104 lab=BLMB_B4}
 C {devices/lab_pin.sym} 3880 -80 0 0 {name=l105 lab=WL0}
 C {devices/lab_pin.sym} 3880 -60 0 0 {name=l106 lab=WL1}
 C {devices/lab_pin.sym} 3880 -20 0 0 {name=l107 lab=PCHB}
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 4000 -140 1 0 {name=l111 lab=SLB_B5}
 C {devices/lab_pin.sym} 4040 -140 1 0 {name=l112 lab=BLV_B5}
 C {devices/lab_pin.sym} 4080 -140 1 0 {name=l113 lab=BLVB_B5}
 C {devices/lab_pin.sym} 4120 -140 1 0 {name=l114 lab=BLM_B5}
-C {devices/lab_pin.sym} 4160 -140 1 0 {name=l115 lab=BLMB_B5}
+C {devices/lab_pin.sym} 4160 -140 0 1 {name=l115 lab=BLMB_B5}
 C {devices/lab_pin.sym} 4480 -80 0 0 {name=l116 lab=WL0}
 C {devices/lab_pin.sym} 4480 -60 0 0 {name=l117 lab=WL1}
 C {devices/lab_pin.sym} 4480 -20 0 0 {name=l118 lab=PCHB}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 4600 -140 1 0 {name=l122 lab=SLB_B6}
 C {devices/lab_pin.sym} 4640 -140 1 0 {name=l123 lab=BLV_B6}
 C {devices/lab_pin.sym} 4680 -140 1 0 {name=l124 lab=BLVB_B6}
 C {devices/lab_pin.sym} 4720 -140 1 0 {name=l125 lab=BLM_B6}
-C {devices/lab_pin.sym} 4760 -140 1 0 {name=l126 lab=BLMB_B6}
+C {devices/lab_pin.sym} 4760 -140 0 1 {name=l126 lab=BLMB_B6}
 C {devices/lab_pin.sym} 5080 -80 0 0 {name=l127 lab=WL0}
 C {devices/lab_pin.sym} 5080 -60 0 0 {name=l128 lab=WL1}
 C {devices/lab_pin.sym} 5080 -20 0 0 {name=l129 lab=PCHB}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 5200 -140 1 0 {name=l133 lab=SLB_B7}
 C {devices/lab_pin.sym} 5240 -140 1 0 {name=l134 lab=BLV_B7}
 C {devices/lab_pin.sym} 5280 -140 1 0 {name=l135 lab=BLVB_B7}
 C {devices/lab_pin.sym} 5320 -140 1 0 {name=l136 lab=BLM_B7}
-C {devices/lab_pin.sym} 5360 -140 1 0 {name=l137 lab=BLMB_B7}
+C {devices/lab_pin.sym} 5360 -140 0 1 {name=l137 lab=BLMB_B7}
 C {devices/lab_pin.sym} 5680 -20 0 0 {name=l138 lab=PCHB}
 C {devices/lab_pin.sym} 5780 80 3 0 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} 5800 80 3 0 {name=l140 lab=VSS}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 6800 -140 1 0 {name=l153 lab=SLB_B15}
 C {devices/lab_pin.sym} 6760 -140 1 0 {name=l154 lab=BLV_B15}
 C {devices/lab_pin.sym} 6720 -140 1 0 {name=l155 lab=BLVB_B15}
 C {devices/lab_pin.sym} 6680 -140 1 0 {name=l156 lab=BLM_B15}
-C {devices/lab_pin.sym} 6640 -140 1 0 {name=l157 lab=BLMB_B15}
+C {devices/lab_pin.sym} 6640 -140 0 0 {name=l157 lab=BLMB_B15}
 C {devices/lab_pin.sym} 7520 -80 0 1 {name=l158 lab=WL0}
 C {devices/lab_pin.sym} 7520 -60 0 1 {name=l159 lab=WL1}
 C {devices/lab_pin.sym} 7520 -20 0 1 {name=l160 lab=PCHB}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 7400 -140 1 0 {name=l164 lab=SLB_B14}
 C {devices/lab_pin.sym} 7360 -140 1 0 {name=l165 lab=BLV_B14}
 C {devices/lab_pin.sym} 7320 -140 1 0 {name=l166 lab=BLVB_B14}
 C {devices/lab_pin.sym} 7280 -140 1 0 {name=l167 lab=BLM_B14}
-C {devices/lab_pin.sym} 7240 -140 1 0 {name=l168 lab=BLMB_B14}
+C {devices/lab_pin.sym} 7240 -140 0 0 {name=l168 lab=BLMB_B14}
 C {devices/lab_pin.sym} 8120 -80 0 1 {name=l169 lab=WL0}
 C {devices/lab_pin.sym} 8120 -60 0 1 {name=l170 lab=WL1}
 C {devices/lab_pin.sym} 8120 -20 0 1 {name=l171 lab=PCHB}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 8000 -140 1 0 {name=l175 lab=SLB_B13}
 C {devices/lab_pin.sym} 7960 -140 1 0 {name=l176 lab=BLV_B13}
 C {devices/lab_pin.sym} 7920 -140 1 0 {name=l177 lab=BLVB_B13}
 C {devices/lab_pin.sym} 7880 -140 1 0 {name=l178 lab=BLM_B13}
-C {devices/lab_pin.sym} 7840 -140 1 0 {name=l179 lab=BLMB_B13}
+C {devices/lab_pin.sym} 7840 -140 0 0 {name=l179 lab=BLMB_B13}
 C {devices/lab_pin.sym} 8720 -80 0 1 {name=l180 lab=WL0}
 C {devices/lab_pin.sym} 8720 -60 0 1 {name=l181 lab=WL1}
 C {devices/lab_pin.sym} 8720 -20 0 1 {name=l182 lab=PCHB}
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 8600 -140 1 0 {name=l186 lab=SLB_B12}
 C {devices/lab_pin.sym} 8560 -140 1 0 {name=l187 lab=BLV_B12}
 C {devices/lab_pin.sym} 8520 -140 1 0 {name=l188 lab=BLVB_B12}
 C {devices/lab_pin.sym} 8480 -140 1 0 {name=l189 lab=BLM_B12}
-C {devices/lab_pin.sym} 8440 -140 1 0 {name=l190 lab=BLMB_B12}
+C {devices/lab_pin.sym} 8440 -140 0 0 {name=l190 lab=BLMB_B12}
 C {devices/lab_pin.sym} 9160 -20 0 1 {name=l191 lab=PCHB}
 C {devices/lab_pin.sym} 9060 80 3 0 {name=l192 lab=VDD}
 C {devices/lab_pin.sym} 9040 80 3 0 {name=l193 lab=VSS}
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 9640 -140 1 0 {name=l200 lab=SLB_B11}
 C {devices/lab_pin.sym} 9600 -140 1 0 {name=l201 lab=BLV_B11}
 C {devices/lab_pin.sym} 9560 -140 1 0 {name=l202 lab=BLVB_B11}
 C {devices/lab_pin.sym} 9520 -140 1 0 {name=l203 lab=BLM_B11}
-C {devices/lab_pin.sym} 9480 -140 1 0 {name=l204 lab=BLMB_B11}
+C {devices/lab_pin.sym} 9480 -140 0 0 {name=l204 lab=BLMB_B11}
 C {devices/lab_pin.sym} 10360 -80 0 1 {name=l205 lab=WL0}
 C {devices/lab_pin.sym} 10360 -60 0 1 {name=l206 lab=WL1}
 C {devices/lab_pin.sym} 10360 -20 0 1 {name=l207 lab=PCHB}
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 10240 -140 1 0 {name=l211 lab=SLB_B10}
 C {devices/lab_pin.sym} 10200 -140 1 0 {name=l212 lab=BLV_B10}
 C {devices/lab_pin.sym} 10160 -140 1 0 {name=l213 lab=BLVB_B10}
 C {devices/lab_pin.sym} 10120 -140 1 0 {name=l214 lab=BLM_B10}
-C {devices/lab_pin.sym} 10080 -140 1 0 {name=l215 lab=BLMB_B10}
+C {devices/lab_pin.sym} 10080 -140 0 0 {name=l215 lab=BLMB_B10}
 C {devices/lab_pin.sym} 10960 -80 0 1 {name=l216 lab=WL0}
 C {devices/lab_pin.sym} 10960 -60 0 1 {name=l217 lab=WL1}
 C {devices/lab_pin.sym} 10960 -20 0 1 {name=l218 lab=PCHB}
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 10840 -140 1 0 {name=l222 lab=SLB_B9}
 C {devices/lab_pin.sym} 10800 -140 1 0 {name=l223 lab=BLV_B9}
 C {devices/lab_pin.sym} 10760 -140 1 0 {name=l224 lab=BLVB_B9}
 C {devices/lab_pin.sym} 10720 -140 1 0 {name=l225 lab=BLM_B9}
-C {devices/lab_pin.sym} 10680 -140 1 0 {name=l226 lab=BLMB_B9}
+C {devices/lab_pin.sym} 10680 -140 0 0 {name=l226 lab=BLMB_B9}
 C {devices/lab_pin.sym} 11560 -80 0 1 {name=l227 lab=WL0}
 C {devices/lab_pin.sym} 11560 -60 0 1 {name=l228 lab=WL1}
 C {devices/lab_pin.sym} 11560 -20 0 1 {name=l229 lab=PCHB}
@@ -349,326 +349,326 @@ C {devices/lab_pin.sym} 11440 -140 1 0 {name=l233 lab=SLB_B8}
 C {devices/lab_pin.sym} 11400 -140 1 0 {name=l234 lab=BLV_B8}
 C {devices/lab_pin.sym} 11360 -140 1 0 {name=l235 lab=BLVB_B8}
 C {devices/lab_pin.sym} 11320 -140 1 0 {name=l236 lab=BLM_B8}
-C {devices/lab_pin.sym} 11280 -140 1 0 {name=l237 lab=BLMB_B8}
+C {devices/lab_pin.sym} 11280 -140 0 0 {name=l237 lab=BLMB_B8}
 C {devices/lab_pin.sym} 12000 0 0 1 {name=l238 lab=EVAL}
 C {devices/lab_pin.sym} 12000 20 0 1 {name=l239 lab=PCHB}
 C {devices/lab_pin.sym} 11900 60 3 0 {name=l240 lab=VDD}
 C {devices/lab_pin.sym} 11880 60 3 0 {name=l241 lab=VSS}
-C {devices/iopin.sym} -2000 -165 0 0 {name=p242 lab=VDD}
-N -2000 -165 -1960 -165 {lab=VDD}
-C {devices/lab_pin.sym} -1960 -165 0 1 {name=l243 lab=VDD}
-C {devices/iopin.sym} -2000 -135 0 0 {name=p244 lab=VSS}
-N -2000 -135 -1960 -135 {lab=VSS}
-C {devices/lab_pin.sym} -1960 -135 0 1 {name=l245 lab=VSS}
-C {devices/ipin.sym} -2000 -105 0 0 {name=p246 lab=WL0}
-N -2000 -105 -1960 -105 {lab=WL0}
-C {devices/lab_pin.sym} -1960 -105 0 1 {name=l247 lab=WL0}
-C {devices/ipin.sym} -2000 -75 0 0 {name=p248 lab=WL1}
-N -2000 -75 -1960 -75 {lab=WL1}
-C {devices/lab_pin.sym} -1960 -75 0 1 {name=l249 lab=WL1}
-C {devices/ipin.sym} -2000 -45 0 0 {name=p250 lab=PCHB}
-N -2000 -45 -1960 -45 {lab=PCHB}
-C {devices/lab_pin.sym} -1960 -45 0 1 {name=l251 lab=PCHB}
-C {devices/ipin.sym} -2000 -15 0 0 {name=p252 lab=EVAL}
-N -2000 -15 -1960 -15 {lab=EVAL}
-C {devices/lab_pin.sym} -1960 -15 0 1 {name=l253 lab=EVAL}
-C {devices/ipin.sym} -2000 15 0 0 {name=p254 lab=STB2}
-N -2000 15 -1960 15 {lab=STB2}
-C {devices/lab_pin.sym} -1960 15 0 1 {name=l255 lab=STB2}
-C {devices/ipin.sym} -2000 45 0 0 {name=p256 lab=CLR}
-N -2000 45 -1960 45 {lab=CLR}
-C {devices/lab_pin.sym} -1960 45 0 1 {name=l257 lab=CLR}
-C {devices/opin.sym} -2000 75 0 0 {name=p258 lab=MLOUT0}
-N -2000 75 -1960 75 {lab=MLOUT0}
-C {devices/lab_pin.sym} -1960 75 0 1 {name=l259 lab=MLOUT0}
-C {devices/opin.sym} -2000 105 0 0 {name=p260 lab=MLOUT1}
-N -2000 105 -1960 105 {lab=MLOUT1}
-C {devices/lab_pin.sym} -1960 105 0 1 {name=l261 lab=MLOUT1}
-C {devices/ipin.sym} -2000 135 0 0 {name=p262 lab=SL_B0}
-N -2000 135 -1960 135 {lab=SL_B0}
-C {devices/lab_pin.sym} -1960 135 0 1 {name=l263 lab=SL_B0}
-C {devices/ipin.sym} -2000 165 0 0 {name=p264 lab=SLB_B0}
-N -2000 165 -1960 165 {lab=SLB_B0}
-C {devices/lab_pin.sym} -1960 165 0 1 {name=l265 lab=SLB_B0}
-C {devices/iopin.sym} -1800 -165 0 0 {name=p266 lab=BLV_B0}
-N -1800 -165 -1760 -165 {lab=BLV_B0}
-C {devices/lab_pin.sym} -1760 -165 0 1 {name=l267 lab=BLV_B0}
-C {devices/iopin.sym} -1800 -135 0 0 {name=p268 lab=BLVB_B0}
-N -1800 -135 -1760 -135 {lab=BLVB_B0}
-C {devices/lab_pin.sym} -1760 -135 0 1 {name=l269 lab=BLVB_B0}
-C {devices/iopin.sym} -1800 -105 0 0 {name=p270 lab=BLM_B0}
-N -1800 -105 -1760 -105 {lab=BLM_B0}
-C {devices/lab_pin.sym} -1760 -105 0 1 {name=l271 lab=BLM_B0}
-C {devices/iopin.sym} -1800 -75 0 0 {name=p272 lab=BLMB_B0}
-N -1800 -75 -1760 -75 {lab=BLMB_B0}
-C {devices/lab_pin.sym} -1760 -75 0 1 {name=l273 lab=BLMB_B0}
-C {devices/ipin.sym} -1800 -45 0 0 {name=p274 lab=SL_B1}
-N -1800 -45 -1760 -45 {lab=SL_B1}
-C {devices/lab_pin.sym} -1760 -45 0 1 {name=l275 lab=SL_B1}
-C {devices/ipin.sym} -1800 -15 0 0 {name=p276 lab=SLB_B1}
-N -1800 -15 -1760 -15 {lab=SLB_B1}
-C {devices/lab_pin.sym} -1760 -15 0 1 {name=l277 lab=SLB_B1}
-C {devices/iopin.sym} -1800 15 0 0 {name=p278 lab=BLV_B1}
-N -1800 15 -1760 15 {lab=BLV_B1}
-C {devices/lab_pin.sym} -1760 15 0 1 {name=l279 lab=BLV_B1}
-C {devices/iopin.sym} -1800 45 0 0 {name=p280 lab=BLVB_B1}
-N -1800 45 -1760 45 {lab=BLVB_B1}
-C {devices/lab_pin.sym} -1760 45 0 1 {name=l281 lab=BLVB_B1}
-C {devices/iopin.sym} -1800 75 0 0 {name=p282 lab=BLM_B1}
-N -1800 75 -1760 75 {lab=BLM_B1}
-C {devices/lab_pin.sym} -1760 75 0 1 {name=l283 lab=BLM_B1}
-C {devices/iopin.sym} -1800 105 0 0 {name=p284 lab=BLMB_B1}
-N -1800 105 -1760 105 {lab=BLMB_B1}
-C {devices/lab_pin.sym} -1760 105 0 1 {name=l285 lab=BLMB_B1}
-C {devices/ipin.sym} -1800 135 0 0 {name=p286 lab=SL_B2}
-N -1800 135 -1760 135 {lab=SL_B2}
-C {devices/lab_pin.sym} -1760 135 0 1 {name=l287 lab=SL_B2}
-C {devices/ipin.sym} -1800 165 0 0 {name=p288 lab=SLB_B2}
-N -1800 165 -1760 165 {lab=SLB_B2}
-C {devices/lab_pin.sym} -1760 165 0 1 {name=l289 lab=SLB_B2}
-C {devices/iopin.sym} -1600 -165 0 0 {name=p290 lab=BLV_B2}
-N -1600 -165 -1560 -165 {lab=BLV_B2}
-C {devices/lab_pin.sym} -1560 -165 0 1 {name=l291 lab=BLV_B2}
-C {devices/iopin.sym} -1600 -135 0 0 {name=p292 lab=BLVB_B2}
-N -1600 -135 -1560 -135 {lab=BLVB_B2}
-C {devices/lab_pin.sym} -1560 -135 0 1 {name=l293 lab=BLVB_B2}
-C {devices/iopin.sym} -1600 -105 0 0 {name=p294 lab=BLM_B2}
-N -1600 -105 -1560 -105 {lab=BLM_B2}
-C {devices/lab_pin.sym} -1560 -105 0 1 {name=l295 lab=BLM_B2}
-C {devices/iopin.sym} -1600 -75 0 0 {name=p296 lab=BLMB_B2}
-N -1600 -75 -1560 -75 {lab=BLMB_B2}
-C {devices/lab_pin.sym} -1560 -75 0 1 {name=l297 lab=BLMB_B2}
-C {devices/ipin.sym} -1600 -45 0 0 {name=p298 lab=SL_B3}
-N -1600 -45 -1560 -45 {lab=SL_B3}
-C {devices/lab_pin.sym} -1560 -45 0 1 {name=l299 lab=SL_B3}
-C {devices/ipin.sym} -1600 -15 0 0 {name=p300 lab=SLB_B3}
-N -1600 -15 -1560 -15 {lab=SLB_B3}
-C {devices/lab_pin.sym} -1560 -15 0 1 {name=l301 lab=SLB_B3}
-C {devices/iopin.sym} -1600 15 0 0 {name=p302 lab=BLV_B3}
-N -1600 15 -1560 15 {lab=BLV_B3}
-C {devices/lab_pin.sym} -1560 15 0 1 {name=l303 lab=BLV_B3}
-C {devices/iopin.sym} -1600 45 0 0 {name=p304 lab=BLVB_B3}
-N -1600 45 -1560 45 {lab=BLVB_B3}
-C {devices/lab_pin.sym} -1560 45 0 1 {name=l305 lab=BLVB_B3}
-C {devices/iopin.sym} -1600 75 0 0 {name=p306 lab=BLM_B3}
-N -1600 75 -1560 75 {lab=BLM_B3}
-C {devices/lab_pin.sym} -1560 75 0 1 {name=l307 lab=BLM_B3}
-C {devices/iopin.sym} -1600 105 0 0 {name=p308 lab=BLMB_B3}
-N -1600 105 -1560 105 {lab=BLMB_B3}
-C {devices/lab_pin.sym} -1560 105 0 1 {name=l309 lab=BLMB_B3}
-C {devices/ipin.sym} -1600 135 0 0 {name=p310 lab=SL_B4}
-N -1600 135 -1560 135 {lab=SL_B4}
-C {devices/lab_pin.sym} -1560 135 0 1 {name=l311 lab=SL_B4}
-C {devices/ipin.sym} -1600 165 0 0 {name=p312 lab=SLB_B4}
-N -1600 165 -1560 165 {lab=SLB_B4}
-C {devices/lab_pin.sym} -1560 165 0 1 {name=l313 lab=SLB_B4}
-C {devices/iopin.sym} -1400 -165 0 0 {name=p314 lab=BLV_B4}
-N -1400 -165 -1360 -165 {lab=BLV_B4}
-C {devices/lab_pin.sym} -1360 -165 0 1 {name=l315 lab=BLV_B4}
-C {devices/iopin.sym} -1400 -135 0 0 {name=p316 lab=BLVB_B4}
-N -1400 -135 -1360 -135 {lab=BLVB_B4}
-C {devices/lab_pin.sym} -1360 -135 0 1 {name=l317 lab=BLVB_B4}
-C {devices/iopin.sym} -1400 -105 0 0 {name=p318 lab=BLM_B4}
-N -1400 -105 -1360 -105 {lab=BLM_B4}
-C {devices/lab_pin.sym} -1360 -105 0 1 {name=l319 lab=BLM_B4}
-C {devices/iopin.sym} -1400 -75 0 0 {name=p320 lab=BLMB_B4}
-N -1400 -75 -1360 -75 {lab=BLMB_B4}
-C {devices/lab_pin.sym} -1360 -75 0 1 {name=l321 lab=BLMB_B4}
-C {devices/ipin.sym} -1400 -45 0 0 {name=p322 lab=SL_B5}
-N -1400 -45 -1360 -45 {lab=SL_B5}
-C {devices/lab_pin.sym} -1360 -45 0 1 {name=l323 lab=SL_B5}
-C {devices/ipin.sym} -1400 -15 0 0 {name=p324 lab=SLB_B5}
-N -1400 -15 -1360 -15 {lab=SLB_B5}
-C {devices/lab_pin.sym} -1360 -15 0 1 {name=l325 lab=SLB_B5}
-C {devices/iopin.sym} -1400 15 0 0 {name=p326 lab=BLV_B5}
-N -1400 15 -1360 15 {lab=BLV_B5}
-C {devices/lab_pin.sym} -1360 15 0 1 {name=l327 lab=BLV_B5}
-C {devices/iopin.sym} -1400 45 0 0 {name=p328 lab=BLVB_B5}
-N -1400 45 -1360 45 {lab=BLVB_B5}
-C {devices/lab_pin.sym} -1360 45 0 1 {name=l329 lab=BLVB_B5}
-C {devices/iopin.sym} -1400 75 0 0 {name=p330 lab=BLM_B5}
-N -1400 75 -1360 75 {lab=BLM_B5}
-C {devices/lab_pin.sym} -1360 75 0 1 {name=l331 lab=BLM_B5}
-C {devices/iopin.sym} -1400 105 0 0 {name=p332 lab=BLMB_B5}
-N -1400 105 -1360 105 {lab=BLMB_B5}
-C {devices/lab_pin.sym} -1360 105 0 1 {name=l333 lab=BLMB_B5}
-C {devices/ipin.sym} -1400 135 0 0 {name=p334 lab=SL_B6}
-N -1400 135 -1360 135 {lab=SL_B6}
-C {devices/lab_pin.sym} -1360 135 0 1 {name=l335 lab=SL_B6}
-C {devices/ipin.sym} -1400 165 0 0 {name=p336 lab=SLB_B6}
-N -1400 165 -1360 165 {lab=SLB_B6}
-C {devices/lab_pin.sym} -1360 165 0 1 {name=l337 lab=SLB_B6}
-C {devices/iopin.sym} -1200 -165 0 0 {name=p338 lab=BLV_B6}
-N -1200 -165 -1160 -165 {lab=BLV_B6}
-C {devices/lab_pin.sym} -1160 -165 0 1 {name=l339 lab=BLV_B6}
-C {devices/iopin.sym} -1200 -135 0 0 {name=p340 lab=BLVB_B6}
-N -1200 -135 -1160 -135 {lab=BLVB_B6}
-C {devices/lab_pin.sym} -1160 -135 0 1 {name=l341 lab=BLVB_B6}
-C {devices/iopin.sym} -1200 -105 0 0 {name=p342 lab=BLM_B6}
-N -1200 -105 -1160 -105 {lab=BLM_B6}
-C {devices/lab_pin.sym} -1160 -105 0 1 {name=l343 lab=BLM_B6}
-C {devices/iopin.sym} -1200 -75 0 0 {name=p344 lab=BLMB_B6}
-N -1200 -75 -1160 -75 {lab=BLMB_B6}
-C {devices/lab_pin.sym} -1160 -75 0 1 {name=l345 lab=BLMB_B6}
-C {devices/ipin.sym} -1200 -45 0 0 {name=p346 lab=SL_B7}
-N -1200 -45 -1160 -45 {lab=SL_B7}
-C {devices/lab_pin.sym} -1160 -45 0 1 {name=l347 lab=SL_B7}
-C {devices/ipin.sym} -1200 -15 0 0 {name=p348 lab=SLB_B7}
-N -1200 -15 -1160 -15 {lab=SLB_B7}
-C {devices/lab_pin.sym} -1160 -15 0 1 {name=l349 lab=SLB_B7}
-C {devices/iopin.sym} -1200 15 0 0 {name=p350 lab=BLV_B7}
-N -1200 15 -1160 15 {lab=BLV_B7}
-C {devices/lab_pin.sym} -1160 15 0 1 {name=l351 lab=BLV_B7}
-C {devices/iopin.sym} -1200 45 0 0 {name=p352 lab=BLVB_B7}
-N -1200 45 -1160 45 {lab=BLVB_B7}
-C {devices/lab_pin.sym} -1160 45 0 1 {name=l353 lab=BLVB_B7}
-C {devices/iopin.sym} -1200 75 0 0 {name=p354 lab=BLM_B7}
-N -1200 75 -1160 75 {lab=BLM_B7}
-C {devices/lab_pin.sym} -1160 75 0 1 {name=l355 lab=BLM_B7}
-C {devices/iopin.sym} -1200 105 0 0 {name=p356 lab=BLMB_B7}
-N -1200 105 -1160 105 {lab=BLMB_B7}
-C {devices/lab_pin.sym} -1160 105 0 1 {name=l357 lab=BLMB_B7}
-C {devices/ipin.sym} -1200 135 0 0 {name=p358 lab=SL_B8}
-N -1200 135 -1160 135 {lab=SL_B8}
-C {devices/lab_pin.sym} -1160 135 0 1 {name=l359 lab=SL_B8}
-C {devices/ipin.sym} -1200 165 0 0 {name=p360 lab=SLB_B8}
-N -1200 165 -1160 165 {lab=SLB_B8}
-C {devices/lab_pin.sym} -1160 165 0 1 {name=l361 lab=SLB_B8}
-C {devices/iopin.sym} -1000 -165 0 0 {name=p362 lab=BLV_B8}
-N -1000 -165 -960 -165 {lab=BLV_B8}
-C {devices/lab_pin.sym} -960 -165 0 1 {name=l363 lab=BLV_B8}
-C {devices/iopin.sym} -1000 -135 0 0 {name=p364 lab=BLVB_B8}
-N -1000 -135 -960 -135 {lab=BLVB_B8}
-C {devices/lab_pin.sym} -960 -135 0 1 {name=l365 lab=BLVB_B8}
-C {devices/iopin.sym} -1000 -105 0 0 {name=p366 lab=BLM_B8}
-N -1000 -105 -960 -105 {lab=BLM_B8}
-C {devices/lab_pin.sym} -960 -105 0 1 {name=l367 lab=BLM_B8}
-C {devices/iopin.sym} -1000 -75 0 0 {name=p368 lab=BLMB_B8}
-N -1000 -75 -960 -75 {lab=BLMB_B8}
-C {devices/lab_pin.sym} -960 -75 0 1 {name=l369 lab=BLMB_B8}
-C {devices/ipin.sym} -1000 -45 0 0 {name=p370 lab=SL_B9}
-N -1000 -45 -960 -45 {lab=SL_B9}
-C {devices/lab_pin.sym} -960 -45 0 1 {name=l371 lab=SL_B9}
-C {devices/ipin.sym} -1000 -15 0 0 {name=p372 lab=SLB_B9}
-N -1000 -15 -960 -15 {lab=SLB_B9}
-C {devices/lab_pin.sym} -960 -15 0 1 {name=l373 lab=SLB_B9}
-C {devices/iopin.sym} -1000 15 0 0 {name=p374 lab=BLV_B9}
-N -1000 15 -960 15 {lab=BLV_B9}
-C {devices/lab_pin.sym} -960 15 0 1 {name=l375 lab=BLV_B9}
-C {devices/iopin.sym} -1000 45 0 0 {name=p376 lab=BLVB_B9}
-N -1000 45 -960 45 {lab=BLVB_B9}
-C {devices/lab_pin.sym} -960 45 0 1 {name=l377 lab=BLVB_B9}
-C {devices/iopin.sym} -1000 75 0 0 {name=p378 lab=BLM_B9}
-N -1000 75 -960 75 {lab=BLM_B9}
-C {devices/lab_pin.sym} -960 75 0 1 {name=l379 lab=BLM_B9}
-C {devices/iopin.sym} -1000 105 0 0 {name=p380 lab=BLMB_B9}
-N -1000 105 -960 105 {lab=BLMB_B9}
-C {devices/lab_pin.sym} -960 105 0 1 {name=l381 lab=BLMB_B9}
-C {devices/ipin.sym} -1000 135 0 0 {name=p382 lab=SL_B10}
-N -1000 135 -960 135 {lab=SL_B10}
-C {devices/lab_pin.sym} -960 135 0 1 {name=l383 lab=SL_B10}
-C {devices/ipin.sym} -1000 165 0 0 {name=p384 lab=SLB_B10}
-N -1000 165 -960 165 {lab=SLB_B10}
-C {devices/lab_pin.sym} -960 165 0 1 {name=l385 lab=SLB_B10}
-C {devices/iopin.sym} -800 -165 0 0 {name=p386 lab=BLV_B10}
-N -800 -165 -760 -165 {lab=BLV_B10}
-C {devices/lab_pin.sym} -760 -165 0 1 {name=l387 lab=BLV_B10}
-C {devices/iopin.sym} -800 -135 0 0 {name=p388 lab=BLVB_B10}
-N -800 -135 -760 -135 {lab=BLVB_B10}
-C {devices/lab_pin.sym} -760 -135 0 1 {name=l389 lab=BLVB_B10}
-C {devices/iopin.sym} -800 -105 0 0 {name=p390 lab=BLM_B10}
-N -800 -105 -760 -105 {lab=BLM_B10}
-C {devices/lab_pin.sym} -760 -105 0 1 {name=l391 lab=BLM_B10}
-C {devices/iopin.sym} -800 -75 0 0 {name=p392 lab=BLMB_B10}
-N -800 -75 -760 -75 {lab=BLMB_B10}
-C {devices/lab_pin.sym} -760 -75 0 1 {name=l393 lab=BLMB_B10}
-C {devices/ipin.sym} -800 -45 0 0 {name=p394 lab=SL_B11}
-N -800 -45 -760 -45 {lab=SL_B11}
-C {devices/lab_pin.sym} -760 -45 0 1 {name=l395 lab=SL_B11}
-C {devices/ipin.sym} -800 -15 0 0 {name=p396 lab=SLB_B11}
-N -800 -15 -760 -15 {lab=SLB_B11}
-C {devices/lab_pin.sym} -760 -15 0 1 {name=l397 lab=SLB_B11}
-C {devices/iopin.sym} -800 15 0 0 {name=p398 lab=BLV_B11}
-N -800 15 -760 15 {lab=BLV_B11}
-C {devices/lab_pin.sym} -760 15 0 1 {name=l399 lab=BLV_B11}
-C {devices/iopin.sym} -800 45 0 0 {name=p400 lab=BLVB_B11}
-N -800 45 -760 45 {lab=BLVB_B11}
-C {devices/lab_pin.sym} -760 45 0 1 {name=l401 lab=BLVB_B11}
-C {devices/iopin.sym} -800 75 0 0 {name=p402 lab=BLM_B11}
-N -800 75 -760 75 {lab=BLM_B11}
-C {devices/lab_pin.sym} -760 75 0 1 {name=l403 lab=BLM_B11}
-C {devices/iopin.sym} -800 105 0 0 {name=p404 lab=BLMB_B11}
-N -800 105 -760 105 {lab=BLMB_B11}
-C {devices/lab_pin.sym} -760 105 0 1 {name=l405 lab=BLMB_B11}
-C {devices/ipin.sym} -800 135 0 0 {name=p406 lab=SL_B12}
-N -800 135 -760 135 {lab=SL_B12}
-C {devices/lab_pin.sym} -760 135 0 1 {name=l407 lab=SL_B12}
-C {devices/ipin.sym} -800 165 0 0 {name=p408 lab=SLB_B12}
-N -800 165 -760 165 {lab=SLB_B12}
-C {devices/lab_pin.sym} -760 165 0 1 {name=l409 lab=SLB_B12}
-C {devices/iopin.sym} -600 -165 0 0 {name=p410 lab=BLV_B12}
-N -600 -165 -560 -165 {lab=BLV_B12}
-C {devices/lab_pin.sym} -560 -165 0 1 {name=l411 lab=BLV_B12}
-C {devices/iopin.sym} -600 -135 0 0 {name=p412 lab=BLVB_B12}
-N -600 -135 -560 -135 {lab=BLVB_B12}
-C {devices/lab_pin.sym} -560 -135 0 1 {name=l413 lab=BLVB_B12}
-C {devices/iopin.sym} -600 -105 0 0 {name=p414 lab=BLM_B12}
-N -600 -105 -560 -105 {lab=BLM_B12}
-C {devices/lab_pin.sym} -560 -105 0 1 {name=l415 lab=BLM_B12}
-C {devices/iopin.sym} -600 -75 0 0 {name=p416 lab=BLMB_B12}
-N -600 -75 -560 -75 {lab=BLMB_B12}
-C {devices/lab_pin.sym} -560 -75 0 1 {name=l417 lab=BLMB_B12}
-C {devices/ipin.sym} -600 -45 0 0 {name=p418 lab=SL_B13}
-N -600 -45 -560 -45 {lab=SL_B13}
-C {devices/lab_pin.sym} -560 -45 0 1 {name=l419 lab=SL_B13}
-C {devices/ipin.sym} -600 -15 0 0 {name=p420 lab=SLB_B13}
-N -600 -15 -560 -15 {lab=SLB_B13}
-C {devices/lab_pin.sym} -560 -15 0 1 {name=l421 lab=SLB_B13}
-C {devices/iopin.sym} -600 15 0 0 {name=p422 lab=BLV_B13}
-N -600 15 -560 15 {lab=BLV_B13}
-C {devices/lab_pin.sym} -560 15 0 1 {name=l423 lab=BLV_B13}
-C {devices/iopin.sym} -600 45 0 0 {name=p424 lab=BLVB_B13}
-N -600 45 -560 45 {lab=BLVB_B13}
-C {devices/lab_pin.sym} -560 45 0 1 {name=l425 lab=BLVB_B13}
-C {devices/iopin.sym} -600 75 0 0 {name=p426 lab=BLM_B13}
-N -600 75 -560 75 {lab=BLM_B13}
-C {devices/lab_pin.sym} -560 75 0 1 {name=l427 lab=BLM_B13}
-C {devices/iopin.sym} -600 105 0 0 {name=p428 lab=BLMB_B13}
-N -600 105 -560 105 {lab=BLMB_B13}
-C {devices/lab_pin.sym} -560 105 0 1 {name=l429 lab=BLMB_B13}
-C {devices/ipin.sym} -600 135 0 0 {name=p430 lab=SL_B14}
-N -600 135 -560 135 {lab=SL_B14}
-C {devices/lab_pin.sym} -560 135 0 1 {name=l431 lab=SL_B14}
-C {devices/ipin.sym} -600 165 0 0 {name=p432 lab=SLB_B14}
-N -600 165 -560 165 {lab=SLB_B14}
-C {devices/lab_pin.sym} -560 165 0 1 {name=l433 lab=SLB_B14}
-C {devices/iopin.sym} -400 -165 0 0 {name=p434 lab=BLV_B14}
-N -400 -165 -360 -165 {lab=BLV_B14}
-C {devices/lab_pin.sym} -360 -165 0 1 {name=l435 lab=BLV_B14}
-C {devices/iopin.sym} -400 -135 0 0 {name=p436 lab=BLVB_B14}
-N -400 -135 -360 -135 {lab=BLVB_B14}
-C {devices/lab_pin.sym} -360 -135 0 1 {name=l437 lab=BLVB_B14}
-C {devices/iopin.sym} -400 -105 0 0 {name=p438 lab=BLM_B14}
-N -400 -105 -360 -105 {lab=BLM_B14}
-C {devices/lab_pin.sym} -360 -105 0 1 {name=l439 lab=BLM_B14}
-C {devices/iopin.sym} -400 -75 0 0 {name=p440 lab=BLMB_B14}
-N -400 -75 -360 -75 {lab=BLMB_B14}
-C {devices/lab_pin.sym} -360 -75 0 1 {name=l441 lab=BLMB_B14}
-C {devices/ipin.sym} -400 -45 0 0 {name=p442 lab=SL_B15}
-N -400 -45 -360 -45 {lab=SL_B15}
-C {devices/lab_pin.sym} -360 -45 0 1 {name=l443 lab=SL_B15}
-C {devices/ipin.sym} -400 -15 0 0 {name=p444 lab=SLB_B15}
-N -400 -15 -360 -15 {lab=SLB_B15}
-C {devices/lab_pin.sym} -360 -15 0 1 {name=l445 lab=SLB_B15}
-C {devices/iopin.sym} -400 15 0 0 {name=p446 lab=BLV_B15}
-N -400 15 -360 15 {lab=BLV_B15}
-C {devices/lab_pin.sym} -360 15 0 1 {name=l447 lab=BLV_B15}
-C {devices/iopin.sym} -400 45 0 0 {name=p448 lab=BLVB_B15}
-N -400 45 -360 45 {lab=BLVB_B15}
-C {devices/lab_pin.sym} -360 45 0 1 {name=l449 lab=BLVB_B15}
-C {devices/iopin.sym} -400 75 0 0 {name=p450 lab=BLM_B15}
-N -400 75 -360 75 {lab=BLM_B15}
-C {devices/lab_pin.sym} -360 75 0 1 {name=l451 lab=BLM_B15}
-C {devices/iopin.sym} -400 105 0 0 {name=p452 lab=BLMB_B15}
-N -400 105 -360 105 {lab=BLMB_B15}
-C {devices/lab_pin.sym} -360 105 0 1 {name=l453 lab=BLMB_B15}
+C {devices/iopin.sym} -2200 -165 0 0 {name=p242 lab=VDD}
+N -2200 -165 -2160 -165 {lab=VDD}
+C {devices/lab_pin.sym} -2160 -165 0 1 {name=l243 lab=VDD}
+C {devices/iopin.sym} -2200 -135 0 0 {name=p244 lab=VSS}
+N -2200 -135 -2160 -135 {lab=VSS}
+C {devices/lab_pin.sym} -2160 -135 0 1 {name=l245 lab=VSS}
+C {devices/ipin.sym} -2200 -105 0 0 {name=p246 lab=WL0}
+N -2200 -105 -2160 -105 {lab=WL0}
+C {devices/lab_pin.sym} -2160 -105 0 1 {name=l247 lab=WL0}
+C {devices/ipin.sym} -2200 -75 0 0 {name=p248 lab=WL1}
+N -2200 -75 -2160 -75 {lab=WL1}
+C {devices/lab_pin.sym} -2160 -75 0 1 {name=l249 lab=WL1}
+C {devices/ipin.sym} -2200 -45 0 0 {name=p250 lab=PCHB}
+N -2200 -45 -2160 -45 {lab=PCHB}
+C {devices/lab_pin.sym} -2160 -45 0 1 {name=l251 lab=PCHB}
+C {devices/ipin.sym} -2200 -15 0 0 {name=p252 lab=EVAL}
+N -2200 -15 -2160 -15 {lab=EVAL}
+C {devices/lab_pin.sym} -2160 -15 0 1 {name=l253 lab=EVAL}
+C {devices/ipin.sym} -2200 15 0 0 {name=p254 lab=STB2}
+N -2200 15 -2160 15 {lab=STB2}
+C {devices/lab_pin.sym} -2160 15 0 1 {name=l255 lab=STB2}
+C {devices/ipin.sym} -2200 45 0 0 {name=p256 lab=CLR}
+N -2200 45 -2160 45 {lab=CLR}
+C {devices/lab_pin.sym} -2160 45 0 1 {name=l257 lab=CLR}
+C {devices/opin.sym} -2200 75 0 0 {name=p258 lab=MLOUT0}
+N -2200 75 -2160 75 {lab=MLOUT0}
+C {devices/lab_pin.sym} -2160 75 0 1 {name=l259 lab=MLOUT0}
+C {devices/opin.sym} -2200 105 0 0 {name=p260 lab=MLOUT1}
+N -2200 105 -2160 105 {lab=MLOUT1}
+C {devices/lab_pin.sym} -2160 105 0 1 {name=l261 lab=MLOUT1}
+C {devices/ipin.sym} -2200 135 0 0 {name=p262 lab=SL_B0}
+N -2200 135 -2160 135 {lab=SL_B0}
+C {devices/lab_pin.sym} -2160 135 0 1 {name=l263 lab=SL_B0}
+C {devices/ipin.sym} -2200 165 0 0 {name=p264 lab=SLB_B0}
+N -2200 165 -2160 165 {lab=SLB_B0}
+C {devices/lab_pin.sym} -2160 165 0 1 {name=l265 lab=SLB_B0}
+C {devices/iopin.sym} -2000 -165 0 0 {name=p266 lab=BLV_B0}
+N -2000 -165 -1960 -165 {lab=BLV_B0}
+C {devices/lab_pin.sym} -1960 -165 0 1 {name=l267 lab=BLV_B0}
+C {devices/iopin.sym} -2000 -135 0 0 {name=p268 lab=BLVB_B0}
+N -2000 -135 -1960 -135 {lab=BLVB_B0}
+C {devices/lab_pin.sym} -1960 -135 0 1 {name=l269 lab=BLVB_B0}
+C {devices/iopin.sym} -2000 -105 0 0 {name=p270 lab=BLM_B0}
+N -2000 -105 -1960 -105 {lab=BLM_B0}
+C {devices/lab_pin.sym} -1960 -105 0 1 {name=l271 lab=BLM_B0}
+C {devices/iopin.sym} -2000 -75 0 0 {name=p272 lab=BLMB_B0}
+N -2000 -75 -1960 -75 {lab=BLMB_B0}
+C {devices/lab_pin.sym} -1960 -75 0 1 {name=l273 lab=BLMB_B0}
+C {devices/ipin.sym} -2000 -45 0 0 {name=p274 lab=SL_B1}
+N -2000 -45 -1960 -45 {lab=SL_B1}
+C {devices/lab_pin.sym} -1960 -45 0 1 {name=l275 lab=SL_B1}
+C {devices/ipin.sym} -2000 -15 0 0 {name=p276 lab=SLB_B1}
+N -2000 -15 -1960 -15 {lab=SLB_B1}
+C {devices/lab_pin.sym} -1960 -15 0 1 {name=l277 lab=SLB_B1}
+C {devices/iopin.sym} -2000 15 0 0 {name=p278 lab=BLV_B1}
+N -2000 15 -1960 15 {lab=BLV_B1}
+C {devices/lab_pin.sym} -1960 15 0 1 {name=l279 lab=BLV_B1}
+C {devices/iopin.sym} -2000 45 0 0 {name=p280 lab=BLVB_B1}
+N -2000 45 -1960 45 {lab=BLVB_B1}
+C {devices/lab_pin.sym} -1960 45 0 1 {name=l281 lab=BLVB_B1}
+C {devices/iopin.sym} -2000 75 0 0 {name=p282 lab=BLM_B1}
+N -2000 75 -1960 75 {lab=BLM_B1}
+C {devices/lab_pin.sym} -1960 75 0 1 {name=l283 lab=BLM_B1}
+C {devices/iopin.sym} -2000 105 0 0 {name=p284 lab=BLMB_B1}
+N -2000 105 -1960 105 {lab=BLMB_B1}
+C {devices/lab_pin.sym} -1960 105 0 1 {name=l285 lab=BLMB_B1}
+C {devices/ipin.sym} -2000 135 0 0 {name=p286 lab=SL_B2}
+N -2000 135 -1960 135 {lab=SL_B2}
+C {devices/lab_pin.sym} -1960 135 0 1 {name=l287 lab=SL_B2}
+C {devices/ipin.sym} -2000 165 0 0 {name=p288 lab=SLB_B2}
+N -2000 165 -1960 165 {lab=SLB_B2}
+C {devices/lab_pin.sym} -1960 165 0 1 {name=l289 lab=SLB_B2}
+C {devices/iopin.sym} -1800 -165 0 0 {name=p290 lab=BLV_B2}
+N -1800 -165 -1760 -165 {lab=BLV_B2}
+C {devices/lab_pin.sym} -1760 -165 0 1 {name=l291 lab=BLV_B2}
+C {devices/iopin.sym} -1800 -135 0 0 {name=p292 lab=BLVB_B2}
+N -1800 -135 -1760 -135 {lab=BLVB_B2}
+C {devices/lab_pin.sym} -1760 -135 0 1 {name=l293 lab=BLVB_B2}
+C {devices/iopin.sym} -1800 -105 0 0 {name=p294 lab=BLM_B2}
+N -1800 -105 -1760 -105 {lab=BLM_B2}
+C {devices/lab_pin.sym} -1760 -105 0 1 {name=l295 lab=BLM_B2}
+C {devices/iopin.sym} -1800 -75 0 0 {name=p296 lab=BLMB_B2}
+N -1800 -75 -1760 -75 {lab=BLMB_B2}
+C {devices/lab_pin.sym} -1760 -75 0 1 {name=l297 lab=BLMB_B2}
+C {devices/ipin.sym} -1800 -45 0 0 {name=p298 lab=SL_B3}
+N -1800 -45 -1760 -45 {lab=SL_B3}
+C {devices/lab_pin.sym} -1760 -45 0 1 {name=l299 lab=SL_B3}
+C {devices/ipin.sym} -1800 -15 0 0 {name=p300 lab=SLB_B3}
+N -1800 -15 -1760 -15 {lab=SLB_B3}
+C {devices/lab_pin.sym} -1760 -15 0 1 {name=l301 lab=SLB_B3}
+C {devices/iopin.sym} -1800 15 0 0 {name=p302 lab=BLV_B3}
+N -1800 15 -1760 15 {lab=BLV_B3}
+C {devices/lab_pin.sym} -1760 15 0 1 {name=l303 lab=BLV_B3}
+C {devices/iopin.sym} -1800 45 0 0 {name=p304 lab=BLVB_B3}
+N -1800 45 -1760 45 {lab=BLVB_B3}
+C {devices/lab_pin.sym} -1760 45 0 1 {name=l305 lab=BLVB_B3}
+C {devices/iopin.sym} -1800 75 0 0 {name=p306 lab=BLM_B3}
+N -1800 75 -1760 75 {lab=BLM_B3}
+C {devices/lab_pin.sym} -1760 75 0 1 {name=l307 lab=BLM_B3}
+C {devices/iopin.sym} -1800 105 0 0 {name=p308 lab=BLMB_B3}
+N -1800 105 -1760 105 {lab=BLMB_B3}
+C {devices/lab_pin.sym} -1760 105 0 1 {name=l309 lab=BLMB_B3}
+C {devices/ipin.sym} -1800 135 0 0 {name=p310 lab=SL_B4}
+N -1800 135 -1760 135 {lab=SL_B4}
+C {devices/lab_pin.sym} -1760 135 0 1 {name=l311 lab=SL_B4}
+C {devices/ipin.sym} -1800 165 0 0 {name=p312 lab=SLB_B4}
+N -1800 165 -1760 165 {lab=SLB_B4}
+C {devices/lab_pin.sym} -1760 165 0 1 {name=l313 lab=SLB_B4}
+C {devices/iopin.sym} -1600 -165 0 0 {name=p314 lab=BLV_B4}
+N -1600 -165 -1560 -165 {lab=BLV_B4}
+C {devices/lab_pin.sym} -1560 -165 0 1 {name=l315 lab=BLV_B4}
+C {devices/iopin.sym} -1600 -135 0 0 {name=p316 lab=BLVB_B4}
+N -1600 -135 -1560 -135 {lab=BLVB_B4}
+C {devices/lab_pin.sym} -1560 -135 0 1 {name=l317 lab=BLVB_B4}
+C {devices/iopin.sym} -1600 -105 0 0 {name=p318 lab=BLM_B4}
+N -1600 -105 -1560 -105 {lab=BLM_B4}
+C {devices/lab_pin.sym} -1560 -105 0 1 {name=l319 lab=BLM_B4}
+C {devices/iopin.sym} -1600 -75 0 0 {name=p320 lab=BLMB_B4}
+N -1600 -75 -1560 -75 {lab=BLMB_B4}
+C {devices/lab_pin.sym} -1560 -75 0 1 {name=l321 lab=BLMB_B4}
+C {devices/ipin.sym} -1600 -45 0 0 {name=p322 lab=SL_B5}
+N -1600 -45 -1560 -45 {lab=SL_B5}
+C {devices/lab_pin.sym} -1560 -45 0 1 {name=l323 lab=SL_B5}
+C {devices/ipin.sym} -1600 -15 0 0 {name=p324 lab=SLB_B5}
+N -1600 -15 -1560 -15 {lab=SLB_B5}
+C {devices/lab_pin.sym} -1560 -15 0 1 {name=l325 lab=SLB_B5}
+C {devices/iopin.sym} -1600 15 0 0 {name=p326 lab=BLV_B5}
+N -1600 15 -1560 15 {lab=BLV_B5}
+C {devices/lab_pin.sym} -1560 15 0 1 {name=l327 lab=BLV_B5}
+C {devices/iopin.sym} -1600 45 0 0 {name=p328 lab=BLVB_B5}
+N -1600 45 -1560 45 {lab=BLVB_B5}
+C {devices/lab_pin.sym} -1560 45 0 1 {name=l329 lab=BLVB_B5}
+C {devices/iopin.sym} -1600 75 0 0 {name=p330 lab=BLM_B5}
+N -1600 75 -1560 75 {lab=BLM_B5}
+C {devices/lab_pin.sym} -1560 75 0 1 {name=l331 lab=BLM_B5}
+C {devices/iopin.sym} -1600 105 0 0 {name=p332 lab=BLMB_B5}
+N -1600 105 -1560 105 {lab=BLMB_B5}
+C {devices/lab_pin.sym} -1560 105 0 1 {name=l333 lab=BLMB_B5}
+C {devices/ipin.sym} -1600 135 0 0 {name=p334 lab=SL_B6}
+N -1600 135 -1560 135 {lab=SL_B6}
+C {devices/lab_pin.sym} -1560 135 0 1 {name=l335 lab=SL_B6}
+C {devices/ipin.sym} -1600 165 0 0 {name=p336 lab=SLB_B6}
+N -1600 165 -1560 165 {lab=SLB_B6}
+C {devices/lab_pin.sym} -1560 165 0 1 {name=l337 lab=SLB_B6}
+C {devices/iopin.sym} -1400 -165 0 0 {name=p338 lab=BLV_B6}
+N -1400 -165 -1360 -165 {lab=BLV_B6}
+C {devices/lab_pin.sym} -1360 -165 0 1 {name=l339 lab=BLV_B6}
+C {devices/iopin.sym} -1400 -135 0 0 {name=p340 lab=BLVB_B6}
+N -1400 -135 -1360 -135 {lab=BLVB_B6}
+C {devices/lab_pin.sym} -1360 -135 0 1 {name=l341 lab=BLVB_B6}
+C {devices/iopin.sym} -1400 -105 0 0 {name=p342 lab=BLM_B6}
+N -1400 -105 -1360 -105 {lab=BLM_B6}
+C {devices/lab_pin.sym} -1360 -105 0 1 {name=l343 lab=BLM_B6}
+C {devices/iopin.sym} -1400 -75 0 0 {name=p344 lab=BLMB_B6}
+N -1400 -75 -1360 -75 {lab=BLMB_B6}
+C {devices/lab_pin.sym} -1360 -75 0 1 {name=l345 lab=BLMB_B6}
+C {devices/ipin.sym} -1400 -45 0 0 {name=p346 lab=SL_B7}
+N -1400 -45 -1360 -45 {lab=SL_B7}
+C {devices/lab_pin.sym} -1360 -45 0 1 {name=l347 lab=SL_B7}
+C {devices/ipin.sym} -1400 -15 0 0 {name=p348 lab=SLB_B7}
+N -1400 -15 -1360 -15 {lab=SLB_B7}
+C {devices/lab_pin.sym} -1360 -15 0 1 {name=l349 lab=SLB_B7}
+C {devices/iopin.sym} -1400 15 0 0 {name=p350 lab=BLV_B7}
+N -1400 15 -1360 15 {lab=BLV_B7}
+C {devices/lab_pin.sym} -1360 15 0 1 {name=l351 lab=BLV_B7}
+C {devices/iopin.sym} -1400 45 0 0 {name=p352 lab=BLVB_B7}
+N -1400 45 -1360 45 {lab=BLVB_B7}
+C {devices/lab_pin.sym} -1360 45 0 1 {name=l353 lab=BLVB_B7}
+C {devices/iopin.sym} -1400 75 0 0 {name=p354 lab=BLM_B7}
+N -1400 75 -1360 75 {lab=BLM_B7}
+C {devices/lab_pin.sym} -1360 75 0 1 {name=l355 lab=BLM_B7}
+C {devices/iopin.sym} -1400 105 0 0 {name=p356 lab=BLMB_B7}
+N -1400 105 -1360 105 {lab=BLMB_B7}
+C {devices/lab_pin.sym} -1360 105 0 1 {name=l357 lab=BLMB_B7}
+C {devices/ipin.sym} -1400 135 0 0 {name=p358 lab=SL_B8}
+N -1400 135 -1360 135 {lab=SL_B8}
+C {devices/lab_pin.sym} -1360 135 0 1 {name=l359 lab=SL_B8}
+C {devices/ipin.sym} -1400 165 0 0 {name=p360 lab=SLB_B8}
+N -1400 165 -1360 165 {lab=SLB_B8}
+C {devices/lab_pin.sym} -1360 165 0 1 {name=l361 lab=SLB_B8}
+C {devices/iopin.sym} -1200 -165 0 0 {name=p362 lab=BLV_B8}
+N -1200 -165 -1160 -165 {lab=BLV_B8}
+C {devices/lab_pin.sym} -1160 -165 0 1 {name=l363 lab=BLV_B8}
+C {devices/iopin.sym} -1200 -135 0 0 {name=p364 lab=BLVB_B8}
+N -1200 -135 -1160 -135 {lab=BLVB_B8}
+C {devices/lab_pin.sym} -1160 -135 0 1 {name=l365 lab=BLVB_B8}
+C {devices/iopin.sym} -1200 -105 0 0 {name=p366 lab=BLM_B8}
+N -1200 -105 -1160 -105 {lab=BLM_B8}
+C {devices/lab_pin.sym} -1160 -105 0 1 {name=l367 lab=BLM_B8}
+C {devices/iopin.sym} -1200 -75 0 0 {name=p368 lab=BLMB_B8}
+N -1200 -75 -1160 -75 {lab=BLMB_B8}
+C {devices/lab_pin.sym} -1160 -75 0 1 {name=l369 lab=BLMB_B8}
+C {devices/ipin.sym} -1200 -45 0 0 {name=p370 lab=SL_B9}
+N -1200 -45 -1160 -45 {lab=SL_B9}
+C {devices/lab_pin.sym} -1160 -45 0 1 {name=l371 lab=SL_B9}
+C {devices/ipin.sym} -1200 -15 0 0 {name=p372 lab=SLB_B9}
+N -1200 -15 -1160 -15 {lab=SLB_B9}
+C {devices/lab_pin.sym} -1160 -15 0 1 {name=l373 lab=SLB_B9}
+C {devices/iopin.sym} -1200 15 0 0 {name=p374 lab=BLV_B9}
+N -1200 15 -1160 15 {lab=BLV_B9}
+C {devices/lab_pin.sym} -1160 15 0 1 {name=l375 lab=BLV_B9}
+C {devices/iopin.sym} -1200 45 0 0 {name=p376 lab=BLVB_B9}
+N -1200 45 -1160 45 {lab=BLVB_B9}
+C {devices/lab_pin.sym} -1160 45 0 1 {name=l377 lab=BLVB_B9}
+C {devices/iopin.sym} -1200 75 0 0 {name=p378 lab=BLM_B9}
+N -1200 75 -1160 75 {lab=BLM_B9}
+C {devices/lab_pin.sym} -1160 75 0 1 {name=l379 lab=BLM_B9}
+C {devices/iopin.sym} -1200 105 0 0 {name=p380 lab=BLMB_B9}
+N -1200 105 -1160 105 {lab=BLMB_B9}
+C {devices/lab_pin.sym} -1160 105 0 1 {name=l381 lab=BLMB_B9}
+C {devices/ipin.sym} -1200 135 0 0 {name=p382 lab=SL_B10}
+N -1200 135 -1160 135 {lab=SL_B10}
+C {devices/lab_pin.sym} -1160 135 0 1 {name=l383 lab=SL_B10}
+C {devices/ipin.sym} -1200 165 0 0 {name=p384 lab=SLB_B10}
+N -1200 165 -1160 165 {lab=SLB_B10}
+C {devices/lab_pin.sym} -1160 165 0 1 {name=l385 lab=SLB_B10}
+C {devices/iopin.sym} -1000 -165 0 0 {name=p386 lab=BLV_B10}
+N -1000 -165 -960 -165 {lab=BLV_B10}
+C {devices/lab_pin.sym} -960 -165 0 1 {name=l387 lab=BLV_B10}
+C {devices/iopin.sym} -1000 -135 0 0 {name=p388 lab=BLVB_B10}
+N -1000 -135 -960 -135 {lab=BLVB_B10}
+C {devices/lab_pin.sym} -960 -135 0 1 {name=l389 lab=BLVB_B10}
+C {devices/iopin.sym} -1000 -105 0 0 {name=p390 lab=BLM_B10}
+N -1000 -105 -960 -105 {lab=BLM_B10}
+C {devices/lab_pin.sym} -960 -105 0 1 {name=l391 lab=BLM_B10}
+C {devices/iopin.sym} -1000 -75 0 0 {name=p392 lab=BLMB_B10}
+N -1000 -75 -960 -75 {lab=BLMB_B10}
+C {devices/lab_pin.sym} -960 -75 0 1 {name=l393 lab=BLMB_B10}
+C {devices/ipin.sym} -1000 -45 0 0 {name=p394 lab=SL_B11}
+N -1000 -45 -960 -45 {lab=SL_B11}
+C {devices/lab_pin.sym} -960 -45 0 1 {name=l395 lab=SL_B11}
+C {devices/ipin.sym} -1000 -15 0 0 {name=p396 lab=SLB_B11}
+N -1000 -15 -960 -15 {lab=SLB_B11}
+C {devices/lab_pin.sym} -960 -15 0 1 {name=l397 lab=SLB_B11}
+C {devices/iopin.sym} -1000 15 0 0 {name=p398 lab=BLV_B11}
+N -1000 15 -960 15 {lab=BLV_B11}
+C {devices/lab_pin.sym} -960 15 0 1 {name=l399 lab=BLV_B11}
+C {devices/iopin.sym} -1000 45 0 0 {name=p400 lab=BLVB_B11}
+N -1000 45 -960 45 {lab=BLVB_B11}
+C {devices/lab_pin.sym} -960 45 0 1 {name=l401 lab=BLVB_B11}
+C {devices/iopin.sym} -1000 75 0 0 {name=p402 lab=BLM_B11}
+N -1000 75 -960 75 {lab=BLM_B11}
+C {devices/lab_pin.sym} -960 75 0 1 {name=l403 lab=BLM_B11}
+C {devices/iopin.sym} -1000 105 0 0 {name=p404 lab=BLMB_B11}
+N -1000 105 -960 105 {lab=BLMB_B11}
+C {devices/lab_pin.sym} -960 105 0 1 {name=l405 lab=BLMB_B11}
+C {devices/ipin.sym} -1000 135 0 0 {name=p406 lab=SL_B12}
+N -1000 135 -960 135 {lab=SL_B12}
+C {devices/lab_pin.sym} -960 135 0 1 {name=l407 lab=SL_B12}
+C {devices/ipin.sym} -1000 165 0 0 {name=p408 lab=SLB_B12}
+N -1000 165 -960 165 {lab=SLB_B12}
+C {devices/lab_pin.sym} -960 165 0 1 {name=l409 lab=SLB_B12}
+C {devices/iopin.sym} -800 -165 0 0 {name=p410 lab=BLV_B12}
+N -800 -165 -760 -165 {lab=BLV_B12}
+C {devices/lab_pin.sym} -760 -165 0 1 {name=l411 lab=BLV_B12}
+C {devices/iopin.sym} -800 -135 0 0 {name=p412 lab=BLVB_B12}
+N -800 -135 -760 -135 {lab=BLVB_B12}
+C {devices/lab_pin.sym} -760 -135 0 1 {name=l413 lab=BLVB_B12}
+C {devices/iopin.sym} -800 -105 0 0 {name=p414 lab=BLM_B12}
+N -800 -105 -760 -105 {lab=BLM_B12}
+C {devices/lab_pin.sym} -760 -105 0 1 {name=l415 lab=BLM_B12}
+C {devices/iopin.sym} -800 -75 0 0 {name=p416 lab=BLMB_B12}
+N -800 -75 -760 -75 {lab=BLMB_B12}
+C {devices/lab_pin.sym} -760 -75 0 1 {name=l417 lab=BLMB_B12}
+C {devices/ipin.sym} -800 -45 0 0 {name=p418 lab=SL_B13}
+N -800 -45 -760 -45 {lab=SL_B13}
+C {devices/lab_pin.sym} -760 -45 0 1 {name=l419 lab=SL_B13}
+C {devices/ipin.sym} -800 -15 0 0 {name=p420 lab=SLB_B13}
+N -800 -15 -760 -15 {lab=SLB_B13}
+C {devices/lab_pin.sym} -760 -15 0 1 {name=l421 lab=SLB_B13}
+C {devices/iopin.sym} -800 15 0 0 {name=p422 lab=BLV_B13}
+N -800 15 -760 15 {lab=BLV_B13}
+C {devices/lab_pin.sym} -760 15 0 1 {name=l423 lab=BLV_B13}
+C {devices/iopin.sym} -800 45 0 0 {name=p424 lab=BLVB_B13}
+N -800 45 -760 45 {lab=BLVB_B13}
+C {devices/lab_pin.sym} -760 45 0 1 {name=l425 lab=BLVB_B13}
+C {devices/iopin.sym} -800 75 0 0 {name=p426 lab=BLM_B13}
+N -800 75 -760 75 {lab=BLM_B13}
+C {devices/lab_pin.sym} -760 75 0 1 {name=l427 lab=BLM_B13}
+C {devices/iopin.sym} -800 105 0 0 {name=p428 lab=BLMB_B13}
+N -800 105 -760 105 {lab=BLMB_B13}
+C {devices/lab_pin.sym} -760 105 0 1 {name=l429 lab=BLMB_B13}
+C {devices/ipin.sym} -800 135 0 0 {name=p430 lab=SL_B14}
+N -800 135 -760 135 {lab=SL_B14}
+C {devices/lab_pin.sym} -760 135 0 1 {name=l431 lab=SL_B14}
+C {devices/ipin.sym} -800 165 0 0 {name=p432 lab=SLB_B14}
+N -800 165 -760 165 {lab=SLB_B14}
+C {devices/lab_pin.sym} -760 165 0 1 {name=l433 lab=SLB_B14}
+C {devices/iopin.sym} -600 -165 0 0 {name=p434 lab=BLV_B14}
+N -600 -165 -560 -165 {lab=BLV_B14}
+C {devices/lab_pin.sym} -560 -165 0 1 {name=l435 lab=BLV_B14}
+C {devices/iopin.sym} -600 -135 0 0 {name=p436 lab=BLVB_B14}
+N -600 -135 -560 -135 {lab=BLVB_B14}
+C {devices/lab_pin.sym} -560 -135 0 1 {name=l437 lab=BLVB_B14}
+C {devices/iopin.sym} -600 -105 0 0 {name=p438 lab=BLM_B14}
+N -600 -105 -560 -105 {lab=BLM_B14}
+C {devices/lab_pin.sym} -560 -105 0 1 {name=l439 lab=BLM_B14}
+C {devices/iopin.sym} -600 -75 0 0 {name=p440 lab=BLMB_B14}
+N -600 -75 -560 -75 {lab=BLMB_B14}
+C {devices/lab_pin.sym} -560 -75 0 1 {name=l441 lab=BLMB_B14}
+C {devices/ipin.sym} -600 -45 0 0 {name=p442 lab=SL_B15}
+N -600 -45 -560 -45 {lab=SL_B15}
+C {devices/lab_pin.sym} -560 -45 0 1 {name=l443 lab=SL_B15}
+C {devices/ipin.sym} -600 -15 0 0 {name=p444 lab=SLB_B15}
+N -600 -15 -560 -15 {lab=SLB_B15}
+C {devices/lab_pin.sym} -560 -15 0 1 {name=l445 lab=SLB_B15}
+C {devices/iopin.sym} -600 15 0 0 {name=p446 lab=BLV_B15}
+N -600 15 -560 15 {lab=BLV_B15}
+C {devices/lab_pin.sym} -560 15 0 1 {name=l447 lab=BLV_B15}
+C {devices/iopin.sym} -600 45 0 0 {name=p448 lab=BLVB_B15}
+N -600 45 -560 45 {lab=BLVB_B15}
+C {devices/lab_pin.sym} -560 45 0 1 {name=l449 lab=BLVB_B15}
+C {devices/iopin.sym} -600 75 0 0 {name=p450 lab=BLM_B15}
+N -600 75 -560 75 {lab=BLM_B15}
+C {devices/lab_pin.sym} -560 75 0 1 {name=l451 lab=BLM_B15}
+C {devices/iopin.sym} -600 105 0 0 {name=p452 lab=BLMB_B15}
+N -600 105 -560 105 {lab=BLMB_B15}
+C {devices/lab_pin.sym} -560 105 0 1 {name=l453 lab=BLMB_B15}

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
 MODULES = {
     "tcam_nand_pair": "nand_pair",
+    "tcam_nand_pair_2x2": "nand_pair_2x2",
     "tcam_nor_cell": "nor_cell",
     "tcam_starter": "starter",
     "tcam_repeater": "repeater",

@@ -16,6 +16,8 @@ and III).
 |---|---|
 | tcam_nand_pair, tcam_nand_pair_2x2 | drawn; DRC, LVS, extraction, read SNM and chain check in CI |
 | tcam_nor_cell, tcam_nor_cell_2x2 | drawn; DRC, LVS, extraction, read SNM and match-line check in CI |
+| tcam_starter, tcam_repeater, tcam_partial_match, tcam_main_match | drawn; DRC, LVS and extraction alone and in the rows; repeater delay bench in CI |
+| tcam_nand_row6, tcam_nand_row8 | one row of a sub-bank and of the extra bank; DRC, LVS, extraction and the search bench in CI |
 | every other primitive, the banks and the block | not built; each is a row of signoff/pending |
 
 signoff/pending lists every row, cell, view and fault of the specification that is not met
@@ -52,11 +54,12 @@ and prints the pending list and the time of each sign-off run.
 |---|---|
 | pipit_tcam/layout/ | geometry, drawing helpers, Magic writer and layout rules |
 | pipit_tcam/cells/ | primitive generators and their abutment arrays |
-| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line) |
-| pipit_tcam/model/ | bank encodings and hand estimates |
+| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search) |
+| pipit_tcam/model/ | bank encodings, hand estimates and the key-bit placement of a row |
+| pipit_tcam/schematic.py, pipit_tcam/sheets/ | xschem writer and the drawings of the schematics in xschem/ (`python3 -m pipit_tcam.sheets`) |
 | pipit_tcam/build.py | writes every layout (`python3 -m pipit_tcam.build`) |
-| xschem/ | symbols and schematics |
+| xschem/ | symbols and schematics; every schematic but the two 2x2 arrays is written by pipit_tcam.sheets and says so on the sheet |
 | benches/ | ngspice decks, their post scripts and the check commands |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| tests/ | pytest, with inputs in tests/cases |
+| tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | cell reference (cells.rst) and design review (design_review.rst) |
