@@ -45,9 +45,9 @@ Devices
 
 All devices have L = 0.15 um. The widths below hold for each column.
 
-=====================  =========  ======  ===================================
+=====================  =========  ======  ====================================
 device                 type       W (um)  connection
-=====================  =========  ======  ===================================
+=====================  =========  ======  ====================================
 latch pull-down (x4)   nfet_01v8  0.64    value and mask latches
 latch pull-up (x4)     pfet_01v8  0.42    value and mask latches
 access (x4)            nfet_01v8  0.42    gate WL0 or WL1
@@ -56,7 +56,7 @@ compare (x2)           pfet_01v8  0.42    SL to G (gate VB), SLB to G (gate V)
 match                  nfet_01v8  1.26    L to R, gate G
 don't care             nfet_01v8  1.26    L to R, gate M
 precharge              pfet_01v8  0.42    VDD to R, gate PCHB
-=====================  =========  ======  ===================================
+=====================  =========  ======  ====================================
 
 The latch has a cell ratio of 1.5 (pull-down 0.64 um against access 0.42 um). The kit's
 mismatch model gives about 56 mV of threshold sigma for a 0.42 um by 0.15 um device, and
@@ -117,9 +117,9 @@ sweeps it from 0 to VDD in 5 mV steps, so that the two sweeps of a latch give it
 butterfly. ``pipit_tcam.sim.snm`` takes the side of the largest square in each lobe, and the
 bench prints ``read_snm_mv`` as the least over both lobes of all four latches.
 
-======================================  ========  ===================================================
+======================================  ========  ========================================================
 corner                                  read SNM  run
-======================================  ========  ===================================================
+======================================  ========  ========================================================
 tt, 1.80 V, 27 C, least of 40 samples   279.2 mV  signoff run signoff/tcam_cells.toml
 ss, 1.62 V, 100 C, least of 40 samples  279.1 mV  signoff run signoff/tcam_cells.toml
 ff, 1.98 V, -40 C, least of 40 samples  278.1 mV  signoff run signoff/tcam_cells.toml
@@ -129,7 +129,7 @@ ss, 1.62 V, -40 C                       381.4 mV  signoff sim ... --corner ss --
 ff, 1.62 V, 100 C                       299.6 mV  signoff sim ... --corner ff --at temp=100 --at vdd=1.62
 sf, 1.80 V, 27 C                        294.4 mV  signoff sim signoff/study/crossings.toml ... --corner sf
 fs, 1.80 V, 27 C                        430.3 mV  signoff sim signoff/study/crossings.toml ... --corner fs
-======================================  ========  ===================================================
+======================================  ========  ========================================================
 
 The last four rows are the crossings that the operating range allows, run once by hand
 and not in CI, before the chain devices were widened; the latches did not change.
@@ -257,15 +257,15 @@ Devices
 
 All devices have L = 0.15 um.
 
-=====================  =========  ======  ================================
+=====================  =========  ======  ==========================================
 device                 type       W (um)  connection
-=====================  =========  ======  ================================
+=====================  =========  ======  ==========================================
 latch pull-down (x4)   nfet_01v8  0.64    X and Y latches
 latch pull-up (x4)     pfet_01v8  0.42    X and Y latches
 access (x4)            nfet_01v8  0.42    gate WL
 search (x2)            nfet_01v8  0.42    ML to NSL (gate SL), ML to NSLB (gate SLB)
 storage (x2)           nfet_01v8  0.42    NSL to VSS (gate X), NSLB to VSS (gate Y)
-=====================  =========  ======  ================================
+=====================  =========  ======  ==========================================
 
 The latches are sized as in the NAND pair, for the same read margin.
 
@@ -357,16 +357,16 @@ that node, so the first node is restored in every precharge like every other cha
 Starter A sits at the left end of a row and starter B, the same cell mirrored, at its
 right end.
 
-======  =====  ========================================================
+======  =====  ============================================================
 port    layer  function
-======  =====  ========================================================
+======  =====  ============================================================
 EVAL    met2   evaluate, high while the bank searches; runs the full height
 PCHB    met3   chain precharge, active low
 ML0     met1   first chain node of column 0, on the edge that meets pair 0
 ML1     met1   first chain node of column 1
 VDD     met1   rail along the middle
 VSS     met1   rails along the bottom and top edges
-======  =====  ========================================================
+======  =====  ============================================================
 
 =========  =========  ==========  ============================
 device     type       W (um)      connection
@@ -403,15 +403,15 @@ ML1R      met1   output node of column 1
 VDD, VSS  met1   rails
 ========  =====  ===========================================
 
-=====  =========  ======  ==================================
-device type       W (um)  connection
-=====  =========  ======  ==================================
-MPI    pfet_01v8  0.42    VDD to MLL, gate PCHB
-MPO    pfet_01v8  0.42    VDD to MLR, gate PCHB
-MPU    pfet_01v8  1.26    VDD to G, gate MLL (pull-up)
-MPN    nfet_01v8  0.42    G to VSS, gate MLL
-MPD    nfet_01v8  1.68    MLR to VSS, gate G (pull-down)
-=====  =========  ======  ==================================
+======  =========  ======  ==============================
+device  type       W (um)  connection
+======  =========  ======  ==============================
+MPI     pfet_01v8  0.42    VDD to MLL, gate PCHB
+MPO     pfet_01v8  0.42    VDD to MLR, gate PCHB
+MPU     pfet_01v8  1.26    VDD to G, gate MLL (pull-up)
+MPN     nfet_01v8  0.42    G to VSS, gate MLL
+MPD     nfet_01v8  1.68    MLR to VSS, gate G (pull-down)
+======  =========  ======  ==============================
 
 All devices have L = 0.15 um, and each column has one of each. The pull-down is drawn as
 two 0.84 um fingers whose drain column is the L column of the next pair, as in the
@@ -462,9 +462,9 @@ kit's devices (pfet 0.84 um over nfet 0.42 um). It is 0.1033 ns at ss, so the li
 ==========================================  ==========  ==========  ==========
 figure                                      tt          ss          ff
 ==========================================  ==========  ==========  ==========
-repeater_delay_ns, repeater bench           0.0486    0.0732    0.0327
-repeater delay inside the extra-bank row    0.0655  0.0981  0.0434
-fan-out-of-4 delay (row_fo4_ns)             0.0703    0.1033    0.0522
+repeater_delay_ns, repeater bench           0.0486      0.0732      0.0327
+repeater delay inside the extra-bank row    0.0655      0.0981      0.0434
+fan-out-of-4 delay (row_fo4_ns)             0.0703      0.1033      0.0522
 ==========================================  ==========  ==========  ==========
 
 The figures are in ns and come from ``signoff run signoff/tcam_cells.toml``. In the same
@@ -517,16 +517,16 @@ and MLOUT1 cannot glitch when P1 resolves before P0. CLR, asserted high, clears 
 outputs at once in either phase of STB2; a bank that is not enabled in a cycle is cleared
 instead of strobed.
 
-===========  =====  ==================================================================
+===========  =====  ===================================================================
 port         layer  function
-===========  =====  ==================================================================
+===========  =====  ===================================================================
 P0, P1       met1   partial matches, on the left edge
 STB2         met2   bank strobe, a pulse; runs the full height
 CLR          met2   clear, active high; runs the full height
 ML0B, ML1B   met1   chain ends of block B, carried from the right edge to the left edge
 MLOUT0, 1    met3   match outputs, on the right edge; the row carries them to its end
 VDD, VSS     met1   rails
-===========  =====  ==================================================================
+===========  =====  ===================================================================
 
 Each output has a positive-edge flip-flop of transmission gates. The master's data gate
 is open while STB2 is low, and its loop is an inverter and a NOR with CLR in the
@@ -661,26 +661,26 @@ The figures come from ``signoff run signoff/tcam_cells.toml``.
 =================================  ===========  ===========  ===========
 figure                             tt           ss           ff
 =================================  ===========  ===========  ===========
-row6 row_errors                    0      0      0
-row8 row_errors                    0      0      0
-row6 row_match_ns                  0.496      0.771      0.326
-row8 row_match_ns                  0.636      1.010      0.415
-row6 row_precharge_ratio           1.013      1.014      1.011
-row8 row_precharge_ratio           1.013      1.014      1.011
-row6 row_peak_v                    1.964      1.768      2.148
-row8 row_peak_v                    1.961      1.768      2.153
-row6 row_energy_fj                 1088      895      1291
-row8 row_energy_fj                 1301      1072      1551
+row6 row_errors                    0            0            0
+row8 row_errors                    0            0            0
+row6 row_match_ns                  0.496        0.771        0.326
+row8 row_match_ns                  0.636        1.010        0.415
+row6 row_precharge_ratio           1.013        1.014        1.011
+row8 row_precharge_ratio           1.013        1.014        1.011
+row6 row_peak_v                    1.964        1.768        2.148
+row8 row_peak_v                    1.961        1.768        2.153
+row6 row_energy_fj                 1088         895          1291
+row8 row_energy_fj                 1301         1072         1551
 =================================  ===========  ===========  ===========
 
 Energy of one search at tt, in fJ:
 
-============  =============  ===============  ======  =======  =============
+============  =============  ===============  ======  =======  ==============
 row           search lines   chain precharge  rest    total    per stored bit
-============  =============  ===============  ======  =======  =============
-row6          379           286             423    1088  45.3
-row8          502           330             468    1301  40.7
-============  =============  ===============  ======  =======  =============
+============  =============  ===============  ======  =======  ==============
+row6          379            286              423     1088     45.3
+row8          502            330              468     1301     40.7
+============  =============  ===============  ======  =======  ==============
 
 The row ``row8_match`` holds the extra-bank row's slowest full match against the chain's
 0.8 ns share of the search budget at ss, and it is not met: the best figure is 1.010 ns.
@@ -688,14 +688,14 @@ The two half words alone take about 0.75 ns at ss from EVAL to the far chain end
 budget cannot be met by the periphery. These attempts were made, each on the extracted row
 at ss unless stated:
 
-=======================================================  ================  ============
-attempt                                                  run               row_match_ns
-=======================================================  ================  ============
+========================================================  ================  ===============
+attempt                                                   run               row_match_ns
+========================================================  ================  ===============
 chain devices 0.84 um, partial-match NOR pMOS 1.68 um     signoff sim row8  1.14 ns
 chain devices 1.26 um (tcam_nand_pair above)              signoff run       1.010 ns
 inverted chain ends into a NAND and an inverter in place  probe, netlist    0.95 ns against
-of the NOR, same chain                                     partial match    0.96 ns
-=======================================================  ================  ============
+of the NOR, same chain                                    partial match     0.96 ns
+========================================================  ================  ===============
 
 The sub-bank row, with 6-cell blocks, takes 0.771 ns at ss.
 
@@ -721,17 +721,17 @@ every search of deck a and every rising line carries one compare node. The line'
 capacitance is the charge a source delivers while it ramps search line 0 from 0 to VDD
 with EVAL high, so that the match device the line turns on is inverted as in a search.
 
-============================================  ===========  ===========
-figure at tt                                  row6         row8
-============================================  ===========  ===========
-Elmore estimate of block A                    0.331 ns     0.445 ns
-row_match_ns over the estimate                1.502        1.431
-chain end capacitance (ramp)                  18.31 fF     18.31 fF
-inner chain node capacitance (ramp)           5.81 to 6.43 fF     5.80 to 6.43 fF
-G and P capacitance (admittance)              3.73 and 9.43 fF        3.73 and 9.43 fF
-search line capacitance                       8.20 fF     8.20 fF
-search-line energy over its hand calculation  1.189        1.182
-============================================  ===========  ===========
+============================================  ================  ================
+figure at tt                                  row6              row8
+============================================  ================  ================
+Elmore estimate of block A                    0.331 ns          0.445 ns
+row_match_ns over the estimate                1.502             1.431
+chain end capacitance (ramp)                  18.31 fF          18.31 fF
+inner chain node capacitance (ramp)           5.81 to 6.43 fF   5.80 to 6.43 fF
+G and P capacitance (admittance)              3.73 and 9.43 fF  3.73 and 9.43 fF
+search line capacitance                       8.20 fF           8.20 fF
+search-line energy over its hand calculation  1.189             1.182
+============================================  ================  ================
 
 The estimate falls short because each stage is driven by the slow tail of the one before,
 which a step input does not have, and the chain end carries the partial match's gates,
