@@ -421,8 +421,9 @@ Sizing
 ~~~~~~
 
 The pull-up and pull-down were sized at ss, where the chain budget is set, with a probe
-of the extracted pairs and the repeater as a netlist (no layout of the repeater yet). The
-repeater delay is the time from the input's fall through VDD/2 to the output's.
+run while sizing and not kept: an extra-bank word of extracted pairs (then with 0.84 um
+chain devices) and the starter, repeater and partial match as netlists. The repeater delay
+is the time from the input's fall through VDD/2 to the output's.
 
 ==================  ==================  ==============
 pull-up W (um)      pull-down W (um)    delay at ss
@@ -456,8 +457,9 @@ words, which are RC ladders, and two single gate stages, the repeater and the pa
 match. A single gate stage is given the delay of one fan-out-of-4 inverter at ss, the
 usual unit of one stage of logic, which the row bench measures as ``row_fo4_ns`` with the
 kit's devices (pfet 0.84 um over nfet 0.42 um). It is 0.1033 ns at ss, so the limit is
-0.10 ns. The fault ``repeater_pullup_min_cell`` (tests/faults) shrinks the pull-up to
-0.42 um in the generator and the schematic.
+0.10 ns. The sizing probe above includes the minimum-width pull-up, but the limit comes
+from the fan-out-of-4 delay, not from that probe. The fault ``repeater_pullup_min_cell``
+(tests/faults) shrinks the pull-up to 0.42 um in the generator and the schematic.
 
 ==========================================  ==========  ==========  ==========
 figure                                      tt          ss          ff
@@ -468,7 +470,8 @@ fan-out-of-4 delay (row_fo4_ns)             0.0703      0.1033      0.0522
 ==========================================  ==========  ==========  ==========
 
 The figures are in ns and come from ``signoff run signoff/tcam_cells.toml``. In the same
-run the fault copy with the 0.42 um pull-up failed the row: its delay was 0.128 ns at ss against the limit of 0.10 ns.
+run the fault copy with the 0.42 um pull-up failed the row: its delay was 0.128 ns at ss
+against the limit of 0.10 ns.
 
 Inside the row the repeater's input falls at the end of a half word, more slowly than in
 the bench, and the delay is longer. At ss it is 0.0981 ns in the extra-bank row,
@@ -536,11 +539,12 @@ on MLOUT does not slow the loop. Column 1's data is P1 and not P0, made by an in
 and a NOR ahead of its flip-flop. Two inverters drawn as two fingers each (1.68 um over
 0.84 um) make CKB and CK from STB2. The cell has 54 devices and is 10.825 um wide.
 
-The clear sits in the feedback gates rather than in the forward path, because a clear
-in the master's forward NOR left the master holding 1 when CLR fell while STB2 was high,
-and both outputs then rose. The slave must settle while STB2 is high. On the extracted
-cell with 20 fF on MLOUT, a strobe of 0.28 ns captures at ss and 0.25 ns does not; at
-tt 0.175 ns captures and at ff 0.15 ns. The timing generator must therefore give STB2 at
+The master's clear sits in its feedback gate rather than in its forward path, because a
+clear in the master's forward NOR left the master holding 1 when CLR fell while STB2 was
+high, and both outputs then rose. The slave must settle while STB2 is high. In a
+simulation of the extracted cell alone with 20 fF on MLOUT, made while the cell was
+designed and not part of CI, a strobe of 0.28 ns captured at ss and 0.25 ns did not; at
+tt 0.175 ns captured and at ff 0.15 ns. The timing generator must therefore give STB2 at
 least 0.3 ns at ss, which an edge detector whose delay chain slows with the corner does.
 The row bench models this with a strobe 3.5 fan-out-of-4 delays wide.
 
@@ -684,18 +688,19 @@ row8          502            330              468     1301     40.7
 
 The row ``row8_match`` holds the extra-bank row's slowest full match against the chain's
 0.8 ns share of the search budget at ss, and it is not met: the best figure is 1.010 ns.
-The two half words alone take about 0.75 ns at ss from EVAL to the far chain end, so the
-budget cannot be met by the periphery. These attempts were made, each on the extracted row
+The two half words alone take about 0.75 ns at ss from EVAL to the far chain end (0.752 ns
+in a probe of the extracted cells made while the chain devices were widened, not kept), so
+the budget cannot be met by the periphery. These attempts were made, each on the extracted row
 at ss unless stated:
 
-========================================================  ================  ===============
-attempt                                                   run               row_match_ns
-========================================================  ================  ===============
-chain devices 0.84 um, partial-match NOR pMOS 1.68 um     signoff sim row8  1.14 ns
-chain devices 1.26 um (tcam_nand_pair above)              signoff run       1.010 ns
-inverted chain ends into a NAND and an inverter in place  probe, netlist    0.95 ns against
-of the NOR, same chain                                    partial match     0.96 ns
-========================================================  ================  ===============
+=========================================================  ==========================  ===============
+attempt                                                    run                         row_match_ns
+=========================================================  ==========================  ===============
+chain devices 0.84 um, partial-match NOR pMOS 1.68 um      signoff sim of row8 at ss   1.14 ns
+chain devices 1.26 um (tcam_nand_pair above)               signoff run of tcam_cells   1.010 ns
+inverted chain ends into a NAND and an inverter in place   netlist probe of the        0.95 ns against
+of the NOR, on the 1.26 um extracted pairs                 partial match, not kept     0.96 ns (NOR)
+=========================================================  ==========================  ===============
 
 The sub-bank row, with 6-cell blocks, takes 0.771 ns at ss.
 
