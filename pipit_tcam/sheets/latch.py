@@ -47,6 +47,15 @@ class Lines:
             sheet.wire(net, *[(x, y) for y in sorted(ys)])
 
 
+def supply_ports(sheet, x, y, points, flips):
+    """VDD at height y and VSS below it, each a port tied to its label."""
+    for net, height in (("VDD", y), ("VSS", y + 30)):
+        sheet.wire(net, (x, height), (x + 60, height))
+        sheet.label(net, x + 60, height, flip=True)
+        points[net] = (x, height)
+        flips[net] = True
+
+
 def latch(sheet, lines, cx, top, names, q, qb, bitline, bitline_bar, word_line):
     """A 6T latch as two inverters facing each other, gates inwards, with the access
     devices outside the storage nodes.  names lists the devices in the order pull-up A,

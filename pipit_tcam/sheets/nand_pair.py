@@ -1,6 +1,6 @@
 from ..cells.nand_pair import NAME, PORTS
 from ..schematic import Sheet
-from .latch import NFET, PFET, Lines, body, latch, supply
+from .latch import NFET, PFET, Lines, body, latch, supply, supply_ports
 
 DIRECTIONS = {"WL0": "in", "WL1": "in", "PCHB": "in", "SL": "in", "SLB": "in"}
 
@@ -144,12 +144,7 @@ def draw():
     lines.draw(sheet)
 
     # supplies, tied by label everywhere else
-    for net, y in (("VDD", TOP - 150), ("VSS", TOP - 120)):
-        x = VALUE_X - 700
-        sheet.wire(net, (x, y), (x + 60, y))
-        sheet.label(net, x + 60, y, flip=True)
-        port_points[net] = (x, y)
-        port_flips[net] = True
+    supply_ports(sheet, VALUE_X - 700, TOP - 150, port_points, port_flips)
 
     for net in PORTS:
         sheet.port(net, *port_points[net], DIRECTIONS.get(net, "inout"), flip=port_flips.get(net, False))

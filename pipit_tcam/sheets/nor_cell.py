@@ -1,6 +1,6 @@
 from ..cells.nor_cell import NAME, PORTS
 from ..schematic import Sheet
-from .latch import NFET, Lines, body, latch, supply
+from .latch import NFET, Lines, body, latch, supply, supply_ports
 
 DIRECTIONS = {"WL": "in", "SL": "in", "SLB": "in"}
 
@@ -83,12 +83,7 @@ def draw():
     lines.draw(sheet)
 
     # supplies, tied by label everywhere else
-    for net, y in (("VDD", TOP - 120), ("VSS", TOP - 90)):
-        x = X_LATCH - 700
-        sheet.wire(net, (x, y), (x + 60, y))
-        sheet.label(net, x + 60, y, flip=True)
-        port_points[net] = (x, y)
-        port_flips[net] = True
+    supply_ports(sheet, X_LATCH - 700, TOP - 120, port_points, port_flips)
 
     for net in PORTS:
         sheet.port(net, *port_points[net], DIRECTIONS.get(net, "inout"), flip=port_flips.get(net, False))
