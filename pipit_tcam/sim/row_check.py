@@ -1,10 +1,4 @@
-"""Search check of one extracted NAND word row (tcam_nand_row6 or tcam_nand_row8).
-
-The bench drives the row's EVAL, PCHB, search lines, STB2 and CLR from sources in the
-order the timing generator will, with the contents of both words preset by initial
-conditions.  Each deck holds one pair of stored words and a list of searches; the
-outputs are sampled after every strobe and again just before the next one.
-"""
+"""Search check of one extracted NAND word row (tcam_nand_row6 or tcam_nand_row8)."""
 
 import os
 from dataclasses import dataclass, field
