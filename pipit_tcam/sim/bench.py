@@ -102,6 +102,17 @@ def switching_resistance_pmos(header, width, length, folder, vdd):
     return equivalent_resistance(vdd - sweep["v(drain)"], sweep["i(vdrain)"], vdd)
 
 
+def ramp_switches(nodes, step):
+    """Switches from the ramp source to each node, and the control lines that close
+    them one at a time and write ramp<index>.raw for ramped_capacitance."""
+    elements = [f"vramp ramp 0 {RAMP}"] + [f"rswitch{index} ramp {node} 1e12" for index, node in enumerate(nodes)]
+    control = []
+    for index, node in enumerate(nodes):
+        control += [f"alter rswitch{index} 1e-3", f"tran {step} 2n", f"write ramp{index}.raw v({node}) i(vramp)",
+                    f"alter rswitch{index} 1e12"]
+    return elements, control
+
+
 def ramped_capacitance(raw_path, node, source="vramp"):
     ramp = spice.read_raw(raw_path)
     window = (ramp["time"] >= RAMP_START) & (ramp["time"] <= RAMP_END)

@@ -13,7 +13,8 @@ import numpy as np
 from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay
 from . import spice
-from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
+from .bench import (CheckError, command, extracted_netlist, ramp_switches, ramped_capacitance,
+                    switching_resistance)
 from .waves import crossing, step_wave
 
 CELL = "tcam_nand_pair_2x2"
@@ -124,16 +125,9 @@ def capacitance_deck(header, netlist):
     for bit in range(2):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += storage_conditions()
-    lines.append(f"vramp ramp 0 {RAMP}")
-    chain_nodes = nodes(0, 0)
-    for index, node in enumerate(chain_nodes):
-        lines.append(f"rswitch{index} ramp {node} 1e12")
-        lines.append(f".ic v({node})={{vdd}}")
-    lines.append(".control")
-    for index, node in enumerate(chain_nodes):
-        lines += [f"alter rswitch{index} 1e-3", "tran 2p 2n", f"write ramp{index}.raw v({node}) i(vramp)",
-                  f"alter rswitch{index} 1e12"]
-    lines += [".endc", ".end"]
+    elements, control = ramp_switches(nodes(0, 0), "2p")
+    lines += elements + [f".ic v({node})={{vdd}}" for node in nodes(0, 0)]
+    lines += [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

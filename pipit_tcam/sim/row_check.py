@@ -10,8 +10,8 @@ from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
-from .bench import (RAMP, CheckError, check_port_positions, command, extracted_netlist, gate_delay,
-                    parameter_names, ramped_capacitance, switching_resistance, switching_resistance_pmos)
+from .bench import (CheckError, check_port_positions, command, extracted_netlist, gate_delay,
+                    parameter_names, ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
@@ -390,14 +390,8 @@ def capacitance_deck(header, netlist, ports, block, nodes, words):
     lines += initial_conditions(block, words)
     chain = [node for column in (0, 1) for side in "ab" for node in chain_nodes(block, column)[side]]
     lines += [f".ic v(xdut.{node})={{vdd}}" for node in chain]
-    lines.append(f"vramp ramp 0 {RAMP}")
-    for index, node in enumerate(nodes):
-        lines.append(f"rswitch{index} ramp xdut.{node} 1e12")
-    lines.append(".control")
-    for index, node in enumerate(nodes):
-        lines += [f"alter rswitch{index} 1e-3", "tran 10p 2n", f"write ramp{index}.raw v(xdut.{node}) i(vramp)",
-                  f"alter rswitch{index} 1e12"]
-    lines += [".endc", ".end"]
+    elements, control = ramp_switches([f"xdut.{node}" for node in nodes], "10p")
+    lines += elements + [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
