@@ -2,7 +2,9 @@ PYTHON ?= python3
 BUILD := build
 CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2 tcam_starter tcam_repeater tcam_partial_match \
          tcam_main_match tcam_nand_row6 tcam_nand_row8
-SCHEMATICS := $(CELLS)
+LOGIC := tcam_logic_inv tcam_logic_nand2 tcam_logic_nor2 tcam_logic_latch tcam_logic_dff tcam_logic_delay \
+         tcam_logic_pulse
+SCHEMATICS := $(CELLS) $(filter-out $(CELLS),$(LOGIC))
 
 XSCHEM_TCL := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory
 

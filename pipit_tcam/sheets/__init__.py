@@ -16,6 +16,13 @@ MODULES = {
     "tcam_main_match": "main_match",
     "tcam_nand_row6": ("row", {"block": 6}),
     "tcam_nand_row8": ("row", {"block": 8}),
+    "tcam_logic_inv": "logic_inv",
+    "tcam_logic_nand2": "logic_nand2",
+    "tcam_logic_nor2": "logic_nor2",
+    "tcam_logic_latch": "logic_latch",
+    "tcam_logic_dff": "logic_dff",
+    "tcam_logic_delay": "logic_delay",
+    "tcam_logic_pulse": "logic_pulse",
 }
 
 

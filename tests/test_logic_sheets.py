@@ -1,0 +1,100 @@
+import os
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from pipit_tcam.cells.logic_names import PORTS
+from pipit_tcam.schematic import symbol_pins
+from pipit_tcam.sheets import drawings
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# circuits as (model, drain, gate, source, W, L), body on the supply of the model
+def inv(source, output, width_p=0.84, width_n=0.42, length=0.15):
+    return [("P", output, source, "VDD", width_p, length), ("N", output, source, "VSS", width_n, length)]
+
+
+def nand2(a, b, output, series):
+    return [("P", output, a, "VDD", 0.84, 0.15), ("P", output, b, "VDD", 0.84, 0.15),
+            ("N", output, a, series, 0.84, 0.15), ("N", series, b, "VSS", 0.84, 0.15)]
+
+
+def nor2(a, b, output, series):
+    return [("P", series, b, "VDD", 1.26, 0.15), ("P", output, a, series, 1.26, 0.15),
+            ("N", output, a, "VSS", 0.42, 0.15), ("N", output, b, "VSS", 0.42, 0.15)]
+
+
+def tri(source, output, n_gate, p_gate, p_series, n_series):
+    return [("P", p_series, source, "VDD", 0.84, 0.15), ("P", output, p_gate, p_series, 0.84, 0.15),
+            ("N", output, n_gate, n_series, 0.42, 0.15), ("N", n_series, source, "VSS", 0.42, 0.15)]
+
+
+CIRCUITS = {
+    "tcam_logic_inv": inv("A", "Y"),
+    "tcam_logic_nand2": nand2("A", "B", "Y", "N1"),
+    "tcam_logic_nor2": nor2("A", "B", "Y", "P1"),
+    "tcam_logic_latch": inv("G", "GB") + tri("D", "X", "G", "GB", "IP", "IN") + nor2("X", "CLR", "S", "SP")
+    + tri("S", "X", "GB", "G", "FP", "FN") + nor2("X", "CLR", "Q", "QP"),
+    "tcam_logic_dff": inv("CK", "CKB")
+    + tri("D", "A", "CKB", "CK", "MIP", "MIN") + nor2("A", "R", "B", "MP") + tri("B", "A", "CK", "CKB", "MFP", "MFN")
+    + tri("B", "C", "CK", "CKB", "SIP", "SIN") + nor2("C", "R", "E", "SP") + tri("E", "C", "CKB", "CK", "SFP", "SFN")
+    + inv("C", "Q"),
+    "tcam_logic_delay": inv("A", "N1", length=0.30) + inv("N1", "N2") + inv("N2", "N3", length=0.30) + inv("N3", "Y"),
+    "tcam_logic_pulse": inv("A", "D1", length=0.45) + inv("D1", "D2", length=0.45) + inv("D2", "D3", length=0.45)
+    + nand2("A", "D3", "YB", "N1") + inv("YB", "Y"),
+}
+COUNTS = {"tcam_logic_inv": 2, "tcam_logic_nand2": 4, "tcam_logic_nor2": 4, "tcam_logic_latch": 18,
+          "tcam_logic_dff": 28, "tcam_logic_delay": 8, "tcam_logic_pulse": 12}
+
+
+def netlist(cell, folder):
+    drawings()[cell].draw().write(folder)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                             "--tcl", "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory",
+                             "-o", str(folder), str(folder / f"{cell}.sch")],
+                            env=dict(os.environ, HOME=str(home)), check=True, capture_output=True, text=True,
+                            timeout=120)
+    assert "Symbol not found" not in result.stdout + result.stderr
+    text = (folder / f"{cell}.spice").read_text()
+    assert "IS MISSING" not in text
+    return text.splitlines()
+
+
+def devices(lines):
+    found = []
+    for line in lines:
+        if not line.startswith("XM"):
+            continue
+        words = line.split()
+        drain, gate, source, body, model = words[1:6]
+        values = dict(word.split("=") for word in words[6:])
+        assert values["nf"] == "1" and values["m"] == "1", line
+        kind = {"sky130_fd_pr__pfet_01v8": "P", "sky130_fd_pr__nfet_01v8": "N"}[model]
+        assert body == ("VDD" if kind == "P" else "VSS"), line
+        found.append((kind, drain, gate, source, float(values["W"]), float(values["L"])))
+    return found
+
+
+def test_circuits_count_as_listed():
+    assert {cell: len(circuit) for cell, circuit in CIRCUITS.items()} == COUNTS
+
+
+@pytest.mark.parametrize("cell", sorted(CIRCUITS))
+def test_netlist_is_the_circuit(cell, tmp_path):
+    lines = netlist(cell, tmp_path)
+    subckt = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    assert subckt == [[".subckt", cell, *PORTS[cell]]]
+    assert Counter(devices(lines)) == Counter(CIRCUITS[cell])
+
+
+@pytest.mark.parametrize("cell", sorted(CIRCUITS))
+def test_ports_follow_the_symbol(cell):
+    sheet = drawings()[cell].draw()
+    pins = list(symbol_pins(ROOT / "xschem" / f"{cell}.sym"))
+    assert pins == PORTS[cell]
+    assert sorted(net for net, _ in sheet.ports) == sorted(pins)
