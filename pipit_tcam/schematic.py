@@ -167,13 +167,14 @@ E {}"""
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\w+)\}", re.MULTILINE)
 
 
-def write_symbol(folder, name, left=(), right=(), top=(), bottom=(), pitch=20, order=None):
+def write_symbol(folder, name, left=(), right=(), top=(), bottom=(), pitch=20, order=None, columns=1):
     """A box symbol with pins at multiples of `pitch`.  Each side lists (pin, direction)
     from top to bottom or from left to right; the order of the whole list, left, top,
     right and bottom, is the subcircuit's port order unless `order` names the pins in
-    another order."""
+    another order.  `columns` is the least number of pin places across the box, which
+    widens a small cell's symbol so that its name fits."""
     rows = max(len(left), len(right), 1)
-    columns = max(len(top), len(bottom), 1)
+    columns = max(len(top), len(bottom), columns)
     half_width = pitch * (columns + 2)
     half_height = pitch * ((rows + 1) // 2 + 1)
     lines = [SYMBOL_HEADER]

@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=D dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=CK dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=R dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=D dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=CK dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=R dir=in}
+B 5 137.5 -2.5 142.5 2.5 {name=Q dir=out}
 B 5 -2.5 77.5 2.5 82.5 {name=VDD dir=inout}
 B 5 17.5 77.5 22.5 82.5 {name=VSS dir=inout}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
-L 4 -100 -20 -80 -20 {}
-T {D} -75 -26 0 0 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-T {CK} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-T {R} -75 14 0 0 0.2 0.2 {}
-L 4 100 0 80 0 {}
-T {Q} 75 -6 0 1 0.2 0.2 {}
+L 4 -120 -60 120 -60 {}
+L 4 120 -60 120 60 {}
+L 4 120 60 -120 60 {}
+L 4 -120 60 -120 -60 {}
+L 4 -140 -20 -120 -20 {}
+T {D} -115 -26 0 0 0.2 0.2 {}
+L 4 -140 0 -120 0 {}
+T {CK} -115 -6 0 0 0.2 0.2 {}
+L 4 -140 20 -120 20 {}
+T {R} -115 14 0 0 0.2 0.2 {}
+L 4 140 0 120 0 {}
+T {Q} 115 -6 0 1 0.2 0.2 {}
 L 4 0 80 0 60 {}
 T {VDD} -6 55 3 0 0.2 0.2 {}
 L 4 20 80 20 60 {}
 T {VSS} 14 55 3 0 0.2 0.2 {}
-T {tcam_logic_dff} -70 -100 0 0 0.3 0.3 {}
-T {@name} 70 -100 0 1 0.3 0.3 {}
+T {tcam_logic_dff} -110 -100 0 0 0.3 0.3 {}
+T {@name} 110 -100 0 1 0.3 0.3 {}

@@ -7,21 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=A dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=Y dir=out}
+B 5 -142.5 -2.5 -137.5 2.5 {name=A dir=in}
+B 5 137.5 -2.5 142.5 2.5 {name=Y dir=out}
 B 5 -2.5 57.5 2.5 62.5 {name=VDD dir=inout}
 B 5 17.5 57.5 22.5 62.5 {name=VSS dir=inout}
-L 4 -80 -40 80 -40 {}
-L 4 80 -40 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -40 {}
-L 4 -100 0 -80 0 {}
-T {A} -75 -6 0 0 0.2 0.2 {}
-L 4 100 0 80 0 {}
-T {Y} 75 -6 0 1 0.2 0.2 {}
+L 4 -120 -40 120 -40 {}
+L 4 120 -40 120 40 {}
+L 4 120 40 -120 40 {}
+L 4 -120 40 -120 -40 {}
+L 4 -140 0 -120 0 {}
+T {A} -115 -6 0 0 0.2 0.2 {}
+L 4 140 0 120 0 {}
+T {Y} 115 -6 0 1 0.2 0.2 {}
 L 4 0 60 0 40 {}
 T {VDD} -6 35 3 0 0.2 0.2 {}
 L 4 20 60 20 40 {}
 T {VSS} 14 35 3 0 0.2 0.2 {}
-T {tcam_logic_pulse} -70 -80 0 0 0.3 0.3 {}
-T {@name} 70 -80 0 1 0.3 0.3 {}
+T {tcam_logic_pulse} -110 -80 0 0 0.3 0.3 {}
+T {@name} 110 -80 0 1 0.3 0.3 {}

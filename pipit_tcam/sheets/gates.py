@@ -12,6 +12,7 @@ from .latch import NFET, PFET, body, supply
 GATE_STUB = 20
 CLOCK_REACH = 40
 WRAP = 240
+SYMBOL_COLUMNS = 4
 
 
 def device(sheet, model, name, c, y, drain, gate, source, width, length=0.15, side=1):
@@ -141,4 +142,4 @@ def cell_symbol(folder, name):
     pins = [(pin, port_direction(pin)) for pin in PORTS[name]]
     return write_symbol(folder, name, left=[pin for pin in pins if pin[1] == "in"],
                         right=[pin for pin in pins if pin[1] == "out"],
-                        bottom=[pin for pin in pins if pin[1] == "inout"])
+                        bottom=[pin for pin in pins if pin[1] == "inout"], columns=SYMBOL_COLUMNS)
