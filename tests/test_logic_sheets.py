@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pipit_tcam.cells.logic_names import PORTS
+from pipit_tcam.cells.logic_names import PORTS, array_name, array_port, array_ports
 from pipit_tcam.schematic import symbol_pins
 from pipit_tcam.sheets import drawings
 
@@ -98,3 +98,20 @@ def test_ports_follow_the_symbol(cell):
     pins = list(symbol_pins(ROOT / "xschem" / f"{cell}.sym"))
     assert pins == PORTS[cell]
     assert sorted(net for net, _ in sheet.ports) == sorted(pins)
+
+
+@pytest.mark.parametrize("cell", sorted(CIRCUITS))
+def test_array_brings_out_every_pin(cell, tmp_path):
+    lines = netlist(array_name(cell), tmp_path)
+    subckt = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    header = lines[subckt].split()
+    for line in lines[subckt + 1:]:
+        if not line.startswith("+"):
+            break
+        header += line.split()[1:]
+    assert header == [".subckt", array_name(cell), *array_ports(cell)]
+    body = lines[subckt:lines.index(".ends", subckt)]
+    instances = sorted(line.split() for line in body if line.startswith("x"))
+    assert instances == sorted([f"xr{row}c{column}", *(array_port(pin, row, column) for pin in PORTS[cell]), cell]
+                               for row in (0, 1) for column in (0, 1))
+    assert array_port("VDD", 1, 0) == "VDD" and array_port("A", 1, 0) == "A_R1C0"

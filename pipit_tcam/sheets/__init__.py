@@ -4,6 +4,8 @@ import functools
 import importlib
 from types import SimpleNamespace
 
+from ..cells.logic_names import PORTS, array_name
+
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
 MODULES = {
@@ -24,6 +26,7 @@ MODULES = {
     "tcam_logic_delay": "logic_delay",
     "tcam_logic_pulse": "logic_pulse",
 }
+MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in PORTS})
 
 
 def drawings():

@@ -1,0 +1,50 @@
+from pathlib import Path
+
+from ..cells.logic_names import PORTS, SUPPLIES, array_name, array_port, array_ports
+from ..schematic import Sheet, symbol_pins, write_symbol
+from .gates import SYMBOL_COLUMNS, port_direction
+
+SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
+COLUMN_PITCH = 640
+ROW_PITCH = 320
+
+
+def direction(port):
+    return port_direction(port.split("_")[0])
+
+
+def draw(cell):
+    """Row 1 above row 0, as in the layout.  Each signal pin is a port of its own, drawn
+    on the pin; the supplies are shared."""
+    sheet = Sheet(array_name(cell), "pipit_tcam.sheets.logic_array")
+    pins = symbol_pins(SYMBOLS / f"{cell}.sym")
+    placed = {}
+    for row in (1, 0):
+        for column in (0, 1):
+            x, y = 400 + column * COLUMN_PITCH, 240 + (1 - row) * ROW_PITCH
+            nets = {pin: array_port(pin, row, column) for pin in PORTS[cell]}
+            placed[(row, column)] = (sheet.instance(f"{cell}.sym", f"xr{row}c{column}", x, y, pins, nets), nets)
+
+    for (row, column), (where, nets) in sorted(placed.items()):
+        for pin, net in nets.items():
+            if pin not in SUPPLIES:
+                sheet.port(net, *where[pin], direction(net))
+    for where, _ in placed.values():
+        sheet.label("VDD", *where["VDD"])
+        sheet.label("VSS", *where["VSS"], flip=True)
+
+    x, y = 40, 420 + ROW_PITCH
+    for net in SUPPLIES:
+        sheet.port(net, x, y, flip=True)
+        sheet.wire(net, (x, y), (x + 60, y))
+        sheet.label(net, x + 60, y, flip=True)
+        y += 40
+    return sheet
+
+
+def symbol(folder, cell):
+    pins = [(port, direction(port)) for port in array_ports(cell)]
+    return write_symbol(folder, array_name(cell), left=[pin for pin in pins if pin[1] == "in"],
+                        right=[pin for pin in pins if pin[1] == "out"],
+                        bottom=[pin for pin in pins if pin[1] == "inout"], order=array_ports(cell),
+                        columns=SYMBOL_COLUMNS)
