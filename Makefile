@@ -4,7 +4,7 @@ CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2 tcam_
          tcam_main_match tcam_nand_row6 tcam_nand_row8
 LOGIC := tcam_logic_inv tcam_logic_nand2 tcam_logic_nor2 tcam_logic_latch tcam_logic_dff tcam_logic_delay \
          tcam_logic_pulse
-LOGIC += $(addsuffix _2x2,$(LOGIC))
+LOGIC += $(addsuffix _2x2,$(LOGIC)) tcam_strobe tcam_bank_enable
 SCHEMATICS := $(CELLS) $(filter-out $(CELLS),$(LOGIC))
 
 XSCHEM_TCL := set lvs_netlist 1; set top_is_subckt 1; set undo_type memory

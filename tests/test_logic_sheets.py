@@ -115,3 +115,29 @@ def test_array_brings_out_every_pin(cell, tmp_path):
     assert instances == sorted([f"xr{row}c{column}", *(array_port(pin, row, column) for pin in PORTS[cell]), cell]
                                for row in (0, 1) for column in (0, 1))
     assert array_port("VDD", 1, 0) == "VDD" and array_port("A", 1, 0) == "A_R1C0"
+
+
+# instance: cell and nets in the cell's port order
+COMPOSED = {
+    "tcam_strobe": (["REP", "STB", "VDD", "VSS"], {
+        "xsense": ("tcam_logic_inv", "REP RS"), "xmargin": ("tcam_logic_delay", "RS MD"),
+        "xpulse": ("tcam_logic_pulse", "MD PY"), "xbuffer": ("tcam_logic_inv", "PY STBB"),
+        "xdrive0": ("tcam_logic_inv", "STBB STB"), "xdrive1": ("tcam_logic_inv", "STBB STB"),
+        "xdrive2": ("tcam_logic_inv", "STBB STB")}),
+    "tcam_bank_enable": (["ML0", "ML1", "STB1", "CLK", "BEN0", "BEN1", "BEN2", "VDD", "VSS"], {
+        "xnone": ("tcam_logic_nor2", "ML0 ML1 NONE"), "xclear": ("tcam_logic_pulse", "CLK CLR"),
+        "xlatch0": ("tcam_logic_latch", "ML0 STB1 CLR BEN0"), "xlatch1": ("tcam_logic_latch", "ML1 STB1 CLR BEN1"),
+        "xlatch2": ("tcam_logic_latch", "NONE STB1 CLR BEN2")}),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(COMPOSED))
+def test_composed_cell_is_wired_as_listed(cell, tmp_path):
+    ports, instances = COMPOSED[cell]
+    lines = netlist(cell, tmp_path)
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
+    assert lines[start].split()[2:] == ports
+    assert list(symbol_pins(ROOT / "xschem" / f"{cell}.sym")) == ports
+    body = lines[start:lines.index(".ends", start)]
+    found = {words[0]: (words[-1], words[1:-1]) for words in (line.split() for line in body if line.startswith("x"))}
+    assert found == {name: (sub, nets.split() + ["VDD", "VSS"]) for name, (sub, nets) in instances.items()}

@@ -25,6 +25,8 @@ MODULES = {
     "tcam_logic_dff": "logic_dff",
     "tcam_logic_delay": "logic_delay",
     "tcam_logic_pulse": "logic_pulse",
+    "tcam_strobe": "strobe",
+    "tcam_bank_enable": "bank_enable",
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in PORTS})
 
