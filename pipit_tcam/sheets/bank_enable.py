@@ -1,8 +1,7 @@
 from pathlib import Path
 
 from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS
-from .strobe import supplies
+from .gates import SYMBOL_COLUMNS, supply_labels
 
 NAME = "tcam_bank_enable"
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
@@ -27,7 +26,7 @@ def draw():
     for index, (data, y) in enumerate(zip(("ML0", "ML1", "NONE"), LATCH_ROWS)):
         nets = dict(D=data, G="STB1", CLR="CLR", Q=f"BEN{index}", VDD="VDD", VSS="VSS")
         where = sheet.instance("tcam_logic_latch.sym", f"xlatch{index}", LATCH_X, y, pins["tcam_logic_latch"], nets)
-        supplies(sheet, where)
+        supply_labels(sheet, where)
         sheet.label("STB1", *where["G"])
         points[f"BEN{index}"] = (where["Q"][0] + 100, y)
         sheet.wire(f"BEN{index}", where["Q"], points[f"BEN{index}"])
@@ -36,7 +35,7 @@ def draw():
     # no match in the main bank
     none = sheet.instance("tcam_logic_nor2.sym", "xnone", GATE_X, latches[2]["D"][1], pins["tcam_logic_nor2"],
                           dict(A="ML0", B="ML1", Y="NONE", VDD="VDD", VSS="VSS"))
-    supplies(sheet, none)
+    supply_labels(sheet, none)
     sheet.wire("NONE", none["Y"], latches[2]["D"])
     sheet.name_net("NONE", none["Y"][0] + 60, none["Y"][1])
     for net, latch, branch, gate in (("ML0", latches[0], 200, none["A"]), ("ML1", latches[1], 160, none["B"])):
@@ -48,7 +47,7 @@ def draw():
     # clear pulse at every rising edge of CLK
     clear = sheet.instance("tcam_logic_pulse.sym", "xclear", GATE_X, CLEAR_Y, pins["tcam_logic_pulse"],
                            dict(A="CLK", Y="CLR", VDD="VDD", VSS="VSS"))
-    supplies(sheet, clear)
+    supply_labels(sheet, clear)
     points["CLK"] = (0, CLEAR_Y)
     sheet.wire("CLK", points["CLK"], clear["A"])
     top = latches[0]["CLR"][1]

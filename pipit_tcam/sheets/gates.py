@@ -131,6 +131,12 @@ def cell_ports(sheet, cell, points, supplies):
             sheet.port(name, *points[name], port_direction(name))
 
 
+def supply_labels(sheet, where):
+    """VDD and VSS labels on the supply pins of a cell symbol, reading outwards."""
+    sheet.label("VDD", *where["VDD"])
+    sheet.label("VSS", *where["VSS"], flip=True)
+
+
 def port_direction(name):
     if name in SUPPLIES:
         return "inout"

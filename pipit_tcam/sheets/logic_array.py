@@ -2,7 +2,7 @@ from pathlib import Path
 
 from ..cells.logic_names import PORTS, SUPPLIES, array_name, array_port, array_ports
 from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS, port_direction
+from .gates import SYMBOL_COLUMNS, port_direction, supply_labels
 
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 COLUMN_PITCH = 640
@@ -30,8 +30,7 @@ def draw(cell):
             if pin not in SUPPLIES:
                 sheet.port(net, *where[pin], direction(net))
     for where, _ in placed.values():
-        sheet.label("VDD", *where["VDD"])
-        sheet.label("VSS", *where["VSS"], flip=True)
+        supply_labels(sheet, where)
 
     x, y = 40, 420 + ROW_PITCH
     for net in SUPPLIES:

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS
+from .gates import SYMBOL_COLUMNS, supply_labels
 
 NAME = "tcam_strobe"
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
@@ -9,11 +9,6 @@ PITCH = 400
 MAIN = 400
 DRIVES = 3
 DRIVE_PITCH = 200
-
-
-def supplies(sheet, where):
-    sheet.label("VDD", *where["VDD"])
-    sheet.label("VSS", *where["VSS"], flip=True)
 
 
 def draw():
@@ -29,7 +24,7 @@ def draw():
     for name, cell, source, output in chain:
         where = sheet.instance(f"{cell}.sym", name, x, MAIN, pins[cell],
                                dict(A=source, Y=output, VDD="VDD", VSS="VSS"))
-        supplies(sheet, where)
+        supply_labels(sheet, where)
         if previous:
             sheet.wire(source, previous, where["A"])
             sheet.name_net(source, (previous[0] + where["A"][0]) // 2, MAIN)
@@ -45,7 +40,7 @@ def draw():
         y = MAIN + (index - 1) * DRIVE_PITCH
         where = sheet.instance("tcam_logic_inv.sym", f"xdrive{index}", x, y, pins["tcam_logic_inv"],
                                dict(A="STBB", Y="STB", VDD="VDD", VSS="VSS"))
-        supplies(sheet, where)
+        supply_labels(sheet, where)
         inputs.append(where["A"])
         outputs.append(where["Y"])
     fan_in = inputs[0][0] - 60
