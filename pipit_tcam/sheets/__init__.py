@@ -4,6 +4,8 @@ import functools
 import importlib
 from types import SimpleNamespace
 
+from ..cells.logic_names import PORTS, array_name
+
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
 MODULES = {
@@ -16,7 +18,17 @@ MODULES = {
     "tcam_main_match": "main_match",
     "tcam_nand_row6": ("row", {"block": 6}),
     "tcam_nand_row8": ("row", {"block": 8}),
+    "tcam_logic_inv": "logic_inv",
+    "tcam_logic_nand2": "logic_nand2",
+    "tcam_logic_nor2": "logic_nor2",
+    "tcam_logic_latch": "logic_latch",
+    "tcam_logic_dff": "logic_dff",
+    "tcam_logic_delay": "logic_delay",
+    "tcam_logic_pulse": "logic_pulse",
+    "tcam_strobe": "strobe",
+    "tcam_bank_enable": "bank_enable",
 }
+MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in PORTS})
 
 
 def drawings():
