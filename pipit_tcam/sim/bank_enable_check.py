@@ -40,7 +40,7 @@ def sample_times(waves, vdd, rise):
 
     next_clock = edge_time(waves, "clk", vdd, rise + PERIOD - 0.1, within_ns=0.3)
     clear = edge_time(waves, "xbank.clr", vdd, next_clock)
-    clear_end = edge_time(waves, "xbank.clr", vdd, clear, falling=True)
+    clear_end = edge_time(waves, "xbank.clr", vdd, clear, falling=True, within_ns=HIGH - 0.2)
     next_strobe = edge_time(waves, "stb1", vdd, next_clock, within_ns=HIGH - 0.2)
     times.append((clear_end + next_strobe) / 2 if next_strobe - clear_end >= LEAST_GAP else None)
     return times, strobe_end - strobe

@@ -14,7 +14,6 @@ import numpy as np
 
 from . import spice
 from .bench import CheckError
-from .waves import crossing
 
 MARGIN = 0.1
 
@@ -90,12 +89,25 @@ def peak_in(waves, node, start_ns, stop_ns, lowest=False):
 
 
 def edge_time(waves, node, vdd, after_ns, falling=False, within_ns=1.0):
-    """50% crossing of `node` after `after_ns`, ns; it must come within `within_ns`."""
-    at = crossing(waves["time"], vector(waves, node), vdd / 2, after_ns * 1e-9, falling=falling)
-    if at is None or at > (after_ns + within_ns) * 1e-9:
-        sense = "fall" if falling else "rise"
-        raise CheckError(f"v({node}) does not {sense} through vdd/2 within {within_ns} ns of {after_ns} ns")
-    return at * 1e9
+    """50% crossing of `node` after `after_ns`, ns; it must come within `within_ns`.
+    The wave must first be seen on the near side, so that a search started on a crossing
+    finds the next one."""
+    time, wave = waves["time"], vector(waves, node)
+    level = vdd / 2
+    beyond = wave < level if falling else wave > level
+    start = int(np.searchsorted(time, after_ns * 1e-9))
+    near = np.nonzero(~beyond[start:])[0]
+    if near.size:
+        first = start + int(near[0])
+        past = np.nonzero(beyond[first:])[0]
+        if past.size:
+            index = first + int(past[0])
+            t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+            at = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)) * 1e9
+            if at <= after_ns + within_ns:
+                return at
+    sense = "fall" if falling else "rise"
+    raise CheckError(f"v({node}) does not {sense} through vdd/2 within {within_ns} ns of {after_ns:.4f} ns")
 
 
 # function run: ns, then the inputs and the output expected there
@@ -179,7 +191,7 @@ def function_timing(waves, vdd):
 
 
 # setup and hold grid of benches/logic.sp, ns
-GRID_START, GRID_STEP, GRID_POINTS = -0.4, 0.01, 81
+GRID_START, GRID_STEP, GRID_POINTS = -0.3, 0.01, 71
 MAX_STEP = 0.01
 TEST_EDGE = 3.0
 BEFORE_TEST, AFTER_TEST = 2.95, 3.95
@@ -232,21 +244,30 @@ def evaluate(folder):
     return dict(vdd=vdd, samples=samples, timing=timing, searches=searches)
 
 
+def figures(result):
+    """The printed figures; the slower edge, setup and hold of either data polarity."""
+    vdd, timing, searches = result["vdd"], result["timing"], result["searches"]
+    return {
+        "logic_errors": sum(level_error(sample.value, sample.expected, vdd) for sample in result["samples"]),
+        "dff_clk_to_q_ns": max(timing["clk_to_q_rise"], timing["clk_to_q_fall"]),
+        "dff_setup_ns": max(searches["setup_rise"][0], searches["setup_fall"][0]),
+        "dff_hold_ns": max(searches["hold_rise"][0], searches["hold_fall"][0]),
+        "delay_ns": timing["delay"],
+        "pulse_ns": timing["pulse"],
+    }
+
+
 def report(result):
     vdd = result["vdd"]
-    wrong = [sample for sample in result["samples"] if level_error(sample.value, sample.expected, vdd)]
-    for sample in wrong:
-        print(f"* {sample.cell} at {sample.at} ns: {sample.expected} expected, {sample.value:.3f} V")
-    timing, searches = result["timing"], result["searches"]
-    for flop, (value, stray) in searches.items():
+    for sample in result["samples"]:
+        if level_error(sample.value, sample.expected, vdd):
+            print(f"* {sample.cell} at {sample.at} ns: {sample.expected} expected, {sample.value:.3f} V")
+    timing = result["timing"]
+    for flop, (value, stray) in result["searches"].items():
         print(f"* {flop}: {value:.3f} ns" + (f", also passed at {stray} ns" if stray else ""))
     print(f"* clock to Q {timing['clk_to_q_rise']:.4f} ns rising, {timing['clk_to_q_fall']:.4f} ns falling")
-    print(f"logic_errors = {len(wrong)}")
-    print(f"dff_clk_to_q_ns = {max(timing['clk_to_q_rise'], timing['clk_to_q_fall']):.4f}")
-    print(f"dff_setup_ns = {max(searches['setup_rise'][0], searches['setup_fall'][0]):.4f}")
-    print(f"dff_hold_ns = {max(searches['hold_rise'][0], searches['hold_fall'][0]):.4f}")
-    print(f"delay_ns = {timing['delay']:.4f}")
-    print(f"pulse_ns = {timing['pulse']:.4f}")
+    for name, value in figures(result).items():
+        print(f"{name} = {value}" if name == "logic_errors" else f"{name} = {value:.4f}")
 
 
 def post(prog, label, evaluate, report, argv=None):

@@ -161,7 +161,7 @@ def held_off_netlist(ports, elements, node, name):
         nets = list(nets)
         if model in (NFET, PFET) and len(nets) == 4 and node in (nets[0], nets[2]):
             nets[1] = "vss" if model == NFET else "vdd"
-        label = f"{element[0]}{index}"
+        label = f"{element[0].lower()}{index}"
         lines.append(" ".join([label] + nets + ([model] if model else []) + ([rest] if rest else [])))
     lines.append(".ends")
     return lines
