@@ -1,8 +1,9 @@
 import argparse
 import os
 import sys
+from functools import partial
 
-from .cells import arrays, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
+from .cells import arrays, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -40,6 +41,8 @@ CELLS = {
     "tcam_nand_row6": lambda: row.build(6),
     "tcam_nand_row8": lambda: row.build(8),
 }
+CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
+CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
 
 
 def main(argv=None):

@@ -1,0 +1,253 @@
+from ..layout import rules as r
+from ..layout.draw import Pen
+from ..layout.geometry import Box, Cell
+from . import logic_router as router
+from .logic_router import CONTACT_END, LI_END, PAD_HALF, PAD_HEIGHT, TRACK_WIDTH, Frame, is_supply, net_of
+
+HEIGHT = 5150
+FRAME = Frame(HEIGHT)
+
+# Tap contacts and rail mcons sit on one lattice, half a grid off every cell edge, so
+# that rows of different cells meet on a shared rail with their contacts coinciding.
+X_GRID = r.MCON + r.MCON_SPACE
+
+# the well reaches down past the widest pMOS strip, so that abutted cells share one well edge
+WIDEST_PMOS = router.WIDTH_LIMITS["p"]
+WELL_BOTTOM = FRAME.pmos_top - WIDEST_PMOS - r.NWELL_PDIFF_ENCLOSURE
+WELL_TOP = HEIGHT + FRAME.tap_half + r.NWELL_NTAP_ENCLOSURE
+
+# tap contacts clear the cell edge by the well's enclosure of the n tap and the tap's of its contact
+TAP_INSET = r.NWELL_NTAP_ENCLOSURE
+TAP_CLEAR = TAP_INSET + r.TAP_LICON_ENCLOSURE_END + r.LICON // 2
+
+# Each cell is a stick diagram: nMOS row and pMOS row on common columns, diffusion slots
+# and gate slots alternating.  A diffusion slot is a net (contacted), ~name (series node),
+# "." (none) or left|right (a break); a gate slot is net:width[xlength] or "." (no device).
+# A primed net is a second track piece of that net, joined where both rows contact it.
+STICKS = {
+    "tcam_logic_inv": (
+        ["A", "Y", "VDD", "VSS"],
+        "VSS  A:420  Y",
+        "VDD  A:840  Y"),
+    "tcam_logic_nand2": (
+        ["A", "B", "Y", "VDD", "VSS"],
+        "Y  A:840  ~N1  B:840  VSS",
+        "Y  A:840  VDD  B:840  Y"),
+    "tcam_logic_nor2": (
+        ["A", "B", "Y", "VDD", "VSS"],
+        "Y    B:420   VSS  A:420   Y",
+        "VDD  B:1260  ~P1  A:1260  Y"),
+    "tcam_logic_latch": (
+        ["D", "G", "CLR", "Q", "VDD", "VSS"],
+        "S  X:420   VSS  CLR:420   S|VSS  D:420  ~IN  G:420    X  GB:420  ~FN  S:420  VSS  G:420  GB|Q  "
+        "X:420   VSS  CLR:420   Q",
+        "S  X:1260  ~SP  CLR:1260  VDD    D:840  ~IP  GB':840  X  G:840   ~FP  S:840  VDD  G:840  GB|Q  "
+        "X:1260  ~QP  CLR:1260  VDD"),
+    "tcam_logic_dff": (
+        ["D", "CK", "R", "Q", "VDD", "VSS"],
+        "CKB  CK:420  VSS  D:420  ~MIN  CKB:420  A  CK:420    ~MFN  B:420  VSS|B  R:420   VSS  A:420   B|E  "
+        "C:420   VSS  R:420   E|VSS  B:420  ~SIN  CK:420    C  CKB:420  ~SFN  E:420  VSS  C:420  Q",
+        "CKB  CK:840  VDD  D:840  ~MIP  CK:840   A  CKB':840  ~MFP  B:840  VDD    R:1260  ~MP  A:1260  B|E  "
+        "C:1260  ~SP  R:1260  VDD    B:840  ~SIP  CKB':840  C  CK:840   ~SFP  E:840  VDD  C:840  Q"),
+    "tcam_logic_delay": (
+        ["A", "Y", "VDD", "VSS"],
+        "N1  A:420x300  VSS  N1:420  N2|N3  N2:420x300  VSS  N3:420  Y",
+        "N1  A:840x300  VDD  N1:840  N2|N3  N2:840x300  VDD  N3:840  Y"),
+    "tcam_logic_pulse": (
+        ["A", "Y", "VDD", "VSS"],
+        "Y  YB:420  VSS  A:420x450  D1|D2  D1:420x450  VSS  D2:420x450  D3|VSS  D3:840  ~N1  A:840  YB",
+        "Y  YB:840  VDD  A:840x450  D1|D2  D1:840x450  VDD  D2:840x450  D3|YB   D3:840  VDD  A:840  YB"),
+}
+
+NAMES = list(STICKS)
+
+
+def route(name, frame=FRAME):
+    ports, nmos, pmos = STICKS[name]
+    return router.route(name, nmos, pmos, ports, frame, X_GRID)
+
+
+def tap_columns(width):
+    lattice = range(X_GRID // 2, width, X_GRID)
+    return [x for x in lattice if TAP_CLEAR <= x <= width - TAP_CLEAR]
+
+
+def draw_rails(cell, pen, width, frame):
+    height = frame.height
+    for y in (0, height):
+        cell.rect("m1", 0, y - frame.rail // 2, width, y + frame.rail // 2)
+        cell.rect("li", 0, y - r.LI_WIDTH // 2, width, y + r.LI_WIDTH // 2)
+    cell.rect("ptap", 0, -frame.tap_half, width, frame.tap_half)
+    cell.rect("ntap", TAP_INSET, height - frame.tap_half, width - TAP_INSET, height + frame.tap_half)
+    cell.rect("nwell", 0, WELL_BOTTOM, width, WELL_TOP)
+    for x in tap_columns(width):
+        pen.at("psc", x, 0, r.LICON, r.LICON)
+        pen.at("nsc", x, height, r.LICON, r.LICON)
+        for y in (0, height):
+            pen.at("mcon", x, y, r.MCON, r.MCON)
+
+
+def draw_diffusion(pen, result, frame):
+    slots, gates = result.slots, result.gates
+    layers = {"n": ("ndiff", "ndc"), "p": ("pdiff", "pdc")}
+    for gate in gates:
+        for row, device in gate.devices():
+            left = slots[gate.index]
+            right = slots[gate.index + 1]
+            x0 = left.xs[router.facing_sub(left, row, "right")]
+            x1 = right.xs[router.facing_sub(right, row, "left")]
+            bottom, top = frame.strip(row, device.width)
+            pen.rect(layers[row][0], x0, bottom, x1, top)
+    for slot in slots:
+        for row in ("n", "p"):
+            for sub, token in slot.contacts[row]:
+                x = slot.xs[sub]
+                width = router.contact_width(slot, gates, row, sub)
+                if not width:
+                    raise router.RoutingError(f"{result.name}: contact {token} reaches no device")
+                bottom, top = frame.strip(row, width)
+                pen.rect(layers[row][0], x - CONTACT_END, bottom, x + CONTACT_END, top)
+                for y in frame.contact_rows(row, width):
+                    pen.at(layers[row][1], x, y, r.LICON, r.LICON)
+
+
+def poly_contact(pen, x, y, length):
+    half = max(PAD_HALF, length // 2)
+    pen.rect("poly", x - half, y - PAD_HEIGHT // 2, x + half, y + PAD_HEIGHT // 2)
+    pen.at("pc", x, y, r.LICON, r.LICON)
+    pen.at("li", x, y, r.LI_WIDTH, PAD_HEIGHT)
+    pen.at("mcon", x, y, r.MCON, r.MCON)
+
+
+def draw_gates(pen, result, frame):
+    bottom = frame.nmos_bottom - r.POLY_ENDCAP
+    top = frame.pmos_top + r.POLY_ENDCAP
+    for gate in result.gates:
+        half = gate.length // 2
+        if gate.n and gate.p and gate.n.token == gate.p.token:
+            pen.rect("poly", gate.x - half, bottom, gate.x + half, top)
+            poly_contact(pen, gate.x, result.track_y(gate.n.token), gate.length)
+            continue
+        for row, device in gate.devices():
+            y = result.track_y(device.token)
+            if row == "n":
+                pen.rect("poly", gate.x - half, bottom, gate.x + half, y)
+            else:
+                pen.rect("poly", gate.x - half, y, gate.x + half, top)
+            poly_contact(pen, gate.x, y, gate.length)
+
+
+def draw_columns(pen, result, frame):
+    """li from each contact column to its rail or tracks, with an mcon on every track it serves."""
+    slots, gates = result.slots, result.gates
+    columns = {}
+    for slot in slots:
+        for row in ("n", "p"):
+            for sub, token in slot.contacts[row]:
+                rows = frame.contact_rows(row, router.contact_width(slot, gates, row, sub))
+                columns.setdefault(slot.xs[sub], {})[row] = (token, rows[0] - LI_END, rows[-1] + LI_END)
+
+    for x, column in columns.items():
+        pieces = []
+        for row, (token, low, high) in column.items():
+            if is_supply(token):
+                low, high = (0, high) if row == "n" else (low, frame.height)
+            pieces.append([net_of(token), low, high])
+        if len(pieces) == 2 and pieces[0][0] == pieces[1][0]:
+            pieces = [[pieces[0][0], min(pieces[0][1], pieces[1][1]), max(pieces[0][2], pieces[1][2])]]
+        for piece in pieces:
+            net = piece[0]
+            if is_supply(net):
+                continue
+            for segment in result.segments.values():
+                if segment.net == net and any(pin.x == x for pin in segment.pins):
+                    y = frame.track_y(segment.track)
+                    pen.at("mcon", x, y, r.MCON, r.MCON)
+                    piece[1] = min(piece[1], y - r.MCON // 2)
+                    piece[2] = max(piece[2], y + r.MCON // 2)
+        for net, low, high in pieces:
+            pen.rect("li", x - r.LI_WIDTH // 2, low, x + r.LI_WIDTH // 2, high)
+
+
+def track_box(result, segment):
+    y = result.frame.track_y(segment.track)
+    return Box(segment.left, y - TRACK_WIDTH // 2, segment.right, y + TRACK_WIDTH // 2)
+
+
+def rail_box(frame, width, supply):
+    y = 0 if supply == "VSS" else frame.height
+    return Box(0, y - frame.rail // 2, width, y + frame.rail // 2)
+
+
+def draw(name, frame=FRAME):
+    """The cell and its route; the route gives the ports' tracks and via landings."""
+    ports, nmos, pmos = STICKS[name]
+    result = route(name, frame)
+    width = result.width
+    cell = Cell(name)
+    pen = Pen(cell)
+
+    draw_rails(cell, pen, width, frame)
+    draw_diffusion(pen, result, frame)
+    draw_gates(pen, result, frame)
+    draw_columns(pen, result, frame)
+    for segment in result.segments.values():
+        cell.add("m1", track_box(result, segment))
+
+    for port in ports:
+        if is_supply(port):
+            cell.port(port, "m1", rail_box(frame, width, port), use="power" if port == "VDD" else "ground")
+        else:
+            cell.port(port, "m1", track_box(result, result.segments[port]))
+    for token, segment in result.segments.items():
+        if segment.net not in ports:
+            cell.label(segment.net, "m1", track_box(result, segment))
+
+    cell.boundary = Box(0, 0, width, frame.height)
+    return cell, result
+
+
+def build(name):
+    return draw(name)[0]
+
+
+def array_port(name, row, column):
+    return f"{name}_R{row}C{column}"
+
+
+def build_array(name, rows=2, columns=2):
+    """Cells abutted left to right, odd rows mirrored onto the shared rail above."""
+    unit, result = draw(name)
+    width, height = result.width, FRAME.height
+    cell = Cell(f"{name}_{rows}x{columns}")
+    for row in range(rows):
+        mirrored = row % 2 == 1
+        y = (row + 1) * height if mirrored else row * height
+        for column in range(columns):
+            cell.place(unit, f"xr{row}c{column}", column * width, y, flip_y=mirrored)
+
+    def port(port_name, box, use="signal"):
+        cell.add("m1", box)
+        cell.port(port_name, "m1", box, use=use)
+
+    ports, _, _ = STICKS[name]
+    for row in range(rows):
+        for column in range(columns):
+            for pin in ports:
+                if is_supply(pin):
+                    continue
+                box = track_box(result, result.segments[pin])
+                if row % 2:
+                    box = box.flipped_y().moved(0, (row + 1) * height)
+                else:
+                    box = box.moved(0, row * height)
+                port(array_port(pin, row, column), box.moved(column * width, 0))
+    total = columns * width
+    rail = FRAME.rail // 2
+    for y in range(rows + 1):
+        supply = "VSS" if y % 2 == 0 else "VDD"
+        port(supply, Box(0, y * height - rail, total, y * height + rail),
+             use="power" if supply == "VDD" else "ground")
+
+    cell.boundary = Box(0, 0, total, rows * height)
+    return cell
