@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from pipit_tcam.cells import logic, logic_router
+from pipit_tcam.cells.logic_names import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,7 +38,7 @@ def test_one_row_height_and_width_grid():
 def test_access_points_sit_on_their_tracks():
     for name in logic.NAMES:
         _, route = logic.draw(name)
-        for port in logic.STICKS[name][0]:
+        for port in PORTS[name]:
             if port in ("VDD", "VSS"):
                 continue
             segment = route.segments[port]

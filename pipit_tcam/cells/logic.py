@@ -2,12 +2,13 @@ from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import logic_router as router
+from .logic_names import PORTS, array_port
 from .logic_router import CONTACT_END, LI_END, PAD_HALF, PAD_HEIGHT, TRACK_WIDTH, Frame, is_supply, net_of
 
 HEIGHT = 5150
 FRAME = Frame(HEIGHT)
 
-# Tap contacts and rail mcons sit on one lattice, half a grid off every cell edge, so
+# tap contacts and rail mcons sit on one lattice, half a grid off every cell edge, so
 # that rows of different cells meet on a shared rail with their contacts coinciding.
 X_GRID = r.MCON + r.MCON_SPACE
 
@@ -20,41 +21,34 @@ WELL_TOP = HEIGHT + FRAME.tap_half + r.NWELL_NTAP_ENCLOSURE
 TAP_INSET = r.NWELL_NTAP_ENCLOSURE
 TAP_CLEAR = TAP_INSET + r.TAP_LICON_ENCLOSURE_END + r.LICON // 2
 
-# Each cell is a stick diagram: nMOS row and pMOS row on common columns, diffusion slots
+# each cell is a stick diagram: nMOS row and pMOS row on common columns, diffusion slots
 # and gate slots alternating.  A diffusion slot is a net (contacted), ~name (series node),
 # "." (none) or left|right (a break); a gate slot is net:width[xlength] or "." (no device).
 # A primed net is a second track piece of that net, joined where both rows contact it.
 STICKS = {
     "tcam_logic_inv": (
-        ["A", "Y", "VDD", "VSS"],
         "VSS  A:420  Y",
         "VDD  A:840  Y"),
     "tcam_logic_nand2": (
-        ["A", "B", "Y", "VDD", "VSS"],
         "Y  A:840  ~N1  B:840  VSS",
         "Y  A:840  VDD  B:840  Y"),
     "tcam_logic_nor2": (
-        ["A", "B", "Y", "VDD", "VSS"],
         "Y    B:420   VSS  A:420   Y",
         "VDD  B:1260  ~P1  A:1260  Y"),
     "tcam_logic_latch": (
-        ["D", "G", "CLR", "Q", "VDD", "VSS"],
         "S  X:420   VSS  CLR:420   S|VSS  D:420  ~IN  G:420    X  GB:420  ~FN  S:420  VSS  G:420  GB|Q  "
         "X:420   VSS  CLR:420   Q",
         "S  X:1260  ~SP  CLR:1260  VDD    D:840  ~IP  GB':840  X  G:840   ~FP  S:840  VDD  G:840  GB|Q  "
         "X:1260  ~QP  CLR:1260  VDD"),
     "tcam_logic_dff": (
-        ["D", "CK", "R", "Q", "VDD", "VSS"],
         "CKB  CK:420  VSS  D:420  ~MIN  CKB:420  A  CK:420    ~MFN  B:420  VSS|B  R:420   VSS  A:420   B|E  "
         "C:420   VSS  R:420   E|VSS  B:420  ~SIN  CK:420    C  CKB:420  ~SFN  E:420  VSS  C:420  Q",
         "CKB  CK:840  VDD  D:840  ~MIP  CK:840   A  CKB':840  ~MFP  B:840  VDD    R:1260  ~MP  A:1260  B|E  "
         "C:1260  ~SP  R:1260  VDD    B:840  ~SIP  CKB':840  C  CK:840   ~SFP  E:840  VDD  C:840  Q"),
     "tcam_logic_delay": (
-        ["A", "Y", "VDD", "VSS"],
         "N1  A:420x300  VSS  N1:420  N2|N3  N2:420x300  VSS  N3:420  Y",
         "N1  A:840x300  VDD  N1:840  N2|N3  N2:840x300  VDD  N3:840  Y"),
     "tcam_logic_pulse": (
-        ["A", "Y", "VDD", "VSS"],
         "Y  YB:420  VSS  A:420x450  D1|D2  D1:420x450  VSS  D2:420x450  D3|VSS  D3:840  ~N1  A:840  YB",
         "Y  YB:840  VDD  A:840x450  D1|D2  D1:840x450  VDD  D2:840x450  D3|YB   D3:840  VDD  A:840  YB"),
 }
@@ -63,8 +57,8 @@ NAMES = list(STICKS)
 
 
 def route(name, frame=FRAME):
-    ports, nmos, pmos = STICKS[name]
-    return router.route(name, nmos, pmos, ports, frame, X_GRID)
+    nmos, pmos = STICKS[name]
+    return router.route(name, nmos, pmos, PORTS[name], frame, X_GRID)
 
 
 def tap_columns(width):
@@ -181,7 +175,7 @@ def rail_box(frame, width, supply):
 
 def draw(name, frame=FRAME):
     """The cell and its route; the route gives the ports' tracks and via landings."""
-    ports, nmos, pmos = STICKS[name]
+    ports = PORTS[name]
     result = route(name, frame)
     width = result.width
     cell = Cell(name)
@@ -211,10 +205,6 @@ def build(name):
     return draw(name)[0]
 
 
-def array_port(name, row, column):
-    return f"{name}_R{row}C{column}"
-
-
 def build_array(name, rows=2, columns=2):
     """Cells abutted left to right, odd rows mirrored onto the shared rail above."""
     unit, result = draw(name)
@@ -230,10 +220,9 @@ def build_array(name, rows=2, columns=2):
         cell.add("m1", box)
         cell.port(port_name, "m1", box, use=use)
 
-    ports, _, _ = STICKS[name]
     for row in range(rows):
         for column in range(columns):
-            for pin in ports:
+            for pin in PORTS[name]:
                 if is_supply(pin):
                     continue
                 box = track_box(result, result.segments[pin])
@@ -244,10 +233,9 @@ def build_array(name, rows=2, columns=2):
                 port(array_port(pin, row, column), box.moved(column * width, 0))
     total = columns * width
     rail = FRAME.rail // 2
-    for y in range(rows + 1):
-        supply = "VSS" if y % 2 == 0 else "VDD"
-        port(supply, Box(0, y * height - rail, total, y * height + rail),
-             use="power" if supply == "VDD" else "ground")
+    for supply, use, first in (("VDD", "power", 1), ("VSS", "ground", 0)):
+        for y in range(first, rows + 1, 2):
+            port(supply, Box(0, y * height - rail, total, y * height + rail), use=use)
 
     cell.boundary = Box(0, 0, total, rows * height)
     return cell
