@@ -5,6 +5,8 @@ import pytest
 
 from pipit_tcam.cells import logic, logic_router
 from pipit_tcam.cells.logic_names import PORTS
+from pipit_tcam.layout import rules as r
+from pipit_tcam.layout.geometry import Box
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,16 +37,25 @@ def test_one_row_height_and_width_grid():
         assert cell.boundary.x0 == 0 and cell.boundary.width % logic.X_GRID == 0
 
 
-def test_access_points_sit_on_their_tracks():
-    for name in logic.NAMES:
-        _, route = logic.draw(name)
-        for port in PORTS[name]:
-            if port in ("VDD", "VSS"):
-                continue
-            segment = route.segments[port]
-            x, y = route.access(port)
-            assert segment.left + logic_router.TRACK_END <= x <= segment.right - logic_router.TRACK_END
-            assert y == route.track_y(port)
+def gap(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+@pytest.mark.parametrize("name", logic.NAMES)
+def test_a_via_lands_on_every_access_point(name):
+    cell, route = logic.draw(name)
+    for port in PORTS[name]:
+        if port in ("VDD", "VSS"):
+            continue
+        x, y = route.access(port)
+        pad = Box(x - logic_router.VIA_LENGTH // 2, y - r.VIA1 // 2, x + logic_router.VIA_LENGTH // 2, y + r.VIA1 // 2)
+        own = logic.track_box(route, route.segments[port])
+        assert own.x0 <= pad.x0 and pad.x1 <= own.x1
+        others = [logic.track_box(route, segment) for segment in route.segments.values() if segment.net != port]
+        others += [logic.rail_box(logic.FRAME, route.width, supply) for supply in ("VDD", "VSS")]
+        assert min(gap(pad, other) for other in others) >= r.M1_SPACE
 
 
 def test_crossed_clocks_without_a_second_track_are_refused():

@@ -5,6 +5,7 @@ from . import logic_router as router
 from .logic_names import PORTS, array_port
 from .logic_router import CONTACT_END, LI_END, PAD_HALF, PAD_HEIGHT, TRACK_WIDTH, Frame, is_supply, net_of
 
+# the least height at which the flip-flop routes
 HEIGHT = 5150
 FRAME = Frame(HEIGHT)
 
@@ -159,7 +160,7 @@ def draw_columns(pen, result, frame):
                     pen.at("mcon", x, y, r.MCON, r.MCON)
                     piece[1] = min(piece[1], y - r.MCON // 2)
                     piece[2] = max(piece[2], y + r.MCON // 2)
-        for net, low, high in pieces:
+        for _, low, high in pieces:
             pen.rect("li", x - r.LI_WIDTH // 2, low, x + r.LI_WIDTH // 2, high)
 
 
@@ -193,7 +194,7 @@ def draw(name, frame=FRAME):
             cell.port(port, "m1", rail_box(frame, width, port), use="power" if port == "VDD" else "ground")
         else:
             cell.port(port, "m1", track_box(result, result.segments[port]))
-    for token, segment in result.segments.items():
+    for segment in result.segments.values():
         if segment.net not in ports:
             cell.label(segment.net, "m1", track_box(result, segment))
 
