@@ -9,6 +9,7 @@ HIERARCHY = """* strobe
 .subckt tcam_logic_inv A Y VDD VSS
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1
+Cw0 A VSS 4.6e-16
 .ends tcam_logic_inv
 .subckt tcam_logic_delay A Y VDD VSS
 XM1P N1 A VDD VDD sky130_fd_pr__pfet_01v8 l=0.3 w=0.84
@@ -53,6 +54,8 @@ def flat_netlist():
     ports, elements = check.flat_elements(HIERARCHY, "tcam_strobe")
     lines = [".subckt tcam_strobe REP STB VDD VSS"]
     for index, (_, nets, model, rest) in enumerate(elements):
+        if model is None:
+            continue
         lines.append(" ".join([f"X{index}"] + [net.upper() if net in ports else net for net in nets] + [model, rest]))
     lines += ["C0 xmargin_n1 VSS 0.5f", "C1 STB VSS 2.1f", ".ends"]
     return "\n".join(lines) + "\n"
@@ -61,7 +64,8 @@ def flat_netlist():
 def test_the_hierarchy_is_flattened_with_the_extraction_names():
     ports, elements = check.flat_elements(HIERARCHY, "tcam_strobe")
     assert ports == ["rep", "stb", "vdd", "vss"]
-    assert len(elements) == 2 + 8 + 12 + 2 + 6
+    assert len(elements) == 3 + 8 + 12 + 3 + 9
+    assert sum(1 for name, _, model, _ in elements if model is None and name.lower().startswith("c")) == 5
     nets = {net for _, element_nets, _, _ in elements for net in element_nets}
     for _, _, series, node in check.STAGES:
         assert node in nets
@@ -113,6 +117,14 @@ def test_held_off_copies_tie_only_the_drivers_of_the_node():
     assert any(line.startswith("c") and "xmargin_n1" in line for line in lines)
 
 
+def test_the_elements_of_a_subcell_keep_their_letter():
+    ports, elements = check.flat_elements(HIERARCHY, "tcam_strobe")
+    lines = check.held_off_netlist(ports, elements, "rs", "held")
+    capacitors = [line.split() for line in lines if line.startswith("c")]
+    assert len(capacitors) == 5
+    assert ["rep", "vss", "4.6e-16"] in [words[1:] for words in capacitors]
+
+
 def strobe_waves(delay=0.4, width=0.33, extra=None, start_high=False):
     time = np.linspace(0, check.STOP * 1e-9, 7001)
     rep = np.interp(time, [0, check.FALL_AT * 1e-9, (check.FALL_AT + check.EDGE) * 1e-9, check.RISE_AT * 1e-9,
@@ -158,16 +170,23 @@ def test_the_estimate_adds_series_and_divides_parallel_devices(monkeypatch, tmp_
     monkeypatch.setattr(check, "switching_resistance_pmos", fake("p"))
     monkeypatch.setattr(check.spice, "run", lambda deck, folder, name: None)
     monkeypatch.setattr(check, "ramped_capacitance", lambda path, node: 2e-15)
+    monkeypatch.setattr(check.spice, "read_raw", lambda path: {"v(gate)": None, "i(vdrain)": None})
+    monkeypatch.setattr(check, "alpha_power", lambda *arguments: (0.36, 1.0))
     stages = check.hand_estimate("header", flat_netlist(), ["rep", "stb", "vdd", "vss"], tmp_path, VDD)
     by_name = {stage["name"]: stage for stage in stages}
     assert by_name["pulse nand"]["resistance"] == pytest.approx(2000.0)
     assert by_name["drive"]["resistance"] == pytest.approx(1000.0)
     assert by_name["drive"]["capacitance"] == pytest.approx(42e-15)
-    assert by_name["delay 1"]["delay"] == pytest.approx(np.log(2) * 5000.0 * 2e-15)
+    assert by_name["delay 1"]["step"] == pytest.approx(np.log(2) * 5000.0 * 2e-15)
+    # slope terms: a tenth of the REP ramp, then a tenth of the sense stage's edge
+    assert by_name["sense"]["slope"] == pytest.approx(0.1 * check.EDGE * 1e-9)
+    assert by_name["delay 1"]["slope"] == pytest.approx(0.1 * 2.2 / 0.8 * 3000.0 * 2e-15)
+    assert by_name["delay 1"]["delay"] == pytest.approx(by_name["delay 1"]["step"] + by_name["delay 1"]["slope"])
 
 
 def test_the_ratio_is_printed_only_at_the_hand_corner(capsys):
-    stages = [dict(name="one", node="rs", resistance=1e4, capacitance=2e-15, delay=2e-10)]
+    stages = [dict(name="one", node="rs", resistance=1e4, capacitance=2e-15, step=1e-10, slope=1e-10,
+                   transition=1e-10, delay=2e-10, law=(0.5, 1.5))]
     check.report(dict(width=3e-10, delay=4e-10, stages=stages))
     out = capsys.readouterr().out
     assert "strobe_hand_ratio = 2.0000" in out and "strobe_width_ns = 0.3000" in out
@@ -200,3 +219,41 @@ def test_a_missing_input_or_environment_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert check.main(["--corner", "ss"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def alpha_law_sweep(threshold, alpha, kind, width=0.42, length=0.15):
+    gate = np.linspace(0, VDD, 361)
+    overdrive = gate if kind == "n" else VDD - gate
+    # a subthreshold tail below the threshold, the alpha-power law above it
+    scale = check.THRESHOLD_CURRENT * width / length
+    current = np.where(overdrive > threshold, scale + 1e-4 * np.clip(overdrive - threshold, 0, None) ** alpha,
+                       scale * np.exp((overdrive - threshold) / 0.05))
+    return gate, -current
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_the_alpha_power_law_is_read_back(kind):
+    for threshold, alpha in ((0.45, 1.3), (0.6, 1.8)):
+        found = check.alpha_power(*alpha_law_sweep(threshold, alpha, kind), VDD, 0.42, 0.15, kind)
+        assert found[0] == pytest.approx(threshold, abs=5e-3)
+        assert found[1] == pytest.approx(alpha, rel=0.03)
+
+
+def test_a_sweep_that_is_no_device_fails():
+    gate, current = alpha_law_sweep(0.45, 1.3, "n")
+    with pytest.raises(check.CheckError):
+        check.alpha_power(gate, current * 0, VDD, 0.42, 0.15, "n")
+    with pytest.raises(check.CheckError):
+        check.alpha_power(gate, current[::-1], VDD, 0.42, 0.15, "n")
+    with pytest.raises(check.CheckError):
+        check.alpha_power(gate[:5], current[:5], VDD, 0.42, 0.15, "n")
+    with pytest.raises(check.CheckError):
+        check.alpha_power(gate, np.where(gate > 1, np.nan, current), VDD, 0.42, 0.15, "n")
+    with pytest.raises(check.CheckError):
+        check.alpha_power(*alpha_law_sweep(1.2, 1.3, "n"), VDD, 0.42, 0.15, "n")
+
+
+def test_the_slope_term_follows_the_alpha_power_law():
+    assert check.slope_coefficient(0.36, 1.0, VDD) == pytest.approx(0.1)
+    assert check.slope_coefficient(0.0, 1.0, VDD) == pytest.approx(0.0)
+    assert check.slope_coefficient(0.45, 1.3, VDD) < check.slope_coefficient(0.45, 2.0, VDD)

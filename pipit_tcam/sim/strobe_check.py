@@ -4,19 +4,30 @@ REP falls as the replica match line would, and STB drives the STB2 inputs of fou
 main-match cells and the strobe line, 40 fF in all. The bench gives the width of the
 STB pulse and its delay from the fall of REP.
 
-At the typical corner the delay is also compared with a hand estimate: the sum over the
-nine stages from REP to STB of 0.69 R C, where R is the switching resistance of the
-devices that make the stage's edge (series devices add, parallel ones divide) and C is
-the stage's output node as extracted, plus the load on STB. Each node is weighed with
-the bench's ramp while every device with a drain or source on it is held off through its
-gate (nfet gates to VSS, pfet gates to VDD). The drivers keep their junctions and
-overlaps, and the ramp no longer fights an on device whose current would swamp the
-charge.
+At the typical corner the delay is also compared with a hand estimate over the nine
+stages from REP to STB. Each stage takes 0.69 R C for a step at its input, where R is the
+switching resistance of the devices that make its edge (series devices add, parallel
+ones divide) and C is its output node as extracted, plus the load on STB. Each node is
+weighed with the bench's ramp while every device with a drain or source on it is held
+off through its gate (nfet gates to VSS, pfet gates to VDD), so that the drivers keep
+their junctions and overlaps and the ramp no longer fights an on device.
+
+A step input makes every stage about twice as fast as the chain really is, because each
+input ramp takes longer than the stage's own edge. Each stage therefore also gets the
+input-slope term of the alpha-power law (T. Sakurai and A. R. Newton, "Alpha-power law
+MOSFET model and its applications to CMOS inverter delay and other formulas", IEEE JSSC
+25(2), 1990): (1/2 - (1 - VT/VDD) / (1 + alpha)) times the input's transition time. VT
+and alpha of the switching device are read from a gate sweep at the corner. The first
+input is the 0.1 ns ramp of REP, and every later one is the edge of the stage before,
+taken as a linear ramp with the 10% to 90% time of a single pole (2.2 R C / 0.8). The
+step-input sum is printed beside the estimate.
 """
 
 import os
 import re
 from pathlib import Path
+
+import numpy as np
 
 from ..model.estimates import fifty_percent_delay
 from . import spice
@@ -83,6 +94,11 @@ def subcircuits(text):
     return cells
 
 
+def element_name(name, prefix):
+    # the element's letter stays first, since it tells ngspice what the element is
+    return f"{name[0]}{prefix}_{name[1:]}" if prefix else name
+
+
 def flat_elements(text, cell):
     """Devices and capacitors of `cell` with the hierarchy flattened as the extraction
     names it (net n of instance x1 becomes x1_n); each is (name, nets, model, rest)."""
@@ -120,13 +136,12 @@ def flat_elements(text, cell):
                     expand(model, dict(zip(inner_ports, (net(item) for item in nets))),
                            f"{prefix}_{inner}" if prefix else inner, depth + 1)
                     continue
-                elements.append((f"{prefix}_{words[0]}" if prefix else words[0], [net(item) for item in nets],
-                                 model, rest))
+                elements.append((element_name(words[0], prefix), [net(item) for item in nets], model, rest))
             elif letter in "cr":
                 if len(words) < 4:
                     raise CheckError(f"unreadable element: {line}")
-                elements.append((f"{prefix}_{words[0]}" if prefix else words[0], [net(words[1]), net(words[2])],
-                                 None, " ".join(words[3:])))
+                elements.append((element_name(words[0], prefix), [net(words[1]), net(words[2])], None,
+                                 " ".join(words[3:])))
             else:
                 raise CheckError(f"an element the strobe check cannot flatten: {line}")
 
@@ -222,14 +237,68 @@ def capacitance_deck(header, ports, elements):
     return "\n".join(lines) + "\n", nodes
 
 
+def gate_sweep_deck(header, kind, width, length):
+    """Drain current of one device over its gate voltage, with the full supply across it."""
+    if kind == "n":
+        device = [f"xdevice drain gate 0 0 {NFET} w={width} l={length}", "vdrain drain 0 {vdd}"]
+    else:
+        device = [f"xdevice drain gate supply supply {PFET} w={width} l={length}", "vsupply supply 0 {vdd}",
+                  "vdrain drain 0 0"]
+    return "\n".join([f"* gate sweep of one {kind}fet", f".include {header}", "vdd vdd 0 {vdd}", "vgate gate 0 0",
+                      *device, ".control", "op", "let supply = v(vdd)", "set sweep_top = $&supply",
+                      "dc vgate 0 $sweep_top 5m", "write gate.raw v(gate) i(vdrain)", ".endc", ".end"]) + "\n"
+
+
+# the threshold is read where the drain current reaches this many amperes per square
+THRESHOLD_CURRENT = 1e-7
+
+
+def alpha_power(gate, current, vdd, width, length, kind):
+    """Threshold and velocity-saturation index of the alpha-power law, from a gate sweep:
+    the threshold at a constant current of 100 nA per square, alpha from the currents at
+    full and at half overdrive."""
+    try:
+        gate, current = np.asarray(gate, dtype=float), np.abs(np.asarray(current, dtype=float))
+    except (TypeError, ValueError):
+        raise CheckError("the gate sweep is not numeric") from None
+    if gate.ndim != 1 or gate.shape != current.shape or gate.size < 10 or not np.all(np.isfinite(current)):
+        raise CheckError("the gate sweep is not a usable curve")
+    overdrive = gate if kind == "n" else vdd - gate
+    order = np.argsort(overdrive)
+    overdrive, current = overdrive[order], current[order]
+    if np.any(np.diff(current) < 0):
+        raise CheckError("the drain current does not grow with the gate voltage")
+    target = THRESHOLD_CURRENT * width / length
+    if not current[0] < target < current[-1]:
+        raise CheckError("the gate sweep does not cross the threshold current")
+    threshold = float(np.interp(target, current, overdrive))
+    full = float(np.interp(vdd, overdrive, current))
+    half = float(np.interp((vdd + threshold) / 2, overdrive, current))
+    alpha = float(np.log(full / half) / np.log(2))
+    if not 0 < threshold < vdd / 2 or not 0.5 < alpha < 2.5:
+        raise CheckError(f"a threshold of {threshold:.3f} V and an alpha of {alpha:.2f} are not a kit device's")
+    return threshold, alpha
+
+
+def slope_coefficient(threshold, alpha, vdd):
+    """Share of the input transition time that the input slope adds to a stage's delay."""
+    return 0.5 - (1 - threshold / vdd) / (1 + alpha)
+
+
+# a single-pole edge takes 2.2 RC from 10% to 90%, as long as a linear ramp across the
+# whole swing of 2.2 RC / 0.8
+RAMP_OF_EDGE = 2.2 / 0.8
+
+
 def hand_estimate(header, netlist_text, ports, folder, vdd):
     _, elements = flat_elements(netlist_text, CELL)
     deck, nodes = capacitance_deck(header, ports, elements)
     spice.run(deck, folder, "ramp")
     capacitances = [ramped_capacitance(folder / f"ramp{index}.raw", node) for index, node in enumerate(nodes)]
-    resistances, stages = {}, []
+    resistances, laws, stages = {}, {}, []
+    transition = EDGE * 1e-9
     for (name, kind, series, node), capacitance in zip(STAGES, capacitances):
-        total = 0.0
+        total, switching = 0.0, None
         for gate, channel in series:
             conductance = 0.0
             for width, length in stage_devices(elements, kind, gate, channel):
@@ -238,10 +307,19 @@ def hand_estimate(header, netlist_text, ports, folder, vdd):
                     measure = switching_resistance if kind == "n" else switching_resistance_pmos
                     resistances[key] = measure(header, width, length, folder, vdd)
                 conductance += 1 / resistances[key]
+                switching = switching or key
             total += 1 / conductance
+        if switching not in laws:
+            sweep_folder = folder / f"gate_{kind}_{switching[1]}_{switching[2]}"
+            spice.run(gate_sweep_deck(header, *switching), sweep_folder, "gate")
+            sweep = spice.read_raw(sweep_folder / "gate.raw")
+            laws[switching] = alpha_power(sweep["v(gate)"], sweep["i(vdrain)"], vdd, switching[1], switching[2], kind)
         load = capacitance + (LOAD if node == "stb" else 0.0)
-        stages.append(dict(name=name, node=node, resistance=total, capacitance=load,
-                           delay=fifty_percent_delay([total], [load])))
+        step = fifty_percent_delay([total], [load])
+        slope = slope_coefficient(*laws[switching], vdd) * transition
+        stages.append(dict(name=name, node=node, resistance=total, capacitance=load, step=step, slope=slope,
+                           transition=transition, delay=step + slope, law=laws[switching]))
+        transition = RAMP_OF_EDGE * total * load
     return stages
 
 
@@ -267,8 +345,11 @@ def report(result):
         return
     for stage in stages:
         print(f"* {stage['name']}: {stage['resistance']:.0f} ohm, {stage['node']} {stage['capacitance'] * 1e15:.2f} fF,"
-              f" {stage['delay'] * 1e12:.1f} ps")
+              f" step {stage['step'] * 1e12:.1f} ps, input {stage['transition'] * 1e12:.0f} ps adds"
+              f" {stage['slope'] * 1e12:.1f} ps (threshold {stage['law'][0]:.3f} V, alpha {stage['law'][1]:.2f})")
+    step = sum(stage["step"] for stage in stages)
     estimate = sum(stage["delay"] for stage in stages)
+    print(f"* step-input estimate {step * 1e9:.4f} ns, simulated over it {result['delay'] / step:.4f}")
     print(f"* hand estimate {estimate * 1e9:.4f} ns")
     print(f"strobe_hand_ratio = {result['delay'] / estimate:.4f}")
 
