@@ -59,16 +59,19 @@ def read_run(folder, name):
         raise CheckError(f"{name} cannot be read: {error}") from None
     if "time" not in waves or "v(vdd)" not in waves:
         raise CheckError(f"{name} holds no time or no v(vdd)")
+    for vector_name, values in waves.items():
+        if not np.all(np.isfinite(values)):
+            raise CheckError(f"{name} holds a value of {vector_name} that is not a number")
     vdd = float(waves["v(vdd)"][0])
     if not 0.5 < vdd < 3:
         raise CheckError(f"{name} gives a supply of {vdd} V")
     return waves, vdd
 
 
-def vector(waves, node, name=""):
+def vector(waves, node):
     values = waves.get(f"v({node})")
     if values is None:
-        raise CheckError(f"{name or 'the run'} holds no v({node})")
+        raise CheckError(f"the run holds no v({node})")
     return values
 
 
@@ -79,13 +82,12 @@ def level_at(waves, node, at_ns):
     return float(np.interp(at_ns * 1e-9, time, vector(waves, node)))
 
 
-def peak_in(waves, node, start_ns, stop_ns, lowest=False):
+def peak_in(waves, node, start_ns, stop_ns):
     time = waves["time"]
     inside = (time >= start_ns * 1e-9) & (time <= stop_ns * 1e-9)
     if np.count_nonzero(inside) < 2:
         raise CheckError(f"the run holds no points between {start_ns} and {stop_ns} ns")
-    values = vector(waves, node)[inside]
-    return float(values.min() if lowest else values.max())
+    return float(vector(waves, node)[inside].max())
 
 
 def edge_time(waves, node, vdd, after_ns, falling=False, within_ns=1.0):

@@ -33,7 +33,8 @@ from ..model.estimates import fifty_percent_delay
 from . import spice
 from .bench import (CheckError, command, extracted_netlist, ramp_switches, ramped_capacitance, switching_resistance,
                     switching_resistance_pmos)
-from .waves import crossing, pwl
+from .logic_check import edge_time
+from .waves import pwl
 
 CELL = "tcam_strobe"
 PORTS = ("rep", "stb", "vdd", "vss")
@@ -201,23 +202,18 @@ def evaluate(waves, vdd):
     for name in ("time", "v(rep)", "v(stb)"):
         if name not in waves:
             raise CheckError(f"the transient holds no {name}")
-    time, rep, stb = waves["time"], waves["v(rep)"], waves["v(stb)"]
+        if not np.all(np.isfinite(waves[name])):
+            raise CheckError(f"the transient holds a value of {name} that is not a number")
+    time, stb = waves["time"], waves["v(stb)"]
     before = (time >= 0.5e-9) & (time <= FALL_AT * 1e-9)
     if not before.any() or stb[before].max() > 0.4 * vdd:
         raise CheckError("STB is not low before REP falls")
-    fell = crossing(time, rep, vdd / 2, (FALL_AT - 0.1) * 1e-9)
-    if fell is None:
-        raise CheckError("REP never falls")
-    rise = crossing(time, stb, vdd / 2, fell, falling=False)
-    if rise is None or rise > RISE_AT * 1e-9:
-        raise CheckError("STB does not rise after REP falls")
-    fall = crossing(time, stb, vdd / 2, rise)
-    if fall is None or fall > RISE_AT * 1e-9:
-        raise CheckError("STB does not fall again before REP rises")
-    after = time >= RISE_AT * 1e-9
-    if stb[after].max() > 0.4 * vdd:
+    fell = edge_time(waves, "rep", vdd, FALL_AT - 0.1, falling=True)
+    rise = edge_time(waves, "stb", vdd, fell, within_ns=RISE_AT - fell)
+    fall = edge_time(waves, "stb", vdd, rise, falling=True, within_ns=RISE_AT - rise)
+    if stb[time >= RISE_AT * 1e-9].max() > 0.4 * vdd:
         raise CheckError("STB pulses when REP rises")
-    return dict(width=fall - rise, delay=rise - fell)
+    return dict(width=(fall - rise) * 1e-9, delay=(rise - fell) * 1e-9)
 
 
 def capacitance_deck(header, ports, elements):
