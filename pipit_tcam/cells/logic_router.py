@@ -161,6 +161,21 @@ class Route:
         x = min(max(middle, segment.left + TRACK_END), segment.right - TRACK_END)
         return x, self.track_y(name)
 
+    def reach(self, name):
+        """Via 1 centres on the port's track, counting the free track on either side of its
+        segment up to half a spacing from the cell's sides, so that abutted cells may both
+        reach their shared side."""
+        segment = self.segments[name]
+        left, right = r.M1_SPACE // 2, self.width - r.M1_SPACE // 2
+        for other in self.segments.values():
+            if other is segment or other.track != segment.track:
+                continue
+            if other.right <= segment.left:
+                left = max(left, other.right + r.M1_SPACE)
+            elif other.left >= segment.right:
+                right = min(right, other.left - r.M1_SPACE)
+        return left + TRACK_END, right - TRACK_END
+
 
 def net_of(token):
     return token.rstrip("'")
@@ -533,7 +548,7 @@ def find_cycle(tokens, above):
 
 
 def assign_tracks(name, frame, routed, low, high, above):
-    """Left-edge channel routing, bottom track first, under the stacking constraints."""
+    """Left-edge channel routing of the metal 1 tracks between the height limits."""
     cycle = find_cycle(list(routed), above)
     if cycle:
         raise RoutingError(f"{name}: vertical constraints form a cycle {' < '.join(cycle)}")
@@ -547,6 +562,12 @@ def assign_tracks(name, frame, routed, low, high, above):
     for token, (first, last) in ranges.items():
         if first > last:
             raise RoutingError(f"{name}: no track fits {token} between {low[token]} and {high[token]} nm")
+    left_edge(name, routed, ranges, above, frame.tracks, r.M1_SPACE)
+
+
+def left_edge(name, segments, ranges, above, tracks, space):
+    """Bottom track first, each segment on the lowest track in its index range that is free
+    over its length plus `space` and above the segments it must stack on."""
 
     # segments with the longest chain of segments to stack above them go first, then those
     # with the least headroom
@@ -557,9 +578,9 @@ def assign_tracks(name, frame, routed, low, high, above):
             depth[token] = max([gap + chain(upper) for lower, upper, gap in above if lower == token], default=0)
         return depth[token]
 
-    waiting = sorted(routed.values(), key=lambda segment: (-chain(segment.token), ranges[segment.token][1],
-                                                          segment.left, segment.token))
-    for track in range(frame.tracks):
+    waiting = sorted(segments.values(), key=lambda segment: (-chain(segment.token), ranges[segment.token][1],
+                                                            segment.left, segment.token))
+    for track in range(tracks):
         if not waiting:
             break
         placed = []
@@ -567,11 +588,11 @@ def assign_tracks(name, frame, routed, low, high, above):
             first, last = ranges[segment.token]
             if track < first:
                 continue
-            ready = all(routed[lower].track is not None and routed[lower].track + gap <= track
+            ready = all(segments[lower].track is not None and segments[lower].track + gap <= track
                         for lower, upper, gap in above if upper == segment.token)
             if not ready:
                 continue
-            if any(segment.left < other.right + r.M1_SPACE and other.left < segment.right + r.M1_SPACE
+            if any(segment.left < other.right + space and other.left < segment.right + space
                    for other in placed):
                 continue
             segment.track = track
