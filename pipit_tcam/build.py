@@ -3,7 +3,7 @@ import os
 import sys
 from functools import partial
 
-from .cells import arrays, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
+from .cells import arrays, composed, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -43,6 +43,7 @@ CELLS = {
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
+CELLS.update({name: partial(composed.build, name) for name in composed.NAMES})
 
 
 def main(argv=None):
