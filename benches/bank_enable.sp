@@ -23,9 +23,10 @@ xstrobe rep stb1 vdd vss tcam_strobe
 xbank ml0 ml1 stb1 clk ben0 ben1 ben2 vdd vss tcam_bank_enable
 
 * least capture width: an ideal STB1 pulse of the given width (50% points, 30 ps
-* edges) after the clear pulse, once with both match lines high and once with both low
+* edges) after the clear pulse, once with both match lines high and once with both low;
+* the clear pulse drives six NOR inputs and ends only about 1.5 ns after clk at ss
 vcap_clk cap_clk 0 pwl(0 0 0.3n 0 0.35n {vdd})
-vcap_stb1 cap_stb1 0 pwl(0 0 1.5n 0 1.53n {vdd} {1.5n+width} {vdd} {1.53n+width} 0)
+vcap_stb1 cap_stb1 0 pwl(0 0 2.5n 0 2.53n {vdd} {2.5n+width} {vdd} {2.53n+width} 0)
 xcapture_high vdd vdd cap_stb1 cap_clk high_ben0 high_ben1 high_ben2 vdd vss tcam_bank_enable
 xcapture_low vss vss cap_stb1 cap_clk low_ben0 low_ben1 low_ben2 vdd vss tcam_bank_enable
 
@@ -42,9 +43,9 @@ while point < 29
   let value = 0.02e-9 + point * 10e-12
   alterparam width = $&value
   reset
-  tran 1p 3n 0 5p
-  write capture_{$&point}.raw v(vdd) v(cap_clk) v(cap_stb1) v(high_ben0) v(high_ben1) v(high_ben2)
-+ v(low_ben0) v(low_ben1) v(low_ben2)
+  tran 1p 4n 0 5p
+  write capture_{$&point}.raw v(vdd) v(cap_clk) v(cap_stb1) v(xcapture_high.clr) v(xcapture_low.clr)
++ v(high_ben0) v(high_ben1) v(high_ben2) v(low_ben0) v(low_ben1) v(low_ben2)
   setplot const
   let point = point + 1
 end

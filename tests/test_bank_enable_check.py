@@ -54,16 +54,17 @@ def function_waves(widths=(0.3, 0.3, 0.3, 0.3, 0.3), level_strobe=False, clear_w
     return waves
 
 
-def capture_waves(width, least):
+def capture_waves(width, least, clear_end=1.5e-9):
     sources = deck_sources(DECK.read_text(), width=width * 1e-9)
-    time = timeline(sources, 3e-9)
+    time = timeline(sources, 4e-9)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     for node in ("cap_clk", "cap_stb1"):
         waves[f"v({node})"] = levels(time, sources[node])
     passed = least(width)
     for instance, expected in check.CAPTURES.items():
+        waves[f"v(xcapture_{instance}.clr)"] = step(time, [(0.4e-9, 1), (clear_end, 0)], 0)
         for output, level in zip(check.OUTPUTS, expected):
-            waves[f"v({instance}_{output})"] = step(time, [(1.6e-9, level if passed else 0)], 0)
+            waves[f"v({instance}_{output})"] = step(time, [(2.6e-9, level if passed else 0)], 0)
     return waves
 
 
@@ -155,6 +156,13 @@ def test_a_capture_that_fails_again_is_not_the_least_width(tmp_path, capsys):
     out = capsys.readouterr().out
     assert float(printed(out)["capture_width_ns"]) == pytest.approx(0.11)
     assert "also captured at" in out
+
+
+def test_a_clear_pulse_that_runs_into_the_capture_pulse_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    write_raw(tmp_path / "capture_8.raw", capture_waves(0.1, lambda width: True, clear_end=2.6e-9))
+    assert check.main(["--dir", str(tmp_path)]) == 1
+    assert "has not ended" in capsys.readouterr().err
 
 
 def test_latches_that_were_not_cleared_fail(tmp_path, capsys):

@@ -73,7 +73,7 @@ def sample_error(sample, vdd):
 # capture grid of benches/bank_enable.sp, ns
 GRID_START, GRID_STEP, GRID_POINTS = 0.02, 0.01, 29
 MAX_STEP = 0.01
-CLEARED, CAPTURED = 1.45, 2.9
+CLEARED, CAPTURED = 2.45, 3.9
 CAPTURES = {"high": (1, 1, 0), "low": (0, 0, 1)}
 
 
@@ -89,6 +89,8 @@ def capture_point(waves, vdd, width, name):
         raise CheckError(f"{name}: the STB1 pulse is {fall - rise:.4f} ns wide, not {width:.4f}")
     passed = True
     for instance, expected in CAPTURES.items():
+        if level_error(level_at(waves, f"xcapture_{instance}.clr", CLEARED), 0, vdd):
+            raise CheckError(f"{name}: the clear pulse of xcapture_{instance} has not ended before STB1")
         for output, level in zip(OUTPUTS, expected):
             node = f"{instance}_{output}"
             if level_error(level_at(waves, node, CLEARED), 0, vdd):
