@@ -63,13 +63,13 @@ tran 1p 20n 0 5p
 write logic.raw v(vdd) v(a) v(b) v(inv_y) v(nand_y) v(nor_y) v(delay_y) v(pulse_y) v(ld) v(lg) v(lclr) v(latch_q)
 + v(fd) v(fck) v(fr) v(dff_q)
 
-* offsets -0.3 ns to 0.4 ns in 10 ps, as the post script expects; the counter lives
+* offsets -0.4 ns to 0.4 ns in 10 ps, as the post script expects; the counter lives
 * in the const plot, because every tran makes a new current plot
 setplot const
 let point = 0
-while point < 71
+while point < 81
   setplot const
-  let value = -0.3e-9 + point * 10e-12
+  let value = -0.4e-9 + point * 10e-12
   alterparam offset = $&value
   reset
   tran 1p 4n 0 5p

@@ -208,7 +208,7 @@ def test_each_search_point_is_read_with_its_own_offset(run_folder, tmp_path, cap
         (tmp_path / path.name).write_bytes(path.read_bytes())
     (tmp_path / "search_3.raw").write_bytes((run_folder / "search_4.raw").read_bytes())
     assert check.main(["--dir", str(tmp_path)]) == 1
-    assert "not -0.2700" in capsys.readouterr().err
+    assert "not -0.3700" in capsys.readouterr().err
 
 
 def test_a_search_past_the_grid_fails(tmp_path, capsys):

@@ -193,7 +193,7 @@ def function_timing(waves, vdd):
 
 
 # setup and hold grid of benches/logic.sp, ns
-GRID_START, GRID_STEP, GRID_POINTS = -0.3, 0.01, 71
+GRID_START, GRID_STEP, GRID_POINTS = -0.4, 0.01, 81
 MAX_STEP = 0.01
 TEST_EDGE = 3.0
 BEFORE_TEST, AFTER_TEST = 2.95, 3.95
