@@ -82,6 +82,16 @@ def test_a_flat_and_a_hierarchical_netlist_give_the_same_stages():
         assert check.stage_devices(elements, "n", "rs", ("xmargin_n1", "vss")) == [(0.42, 0.3)]
 
 
+def test_a_multiplier_counts_as_parallel_devices():
+    _, elements = check.flat_elements(HIERARCHY.replace("XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1",
+                                                        "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=2"),
+                                      "tcam_strobe")
+    assert check.stage_devices(elements, "n", "py", ("stbb", "vss")) == [(0.42, 0.15)] * 2
+    _, elements = check.flat_elements(HIERARCHY.replace("w=0.42 nf=1 m=1", "w=0.42 nf=1 m=0.5"), "tcam_strobe")
+    with pytest.raises(check.CheckError, match="multiplier"):
+        check.stage_devices(elements, "n", "py", ("stbb", "vss"))
+
+
 def test_a_missing_stage_device_or_an_unreadable_size_fails():
     _, elements = check.flat_elements(HIERARCHY, "tcam_strobe")
     with pytest.raises(check.CheckError):

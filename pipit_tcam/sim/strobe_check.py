@@ -152,19 +152,27 @@ def flat_elements(text, cell):
 
 
 def device_parameters(rest):
+    """W, L and multiplier of a device from its parameters."""
     values = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", rest.lower()))
     try:
-        return float(values["w"]), float(values["l"])
+        width, length, copies = float(values["w"]), float(values["l"]), float(values.get("m", 1))
     except (KeyError, ValueError):
-        raise CheckError(f"a device without a readable w or l: {rest}") from None
+        raise CheckError(f"a device without a readable w, l or m: {rest}") from None
+    if copies < 1 or copies != int(copies):
+        raise CheckError(f"a device with a multiplier of {copies}: {rest}")
+    return width, length, int(copies)
 
 
 def stage_devices(elements, kind, gate, channel):
-    """W and L of every device of `kind` with `gate` between the two nets of `channel`."""
+    """W and L of every device of `kind` with `gate` between the two nets of `channel`,
+    once for each of its multiplier's copies."""
     model = NFET if kind == "n" else PFET
     wanted = set(channel)
-    found = [device_parameters(rest) for _, nets, element_model, rest in elements
-             if element_model == model and len(nets) == 4 and nets[1] == gate and {nets[0], nets[2]} == wanted]
+    found = []
+    for _, nets, element_model, rest in elements:
+        if element_model == model and len(nets) == 4 and nets[1] == gate and {nets[0], nets[2]} == wanted:
+            width, length, copies = device_parameters(rest)
+            found += [(width, length)] * copies
     if not found:
         raise CheckError(f"no {model} with gate {gate} between {' and '.join(sorted(wanted))}")
     return found
