@@ -27,23 +27,23 @@ def nor2(a, b, output, series):
             ("N", output, a, "VSS", 0.42, 0.15), ("N", output, b, "VSS", 0.42, 0.15)]
 
 
-def tri(source, output, n_gate, p_gate, p_series, n_series):
-    return [("P", p_series, source, "VDD", 0.84, 0.15), ("P", output, p_gate, p_series, 0.84, 0.15),
-            ("N", output, n_gate, n_series, 0.42, 0.15), ("N", n_series, source, "VSS", 0.42, 0.15)]
+def tri(source, output, n_gate, p_gate, p_series, n_series, width_p=0.84, width_n=0.42):
+    return [("P", p_series, source, "VDD", width_p, 0.15), ("P", output, p_gate, p_series, width_p, 0.15),
+            ("N", output, n_gate, n_series, width_n, 0.15), ("N", n_series, source, "VSS", width_n, 0.15)]
 
 
 CIRCUITS = {
     "tcam_logic_inv": inv("A", "Y"),
     "tcam_logic_nand2": nand2("A", "B", "Y", "N1"),
     "tcam_logic_nor2": nor2("A", "B", "Y", "P1"),
-    "tcam_logic_latch": inv("G", "GB") + tri("D", "X", "G", "GB", "IP", "IN") + nor2("X", "CLR", "S", "SP")
-    + tri("S", "X", "GB", "G", "FP", "FN") + nor2("X", "CLR", "Q", "QP"),
+    "tcam_logic_latch": inv("G", "GB") + tri("D", "X", "G", "GB", "IP", "IN", width_n=0.84)
+    + nor2("X", "CLR", "S", "SP") + tri("S", "X", "GB", "G", "FP", "FN") + inv("S", "SB") + inv("SB", "Q"),
     "tcam_logic_dff": inv("CK", "CKB")
     + tri("D", "A", "CKB", "CK", "MIP", "MIN") + nor2("A", "R", "B", "MP") + tri("B", "A", "CK", "CKB", "MFP", "MFN")
     + tri("B", "C", "CK", "CKB", "SIP", "SIN") + nor2("C", "R", "E", "SP") + tri("E", "C", "CKB", "CK", "SFP", "SFN")
     + inv("C", "Q"),
     "tcam_logic_delay": inv("A", "N1", length=0.30) + inv("N1", "N2") + inv("N2", "N3", length=0.30) + inv("N3", "Y"),
-    "tcam_logic_pulse": inv("A", "D1", length=0.45) + inv("D1", "D2", length=0.45) + inv("D2", "D3", length=0.45)
+    "tcam_logic_pulse": inv("A", "D1", length=0.35) + inv("D1", "D2", length=0.35) + inv("D2", "D3", length=0.35)
     + nand2("A", "D3", "YB", "N1") + inv("YB", "Y"),
 }
 COUNTS = {"tcam_logic_inv": 2, "tcam_logic_nand2": 4, "tcam_logic_nor2": 4, "tcam_logic_latch": 18,

@@ -82,7 +82,7 @@ N 300 580 340 580 {lab=VDD}
 C {devices/lab_pin.sym} 340 580 0 1 {name=l7 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 280 700 0 0 {name=MINNC
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ N 300 700 340 700 {lab=VSS}
 C {devices/lab_pin.sym} 340 700 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 280 780 0 0 {name=MINND
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,9 +302,9 @@ N 220 340 920 340 {lab=GB}
 N 920 340 920 1120 {lab=GB}
 N 920 1120 640 1120 {lab=GB}
 C {devices/lab_wire.sym} 220 420 0 0 {name=l33 lab=GB}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 500 0 0 {name=MQPB
+C {sky130_fd_pr/pfet_01v8.sym} 980 580 0 0 {name=MSBP
 L=0.15
-W=1.26
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,27 +316,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1100 500 1140 500 {lab=VDD}
-C {devices/lab_pin.sym} 1140 500 0 1 {name=l34 lab=VDD}
-N 1100 470 1100 450 {lab=VDD}
-C {devices/lab_pin.sym} 1100 450 0 1 {name=l35 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 580 0 0 {name=MQPA
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1100 580 1140 580 {lab=VDD}
-C {devices/lab_pin.sym} 1140 580 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 700 0 0 {name=MQNA
+N 1000 580 1040 580 {lab=VDD}
+C {devices/lab_pin.sym} 1040 580 0 1 {name=l34 lab=VDD}
+N 1000 550 1000 530 {lab=VDD}
+C {devices/lab_pin.sym} 1000 530 0 1 {name=l35 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=MSBN
 L=0.15
 W=0.42
 nf=1
@@ -350,11 +334,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1100 700 1140 700 {lab=VSS}
-C {devices/lab_pin.sym} 1140 700 0 1 {name=l37 lab=VSS}
-N 1100 730 1100 750 {lab=VSS}
-C {devices/lab_pin.sym} 1100 750 0 1 {name=l38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 700 0 0 {name=MQNB
+N 1000 700 1040 700 {lab=VSS}
+C {devices/lab_pin.sym} 1040 700 0 1 {name=l36 lab=VSS}
+N 1000 730 1000 750 {lab=VSS}
+C {devices/lab_pin.sym} 1000 750 0 1 {name=l37 lab=VSS}
+N 1000 610 1000 670 {lab=SB}
+N 960 580 940 580 {lab=S}
+N 960 700 940 700 {lab=S}
+N 940 580 940 700 {lab=S}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 580 0 0 {name=MQP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1160 580 1200 580 {lab=VDD}
+C {devices/lab_pin.sym} 1200 580 0 1 {name=l38 lab=VDD}
+N 1160 550 1160 530 {lab=VDD}
+C {devices/lab_pin.sym} 1160 530 0 1 {name=l39 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 0 {name=MQN
 L=0.15
 W=0.42
 nf=1
@@ -368,35 +374,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1340 700 1380 700 {lab=VSS}
-C {devices/lab_pin.sym} 1380 700 0 1 {name=l39 lab=VSS}
-N 1340 730 1340 750 {lab=VSS}
-C {devices/lab_pin.sym} 1340 750 0 1 {name=l40 lab=VSS}
-N 1100 610 1100 670 {lab=Q}
-N 1340 670 1340 640 {lab=Q}
-N 1340 640 1100 640 {lab=Q}
-N 1100 530 1100 550 {lab=QP}
-C {devices/lab_wire.sym} 1100 540 0 0 {name=l41 lab=QP}
-N 1060 580 1040 580 {lab=X}
-N 1060 700 1040 700 {lab=X}
-N 1040 580 1040 700 {lab=X}
-N 1060 500 1000 500 {lab=CLR}
-N 1000 500 1000 400 {lab=CLR}
-N 1000 400 1260 400 {lab=CLR}
-N 1260 400 1260 700 {lab=CLR}
-N 1260 700 1300 700 {lab=CLR}
-N 400 1060 400 1320 {lab=X}
-N 400 1320 1040 1320 {lab=X}
-N 1040 1320 1040 700 {lab=X}
-N 1340 640 1460 640 {lab=Q}
-C {devices/lab_pin.sym} 460 500 0 0 {name=l42 lab=CLR}
-C {devices/lab_pin.sym} 1000 500 0 0 {name=l43 lab=CLR}
+N 1160 700 1200 700 {lab=VSS}
+C {devices/lab_pin.sym} 1200 700 0 1 {name=l40 lab=VSS}
+N 1160 730 1160 750 {lab=VSS}
+C {devices/lab_pin.sym} 1160 750 0 1 {name=l41 lab=VSS}
+N 1160 610 1160 670 {lab=Q}
+N 1120 580 1100 580 {lab=SB}
+N 1120 700 1100 700 {lab=SB}
+N 1100 580 1100 700 {lab=SB}
+N 860 640 940 640 {lab=S}
+N 1000 640 1100 640 {lab=SB}
+C {devices/lab_wire.sym} 1050 640 0 0 {name=l42 lab=SB}
+N 1160 640 1280 640 {lab=Q}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l43 lab=CLR}
 N 0 1420 60 1420 {lab=CLR}
 C {devices/lab_pin.sym} 60 1420 0 1 {name=l44 lab=CLR}
 C {devices/ipin.sym} 0 640 0 0 {name=p45 lab=D}
 C {devices/ipin.sym} 0 180 0 0 {name=p46 lab=G}
 C {devices/ipin.sym} 0 1420 0 0 {name=p47 lab=CLR}
-C {devices/opin.sym} 1460 640 0 0 {name=p48 lab=Q}
+C {devices/opin.sym} 1280 640 0 0 {name=p48 lab=Q}
 C {devices/iopin.sym} 0 1500 0 1 {name=p49 lab=VDD}
 N 0 1500 60 1500 {lab=VDD}
 C {devices/lab_pin.sym} 60 1500 0 1 {name=l50 lab=VDD}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {drawn by pipit_tcam/sheets/logic_pulse.py; edit the generator, not this file} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 300 0 0 {name=MD1P
-L=0.45
+L=0.35
 W=0.84
 nf=1
 mult=1
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 280 300 0 1 {name=l1 lab=VDD}
 N 240 270 240 250 {lab=VDD}
 C {devices/lab_pin.sym} 240 250 0 1 {name=l2 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 220 420 0 0 {name=MD1N
-L=0.45
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -47,7 +47,7 @@ N 200 420 180 420 {lab=A}
 N 180 300 180 420 {lab=A}
 N 0 360 180 360 {lab=A}
 C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=MD2P
-L=0.45
+L=0.35
 W=0.84
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 520 300 0 1 {name=l5 lab=VDD}
 N 480 270 480 250 {lab=VDD}
 C {devices/lab_pin.sym} 480 250 0 1 {name=l6 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 460 420 0 0 {name=MD2N
-L=0.45
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -89,7 +89,7 @@ N 420 300 420 420 {lab=D1}
 N 240 360 420 360 {lab=D1}
 C {devices/lab_wire.sym} 330 360 0 0 {name=l9 lab=D1}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=MD3P
-L=0.45
+L=0.35
 W=0.84
 nf=1
 mult=1
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 760 300 0 1 {name=l10 lab=VDD}
 N 720 270 720 250 {lab=VDD}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l11 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 420 0 0 {name=MD3N
-L=0.45
+L=0.35
 W=0.42
 nf=1
 mult=1

@@ -37,10 +37,10 @@ STICKS = {
         "Y    B:420   VSS  A:420   Y",
         "VDD  B:1260  ~P1  A:1260  Y"),
     "tcam_logic_latch": (
-        "S  X:420   VSS  CLR:420   S|VSS  D:420  ~IN  G:420    X  GB:420  ~FN  S:420  VSS  G:420  GB|Q  "
-        "X:420   VSS  CLR:420   Q",
-        "S  X:1260  ~SP  CLR:1260  VDD    D:840  ~IP  GB':840  X  G:840   ~FP  S:840  VDD  G:840  GB|Q  "
-        "X:1260  ~QP  CLR:1260  VDD"),
+        "Q  SB:420  VSS  S:420  SB|S  X:420   VSS  CLR:420   S|VSS  D:840   ~IN  G:840     X  GB:420  ~FN  "
+        "S:420  VSS  G:420  GB",
+        "Q  SB:840  VDD  S:840  SB|S  X:1260  ~SP  CLR:1260  VDD    D:840   ~IP  GB':840   X  G:840   ~FP  "
+        "S:840  VDD  G:840  GB"),
     "tcam_logic_dff": (
         "CKB  CK:420  VSS  D:420  ~MIN  CKB:420  A  CK:420    ~MFN  B:420  VSS|B  R:420   VSS  A:420   B|E  "
         "C:420   VSS  R:420   E|VSS  B:420  ~SIN  CK:420    C  CKB:420  ~SFN  E:420  VSS  C:420  Q",
@@ -50,8 +50,8 @@ STICKS = {
         "N1  A:420x300  VSS  N1:420  N2|N3  N2:420x300  VSS  N3:420  Y",
         "N1  A:840x300  VDD  N1:840  N2|N3  N2:840x300  VDD  N3:840  Y"),
     "tcam_logic_pulse": (
-        "Y  YB:420  VSS  A:420x450  D1|D2  D1:420x450  VSS  D2:420x450  D3|VSS  D3:840  ~N1  A:840  YB",
-        "Y  YB:840  VDD  A:840x450  D1|D2  D1:840x450  VDD  D2:840x450  D3|YB   D3:840  VDD  A:840  YB"),
+        "Y  YB:420  VSS  A:420x350  D1|D2  D1:420x350  VSS  D2:420x350  D3|VSS  D3:840  ~N1  A:840  YB",
+        "Y  YB:840  VDD  A:840x350  D1|D2  D1:840x350  VDD  D2:840x350  D3|YB   D3:840  VDD  A:840  YB"),
 }
 
 NAMES = list(STICKS)

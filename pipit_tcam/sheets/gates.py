@@ -95,14 +95,15 @@ def nor2(sheet, prefix, c, y, first, second, output, series, widths=(1.26, 0.42)
     return dict(first=(x, y), second=entry, output=(right, y))
 
 
-def clocked_inverter(sheet, prefix, c, y, source, output, n_gate, p_gate, series, side=1):
+def clocked_inverter(sheet, prefix, c, y, source, output, n_gate, p_gate, series, side=1, widths=(0.84, 0.42)):
     """Data devices at the supplies, clock devices next to the output.  The clock gates
     leave across the data bracket and end at the returned points."""
     p_series, n_series = series
-    data_up = device(sheet, PFET, f"M{prefix}PD", c, y - 140, p_series, source, "VDD", 0.84, side=side)
-    clock_up = device(sheet, PFET, f"M{prefix}PC", c, y - 60, output, p_gate, p_series, 0.84, side=side)
-    clock_down = device(sheet, NFET, f"M{prefix}NC", c, y + 60, output, n_gate, n_series, 0.42, side=side)
-    data_down = device(sheet, NFET, f"M{prefix}ND", c, y + 140, n_series, source, "VSS", 0.42, side=side)
+    wp, wn = widths
+    data_up = device(sheet, PFET, f"M{prefix}PD", c, y - 140, p_series, source, "VDD", wp, side=side)
+    clock_up = device(sheet, PFET, f"M{prefix}PC", c, y - 60, output, p_gate, p_series, wp, side=side)
+    clock_down = device(sheet, NFET, f"M{prefix}NC", c, y + 60, output, n_gate, n_series, wn, side=side)
+    data_down = device(sheet, NFET, f"M{prefix}ND", c, y + 140, n_series, source, "VSS", wn, side=side)
     sheet.wire(output, clock_up["D"], clock_down["D"])
     sheet.wire(p_series, data_up["D"], clock_up["S"])
     sheet.wire(n_series, clock_down["S"], data_down["D"])

@@ -16,7 +16,7 @@ def draw():
     sheet.wire("G", (0, MAIN - 460), invert["input"])
 
     # input stage, open while G = 1
-    stage = clocked_inverter(sheet, "IN", 300, MAIN, "D", "X", "G", "GB", ("IP", "IN"))
+    stage = clocked_inverter(sheet, "IN", 300, MAIN, "D", "X", "G", "GB", ("IP", "IN"), widths=(0.84, 0.84))
     sheet.wire("D", (0, MAIN), stage["input"])
     sheet.label("G", *stage["n_gate"])
     gb_x = stage["p_gate"][0]
@@ -37,16 +37,17 @@ def draw():
     sheet.wire("GB", (gb_x, TOP), (gb_turn, TOP), (gb_turn, LOOP + 60), back["n_gate"])
     sheet.name_net("GB", gb_x, TOP + 80)
 
-    # output NOR beside the loop, fed from X underneath
-    output = nor2(sheet, "Q", 1100, MAIN, "X", "CLR", "Q", "QP")
-    bracket_x = output["first"][0]
-    sheet.wire("X", (x_line, LOOP), (x_line, LOOP + 260), (bracket_x, LOOP + 260), (bracket_x, MAIN + 60))
-    end = (output["output"][0] + 120, MAIN)
-    sheet.wire("Q", output["output"], end)
+    # output buffer beside the loop, from S
+    first = inverter(sheet, "SB", 1000, MAIN, "S", "SB")
+    second = inverter(sheet, "Q", 1160, MAIN, "SB", "Q")
+    sheet.wire("S", (s_line, MAIN), first["input"])
+    sheet.wire("SB", first["output"], second["input"])
+    sheet.name_net("SB", (first["output"][0] + second["input"][0]) // 2, MAIN)
+    end = (second["output"][0] + 120, MAIN)
+    sheet.wire("Q", second["output"], end)
 
     # clear, to the second input of both NORs
-    for gate in (forward, output):
-        sheet.label("CLR", *gate["second"])
+    sheet.label("CLR", *forward["second"])
     sheet.wire("CLR", (0, LOOP + 360), (60, LOOP + 360))
     sheet.label("CLR", 60, LOOP + 360, flip=True)
     points = {"D": (0, MAIN), "G": (0, MAIN - 460), "CLR": (0, LOOP + 360), "Q": end}

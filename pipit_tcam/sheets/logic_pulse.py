@@ -5,7 +5,7 @@ NAME = "tcam_logic_pulse"
 
 MAIN = 360
 PITCH = 240
-SLOW = 0.45
+SLOW = 0.35
 
 
 def draw():
