@@ -747,6 +747,228 @@ lifted start level, which the 2x2 chain check already uses, was added after that
 calculation because the match devices also charge their inversion layer through the
 search line when the chain discharges under them.
 
+Logic cells
+-----------
+
+The control logic, decoders and registers of the block are built from seven cells of the
+project's own, drawn on one row height of 5.15 um with VSS on the bottom edge and VDD on
+the top edge. Cells abut left to right in any order, and a second row mirrored about a
+rail shares that rail and its well. Every device has the minimum length unless the table
+says otherwise, and every pMOS body is VDD and every nMOS body VSS.
+
+================  ===================  =================================================
+cell              ports                function
+================  ===================  =================================================
+tcam_logic_inv    A, Y                 Y = not A
+tcam_logic_nand2  A, B, Y              Y = not (A and B)
+tcam_logic_nor2   A, B, Y              Y = not (A or B)
+tcam_logic_latch  D, G, CLR, Q         transparent while G = 1; cleared while CLR = 1 and G = 0
+tcam_logic_dff    D, CK, R, Q          captures D on the rising edge of CK; Q = 0 while R = 1
+tcam_logic_delay  A, Y                 Y = A, delayed
+tcam_logic_pulse  A, Y                 a pulse on Y after every rising edge of A
+================  ===================  =================================================
+
+The inverter is 0.84 um over 0.42 um. The NAND has two 0.84 um pMOS in parallel and two
+0.84 um nMOS in series, and the NOR two 1.26 um pMOS in series and two 0.42 um nMOS in
+parallel, with input A next to the output in both.
+
+The latch and the flip-flop are built from clocked inverters (two 0.84 um pMOS over two
+0.42 um nMOS in series, with the clocks on the devices next to the output). In the latch
+an input clocked inverter, open while G = 1, drives node X, and the loop is a NOR of X and
+CLR (node S) with a feedback clocked inverter from S back to X, open while G = 0. Two
+inverters from S drive Q, so the load on Q does not slow the loop, and CLR reaches Q
+through S in either phase of G. An internal inverter makes GB. The input clocked
+inverter's nMOS are 0.84 um wide, because the least strobe the latch captures is set by
+the fall of X through them. The latch has 18 devices.
+
+The flip-flop is a master open while CK = 0 (input clocked inverter to node A, a NOR of A
+and R to node B, feedback from B to A) and a slave open while CK = 1 (clocked inverter
+from B to node C, a NOR of C and R to node E, feedback from E to C), with Q an inverter of
+C and CKB an inverter of CK. With R = 1 both NORs give 0 and C settles at 1 in either
+phase of CK, so Q = 0. It has 28 devices.
+
+The delay cell is four inverters, the first and third with 0.30 um long devices. The
+pulse cell is three inverters with 0.30 um long devices from A to D3, a NAND of A and D3
+and an output inverter, so Y is high from the rise of A until the delayed, inverted copy
+D3 falls. The 0.30 um length sets the strobe width (see tcam_strobe).
+
+Each cell is drawn by ``pipit_tcam.cells.logic`` from a stick diagram: the nMOS row and
+the pMOS row on common columns, diffusion slots and gate slots alternating. Local
+interconnect runs only vertically, from a diffusion contact to its rail or to a
+horizontal metal 1 track of its net, and every gate contact sits on its net's track.
+Tracks are assigned by left-edge channel routing with vertical constraints
+(``pipit_tcam.cells.logic_router``), which refuses a cell whose constraints cannot be met.
+Where the crossed clocks of two clocked inverters would form a cycle, the clock takes a
+second track, joined to the first through a column that contacts the same net in both
+rows. The flip-flop needs the most tracks and sets the row height. Widths are multiples
+of 0.36 um, the pitch on which every cell places its tap contacts and rail contacts, so
+that the contacts of abutted cells coincide.
+
+======================  ===========  ==========
+cell                    width (um)   devices
+======================  ===========  ==========
+tcam_logic_inv          1.44         2
+tcam_logic_nand2        2.16         4
+tcam_logic_nor2         2.16         4
+tcam_logic_latch        7.20         18
+tcam_logic_dff          10.44        28
+tcam_logic_delay        3.60         8
+tcam_logic_pulse        5.76         12
+======================  ===========  ==========
+
+Each cell and a 2x2 array of it (``tcam_logic_inv_2x2`` and so on, the upper row mirrored
+about VDD) are in tcam_cells. The array brings every pin of every instance out as a
+port named by ``pipit_tcam.cells.logic_names.array_port`` (``A_R0C1`` is pin A of the
+cell in row 0, column 1), which the schematic and the layout share.
+
+tcam_strobe
+-----------
+
+The strobe turns the falling edge of a replica signal into a positive pulse, so that the
+bank enables (STB1) and the match outputs (STB2) are captured on an edge and never
+through a level: a latch open for a level strobe would still be open while the replica
+precharges and would take the precharged values (design review R3). The block uses two,
+STB1 from the main-bank replica and STB2 from each NAND bank's replica chain.
+
+========  =====  ==============================================================
+port      layer  function
+========  =====  ==============================================================
+REP       met3   replica signal; a pulse follows its falling edge
+STB       met3   strobe pulse
+VDD, VSS  met1   rails
+========  =====  ==============================================================
+
+It is built only from logic cells, left to right: the replica sense (an inverter, REP to
+RS), the margin delay (tcam_logic_delay, RS to MD), the pulse generator
+(tcam_logic_pulse, MD to PY), an inverter (PY to STBB) and three inverters in parallel
+(STBB to STB) that drive the strobe line. The pulse lasts while the rising edge of MD runs
+through the pulse cell's three slow inverters, so the width slows with the corner as the
+capture latches do. The cells abut on one row, 16.56 um wide, and their nets run in
+vertical metal 2 and horizontal metal 3 above them (``pipit_tcam.cells.composed``).
+
+tcam_bank_enable
+----------------
+
+The bank enable captures the main-bank match lines on STB1: BEN0 and BEN1 are the
+matches of main words 0 and 1, and BEN2 is set when neither matches, which enables the
+extra bank. A clear pulse at every rising edge of CLK resets all three, so a bank that
+was enabled in one cycle is disabled at the start of the next.
+
+==============  =====  ========================================================
+port            layer  function
+==============  =====  ========================================================
+ML0, ML1        met3   main-bank match lines, high for a match when STB1 fires
+STB1            met3   strobe from the main-bank replica
+CLK             met3   clock; its rising edge clears the enables
+BEN0 .. BEN2    met3   bank enables of sub-bank 0, sub-bank 1 and the extra bank
+VDD, VSS        met1   rails
+==============  =====  ========================================================
+
+From left to right: the clear pulse generator (tcam_logic_pulse, CLK to CLR), the latch of
+BEN0, the NOR of ML0 and ML1 (NONE), and the latches of BEN1 and BEN2, each a
+tcam_logic_latch with G = STB1 and CLR = CLR. The latches are open only for the STB1
+pulse, so the match lines may precharge high at the fall of CLK while the enables hold.
+The cell is 29.52 um wide.
+Logic and strobe benches
+------------------------
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/logic.sp`` places every logic cell once, and ``benches/logic_post.py`` judges
+the runs. A sampled output counts as an error unless it lies at least 10% of VDD beyond
+VDD/2 on the expected side. The bench applies every input combination of the inverter,
+NAND and NOR, both edges of the delay and of the pulse cell (a pulse after the rise of A
+and none after its fall), and for the latch a sequence that is transparent for both
+values, holds both values while D toggles with G low, and clears while G is low and stays
+cleared after CLR falls. The flip-flop must capture both values on the rising edge,
+ignore D while CK is high and at the falling edge, and reset with CK at either level.
+
+Setup and hold are found on a fixed grid of D edges from 0.4 ns before to 0.4 ns after
+the rising CK edge, in 10 ps steps, for both data values. The setup time is the least
+offset from which the new value is captured at every later point of the grid, and the
+hold time is found the same way for the old value. A grid whose first point passes or
+whose last point fails has not bracketed its answer, and the bench then fails.
+
+strobe and bank-enable benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/strobe.py`` drives REP of the extracted tcam_strobe with a 0.1 ns falling edge
+and loads STB with 40 fF, the STB2 inputs of the four main-match cells of a bank and the
+strobe line. It prints the width of STB at 50% and its delay from the fall of REP.
+
+``benches/bank_enable.sp`` drives tcam_bank_enable from the extracted tcam_strobe over
+five cycles of 10 ns with CLK high for 3 ns. REP falls 0.5 ns after each CLK rise, as the
+main replica's match line does, and a mismatching match line falls 0.4 ns after the rise,
+before the replica. The four cycles take (ML0, ML1) = 11, 10, 01, 00, for which BEN2..0
+must read 011, 001, 010 and 100. BEN is sampled after STB1, after CLK falls once the
+match lines and REP have precharged high (where a level strobe would still be open),
+before the next CLK rise and after the next clear. In the same deck, two more copies of
+tcam_bank_enable are cleared and then strobed by an ideal STB1 pulse (30 ps edges), one
+with both match lines high and one with both low, so that every latch must capture a 1.
+The pulse width steps from 0.02 ns to 0.30 ns in 10 ps, and the least capture width is
+the least width from which every wider pulse captures.
+
+The strobe must be wide enough for the latches at the slowest corner, whatever the
+corner of the strobe itself. This is held by two rows with one bound between them: the
+least capture width at ss must be at most 0.12 ns (``strobe_capture``), and the strobe
+at least 0.18 ns, 1.5 times that bound, at every corner (``strobe_width``). The strobe
+must also be at least 0.3 ns at ss for the main match (``strobe_width_main_match``), and
+the STB1 pulse of the bank-enable bench at least 1.5 times the capture width at its own
+corner (``ben_capture_margin``).
+
+Figures
+~~~~~~~
+
+From the signoff run of tcam_cells on the extracted cells:
+
+================================  ==========  ==========  ==========
+figure                            tt          ss          ff
+================================  ==========  ==========  ==========
+logic_errors                      0           0           0
+dff_clk_to_q_ns                   0.280       0.419       0.199
+dff_setup_ns                      0.18        0.25        0.14
+dff_hold_ns                       -0.07       -0.14       -0.04
+delay_ns (tcam_logic_delay)       0.311       0.456       0.214
+pulse_ns (tcam_logic_pulse)       0.373       0.560       0.251
+strobe_width_ns                   0.382       0.585       0.251
+strobe_delay_ns                   0.671       0.976       0.495
+ben_errors                        0           0           0
+capture_width_ns                  0.07        0.11        0.05
+capture_margin                    5.61        5.32        5.36
+================================  ==========  ==========  ==========
+
+The strobe at ff is 2.3 times the least capture width at ss. Extraction slows every
+logic cell by 1.6 to 1.9 times against its schematic, mostly through the wiring of the
+tall row and the long metal 1 tracks. The strobe's delay from the replica edge, 0.98 ns
+at ss, is well over the 0.4 ns that the time budget gives the replica sense and margin,
+and the margin delay alone takes 0.46 ns there. The 5 ns row keeps about 1.1 ns of slack
+at ss after this and the chain's 0.2 ns (R27); the budget is recomputed from measured
+parts with the search-line driver and the replicas.
+
+Two design changes came from the first extracted runs. With the latch's output NOR on X
+and 0.42 um nMOS in its input stage, X took about 0.2 ns to fall at ss and the latches
+captured only from 0.23 ns, so the strobe at ff kept just 1.53 times that. Buffering Q
+from S and widening the input nMOS to 0.84 um brought the capture width to 0.11 ns at
+ss, and the pulse cell's slow inverters were then shortened from 0.45 um to 0.35 um,
+which brought the strobe at tt from 0.53 ns to 0.38 ns.
+
+Hand check
+~~~~~~~~~~
+
+At tt the strobe bench compares its simulated delay with a sum over the nine stages from
+REP to STB. Each stage takes 0.69 R C, where R is the switching resistance of the
+devices that make its edge (series devices add, parallel ones divide) and C its output
+node weighed on the extracted cell with every device on that node held off, plus the
+40 fF on STB. This step-input sum is 0.365 ns and falls short of the simulated 0.671 ns
+by 1.84 times, because every stage's input ramp is slower than the stage itself. Each
+stage therefore also gets the input-slope term of the alpha-power law (Sakurai and
+Newton, "Alpha-power law MOSFET model and its applications to CMOS inverter delay and
+other formulas", IEEE Journal of Solid-State Circuits, 1990), with the threshold and alpha of the switching device read
+from a gate sweep at the corner and each input taken as the single-pole edge of the stage
+before. The estimate is then 0.636 ns, and the simulated delay over it is 1.055
+(``strobe_hand``, within 0.667 to 1.5).
+
 Corner crossings
 ----------------
 

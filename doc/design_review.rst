@@ -8,7 +8,8 @@ and R14, which came from a pre-layout ngspice probe of the compare chain, and
 R17 to R19, which were found later by reading the architecture and the
 specification with nothing simulated. R20 to R24 came from one fresh reviewer
 of the rebudgeted architecture, by reading and hand calculation. R25 to R28 were
-found while the chain periphery and the word rows were built and simulated.
+found while the chain periphery and the word rows were built and simulated, and
+R29 and R30 while the logic cells and the strobe were.
 Severity is high where the block or a signed-off row would fail, medium where a
 check would prove less than it claims, and low where a budget or estimate is
 off.
@@ -78,9 +79,13 @@ gives the pending row that tracks it.
      - high
      - STB1 and STB2 are pulses of about 0.2 ns from an edge detector, and the
        bank enables and match outputs are captured on their edges.
-     - Not built yet. The search bench will check that ben and MLOUT hold
-       across clk fall and the next precharge
-       (``tcam_bank:spec:search_errors``).
+     - ``ben_errors`` at tt, ss and ff: the bank-enable bench drives
+       tcam_bank_enable from the extracted tcam_strobe and samples BEN after
+       STB1, after clk falls while the match lines and the replica precharge,
+       before the next clk rise and after its clear. ``strobe_capture``,
+       ``strobe_width`` and ``ben_capture_margin`` hold the pulse against the
+       least width the latches capture. MLOUT across clk fall is left to the
+       search bench of the block (``tcam_bank:spec:search_errors``).
    * - R4
      - The main bank was to be written from the value and mask bitlines as if
        it were a NAND bank. The 16T cell needs X = 1 for a stored 0, Y = 1 for
@@ -381,8 +386,8 @@ gives the pending row that tracks it.
        strobe 3.5 fan-out-of-4 delays wide (0.25 ns at tt, 0.36 ns at ss,
        0.18 ns at ff).
      - ``row6_errors`` and ``row8_errors`` at tt, ss and ff, whose decks c and
-       d clear the outputs after a match. The timing generator is not built
-       (``pipit:cell:tcam_logic``).
+       d clear the outputs after a match. ``strobe_width_main_match`` holds
+       the pulse of tcam_strobe into 40 fF at 0.3 ns or more at ss.
    * - R27
      - The architecture gives the chain 0.8 ns of the 5 ns search budget at ss
        for an 8-cell block with its repeater. On the extracted extra-bank row
@@ -411,6 +416,29 @@ gives the pending row that tracks it.
      - ``tcam_bank:spec:search_energy`` and
        ``tcam_bank:spec:bank_select_ratio`` (pending).
 
+   * - R29
+     - Found on the extracted strobe. The time budget gives the replica
+       sense and margin 0.4 ns at ss, but tcam_strobe takes 0.98 ns from the
+       fall of REP to the rise of STB there, 0.46 ns of it in the margin
+       delay. With R27 the budget's 3.1 ns becomes about 3.9 ns at ss.
+     - medium
+     - None yet: the 5 ns row keeps about 1.1 ns of slack. The margin delay
+       is chosen again when the replicas exist and the variation it must
+       cover is measured.
+     - ``strobe_delay`` (recorded at every corner);
+       ``tcam_bank:spec:clk_to_match`` (pending).
+   * - R30
+     - Found on the extracted bank enable. With its output NOR on the loop
+       node X and 0.42 um nMOS in the input stage, the latch captured only
+       from a 0.23 ns strobe at ss, and the strobe at ff was 1.53 times that.
+     - high
+     - Q is buffered from the loop's NOR output by two inverters and the input
+       stage's nMOS are 0.84 um wide: the least capture width at ss is
+       0.11 ns. The pulse cell's slow inverters were then shortened so that
+       the strobe at tt is 0.38 ns.
+     - ``strobe_capture`` at ss, ``strobe_width`` and
+       ``ben_capture_margin`` at tt, ss and ff.
+
 Found sound
 -----------
 
@@ -431,7 +459,7 @@ Open cases
 
 R14 stays open: the starter's node reaches 1.96 V at tt and 2.15 V at ff in the
 rows, and the ff supply of 1.98 V is itself above the kit's 1.95 V. R27 stays
-open as a row that is out of reach within the architecture, and R28 until the
-bank's energy is measured. The fault repeater_pullup_min is expected to survive
+open as a row that is out of reach within the architecture, R28 until the
+bank's energy is measured, and R29 until the replicas and the budget are. The fault repeater_pullup_min is expected to survive
 against clk_to_match (R7) and will be kept as a listed miss once it is declared
 with the block. Every other row waits on parts that are not built yet.

@@ -18,6 +18,8 @@ and III).
 | tcam_nor_cell, tcam_nor_cell_2x2 | drawn; DRC, LVS, extraction, read SNM and match-line check in CI |
 | tcam_starter, tcam_repeater, tcam_partial_match, tcam_main_match | drawn; DRC, LVS and extraction alone and in the rows; repeater delay bench in CI |
 | tcam_nand_row6, tcam_nand_row8 | one row of a sub-bank and of the extra bank; DRC, LVS, extraction and the search bench in CI |
+| tcam_logic_inv, _nand2, _nor2, _latch, _dff, _delay, _pulse and their 2x2 arrays | drawn on one row height; DRC, LVS, extraction and the logic bench in CI |
+| tcam_strobe, tcam_bank_enable | composed from the logic cells; DRC, LVS, extraction, the strobe and bank-enable benches in CI |
 | every other primitive, the banks and the block | not built; each is a row of signoff/pending |
 
 signoff/pending lists every row, cell, view and fault of the specification that is not met
@@ -54,11 +56,11 @@ and prints the pending list and the time of each sign-off run.
 |---|---|
 | pipit_tcam/layout/ | geometry, drawing helpers, Magic writer and layout rules |
 | pipit_tcam/cells/ | primitive generators and their abutment arrays |
-| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search) |
+| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search, logic, strobe, bank enable) |
 | pipit_tcam/model/ | bank encodings, hand estimates and the key-bit placement of a row |
 | pipit_tcam/schematic.py, pipit_tcam/sheets/ | xschem writer and the drawings of the schematics in xschem/ (`python3 -m pipit_tcam.sheets`) |
 | pipit_tcam/build.py | writes every layout (`python3 -m pipit_tcam.build`) |
-| xschem/ | symbols and schematics; every schematic but the two 2x2 arrays is written by pipit_tcam.sheets and says so on the sheet |
+| xschem/ | symbols and schematics; every schematic but tcam_nor_cell_2x2 is written by pipit_tcam.sheets and says so on the sheet |
 | benches/ | ngspice decks, their post scripts and the check commands |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
