@@ -207,36 +207,40 @@ def build(name):
 
 
 def build_array(name, rows=2, columns=2):
-    """Cells abutted left to right, odd rows mirrored onto the shared rail above."""
-    unit, result = draw(name)
-    width, height = result.width, FRAME.height
-    cell = Cell(f"{name}_{rows}x{columns}")
+    return abut(build(name), rows, columns)
+
+
+def abut(unit, rows=2, columns=2):
+    """Copies of a one-row cell abutted left to right, odd rows mirrored onto the shared
+    rail above.  Each copy's signal ports are brought out on copies of their shapes."""
+    width, height = unit.boundary.width, unit.boundary.height
+    cell = Cell(f"{unit.name}_{rows}x{columns}")
     for row in range(rows):
         mirrored = row % 2 == 1
         y = (row + 1) * height if mirrored else row * height
         for column in range(columns):
             cell.place(unit, f"xr{row}c{column}", column * width, y, flip_y=mirrored)
 
-    def port(port_name, box, use="signal"):
-        cell.add("m1", box)
-        cell.port(port_name, "m1", box, use=use)
+    def port(port_name, layer, box, use="signal"):
+        cell.add(layer, box)
+        cell.port(port_name, layer, box, use=use)
 
     for row in range(rows):
         for column in range(columns):
-            for pin in PORTS[name]:
-                if is_supply(pin):
+            for pin in unit.ports:
+                if is_supply(pin.name):
                     continue
-                box = track_box(result, result.segments[pin])
+                box = pin.box
                 if row % 2:
                     box = box.flipped_y().moved(0, (row + 1) * height)
                 else:
                     box = box.moved(0, row * height)
-                port(array_port(pin, row, column), box.moved(column * width, 0))
+                port(array_port(pin.name, row, column), pin.layer, box.moved(column * width, 0))
     total = columns * width
     rail = FRAME.rail // 2
     for supply, use, first in (("VDD", "power", 1), ("VSS", "ground", 0)):
         for y in range(first, rows + 1, 2):
-            port(supply, Box(0, y * height - rail, total, y * height + rail), use=use)
+            port(supply, "m1", Box(0, y * height - rail, total, y * height + rail), use=use)
 
     cell.boundary = Box(0, 0, total, rows * height)
     return cell
