@@ -44,6 +44,7 @@ CELLS = {
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
 CELLS.update({name: partial(composed.build, name) for name in composed.NAMES})
+CELLS.update({f"{name}_2x2": partial(composed.build_array, name) for name in composed.NAMES})
 
 
 def main(argv=None):

@@ -5,8 +5,10 @@ import pytest
 
 from pipit_tcam.cells import composed, logic
 from pipit_tcam.cells.composed import Access, Placement
+from pipit_tcam.cells.logic_names import array_port
 from pipit_tcam.cells.logic_router import RoutingError
 from pipit_tcam.layout import rules as r
+from pipit_tcam.layout.geometry import Box
 from pipit_tcam.sheets import drawings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,6 +35,45 @@ def test_ports_follow_the_symbol(name):
     cell = composed.build(name)
     names = list(dict.fromkeys(port.name for port in cell.ports))
     assert names == symbol_pins(ROOT / "xschem" / f"{name}.sym")
+
+
+@pytest.mark.parametrize("name", composed.NAMES)
+def test_array_ports_follow_the_symbol(name):
+    array = composed.build_array(name)
+    names = list(dict.fromkeys(port.name for port in array.ports))
+    assert names == symbol_pins(ROOT / "xschem" / f"{name}_2x2.sym")
+
+
+@pytest.mark.parametrize("name", composed.NAMES)
+def test_array_abuts_four_copies_and_brings_out_their_ports(name):
+    unit = composed.build(name)
+    array = composed.build_array(name)
+    width, height = unit.boundary.width, logic.HEIGHT
+    assert array.name == f"{name}_2x2"
+    assert array.boundary == Box(0, 0, 2 * width, 2 * height)
+    ports = {port.name: port for port in array.ports if port.use == "signal"}
+    signals = [port for port in unit.ports if port.use == "signal"]
+    assert len(ports) == 4 * len(signals)
+
+    placed = {instance.name: instance for instance in array.instances}
+    assert sorted(placed) == ["xr0c0", "xr0c1", "xr1c0", "xr1c1"]
+    for row in (0, 1):
+        for column in (0, 1):
+            instance = placed[f"xr{row}c{column}"]
+            assert instance.cell.name == name and not instance.flip_x
+            assert (instance.x, instance.y, instance.flip_y) == (column * width, 2 * height * row, row == 1)
+            for pin in signals:
+                box = pin.box.flipped_y() if instance.flip_y else pin.box
+                box = box.moved(instance.x, instance.y)
+                port = ports[array_port(pin.name, row, column)]
+                assert (port.layer, port.box) == ("m3", box)
+                assert ("m3", box) in array.shapes
+
+    # VSS below and above, VDD on the shared rail
+    rails = sorted(((port.box.y0 + port.box.y1) // 2, port.name) for port in array.ports if port.use != "signal")
+    assert rails == [(0, "VSS"), (height, "VDD"), (2 * height, "VSS")]
+    assert all((port.layer, port.box.x0, port.box.x1) == ("m1", 0, 2 * width)
+               for port in array.ports if port.use != "signal")
 
 
 @pytest.mark.parametrize("name", composed.NAMES)

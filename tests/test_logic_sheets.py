@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pipit_tcam.cells.logic_names import PORTS, array_name, array_port, array_ports
-from pipit_tcam.schematic import symbol_pins
+from pipit_tcam.cells.logic_names import ARRAYED, PORTS, array_name, array_port, array_ports
+from pipit_tcam.schematic import PIN, symbol_pins
 from pipit_tcam.sheets import drawings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,7 +100,7 @@ def test_ports_follow_the_symbol(cell):
     assert sorted(net for net, _ in sheet.ports) == sorted(pins)
 
 
-@pytest.mark.parametrize("cell", sorted(CIRCUITS))
+@pytest.mark.parametrize("cell", sorted(ARRAYED))
 def test_array_brings_out_every_pin(cell, tmp_path):
     lines = netlist(array_name(cell), tmp_path)
     subckt = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
@@ -112,9 +112,22 @@ def test_array_brings_out_every_pin(cell, tmp_path):
     assert header == [".subckt", array_name(cell), *array_ports(cell)]
     body = lines[subckt:lines.index(".ends", subckt)]
     instances = sorted(line.split() for line in body if line.startswith("x"))
-    assert instances == sorted([f"xr{row}c{column}", *(array_port(pin, row, column) for pin in PORTS[cell]), cell]
+    assert instances == sorted([f"xr{row}c{column}", *(array_port(pin, row, column) for pin in ARRAYED[cell]), cell]
                                for row in (0, 1) for column in (0, 1))
     assert array_port("VDD", 1, 0) == "VDD" and array_port("A", 1, 0) == "A_R1C0"
+
+
+def directions(path):
+    return {name: direction for *_, name, direction in PIN.findall(path.read_text())}
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYED))
+def test_array_pins_keep_the_directions_of_the_cell(cell):
+    own = directions(ROOT / "xschem" / f"{cell}.sym")
+    array = directions(ROOT / "xschem" / f"{array_name(cell)}.sym")
+    assert list(array) == array_ports(cell)
+    assert array == {array_port(pin, row, column): direction for pin, direction in own.items()
+                     for row in (0, 1) for column in (0, 1)}
 
 
 # instance: cell and nets in the cell's port order

@@ -4,7 +4,7 @@ from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import logic, logic_router as router
-from .logic_names import PORTS as LOGIC_PORTS, SUPPLIES
+from .logic_names import COMPOSED, PORTS as LOGIC_PORTS, SUPPLIES
 from .logic_router import TRACK_END, TRACK_WIDTH, VIA_LENGTH, RoutingError, Segment, round_up
 
 # metal 2 columns: one width for the via 1 and via 2 pads, and far enough apart that the
@@ -37,7 +37,7 @@ class Placement:
 
 CIRCUITS = {
     "tcam_strobe": (
-        ["REP", "STB", "VDD", "VSS"],
+        COMPOSED["tcam_strobe"],
         [Placement("xsense", "tcam_logic_inv", dict(A="REP", Y="RS")),
          Placement("xmargin", "tcam_logic_delay", dict(A="RS", Y="MD")),
          # mirrored, so that its output faces the buffer
@@ -45,7 +45,7 @@ CIRCUITS = {
          Placement("xbuffer", "tcam_logic_inv", dict(A="PY", Y="STBB"))]
         + [Placement(f"xdrive{index}", "tcam_logic_inv", dict(A="STBB", Y="STB")) for index in range(3)]),
     "tcam_bank_enable": (
-        ["ML0", "ML1", "STB1", "CLK", "BEN0", "BEN1", "BEN2", "VDD", "VSS"],
+        COMPOSED["tcam_bank_enable"],
         # the gate sits between the latches of its two inputs
         [Placement("xclear", "tcam_logic_pulse", dict(A="CLK", Y="CLR"), mirrored=True),
          Placement("xlatch0", "tcam_logic_latch", dict(D="ML0", G="STB1", CLR="CLR", Q="BEN0")),
@@ -255,3 +255,7 @@ def draw(name):
 
 def build(name):
     return draw(name)[0]
+
+
+def build_array(name, rows=2, columns=2):
+    return logic.abut(build(name), rows, columns)

@@ -4,7 +4,7 @@ import functools
 import importlib
 from types import SimpleNamespace
 
-from ..cells.logic_names import PORTS, array_name
+from ..cells.logic_names import ARRAYED, array_name
 
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
@@ -28,7 +28,7 @@ MODULES = {
     "tcam_strobe": "strobe",
     "tcam_bank_enable": "bank_enable",
 }
-MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in PORTS})
+MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in ARRAYED})
 
 
 def drawings():

@@ -1,16 +1,18 @@
 from pathlib import Path
 
-from ..cells.logic_names import PORTS, SUPPLIES, array_name, array_port, array_ports
-from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS, port_direction, supply_labels
+from ..cells.logic_names import ARRAYED, SUPPLIES, array_name, array_port, array_ports
+from ..schematic import PIN, Sheet, symbol_pins, write_symbol
+from .gates import SYMBOL_COLUMNS, supply_labels
 
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 COLUMN_PITCH = 640
 ROW_PITCH = 320
 
 
-def direction(port):
-    return port_direction(port.split("_")[0])
+def directions(cell):
+    """Direction of each of the array's ports, that of the cell's pin it brings out."""
+    pins = {name: direction for *_, name, direction in PIN.findall((SYMBOLS / f"{cell}.sym").read_text())}
+    return {array_port(pin, row, column): pins[pin] for pin in ARRAYED[cell] for row in (0, 1) for column in (0, 1)}
 
 
 def draw(cell):
@@ -18,17 +20,18 @@ def draw(cell):
     on the pin; the supplies are shared."""
     sheet = Sheet(array_name(cell), "pipit_tcam.sheets.logic_array")
     pins = symbol_pins(SYMBOLS / f"{cell}.sym")
+    direction = directions(cell)
     placed = {}
     for row in (1, 0):
         for column in (0, 1):
             x, y = 400 + column * COLUMN_PITCH, 240 + (1 - row) * ROW_PITCH
-            nets = {pin: array_port(pin, row, column) for pin in PORTS[cell]}
+            nets = {pin: array_port(pin, row, column) for pin in ARRAYED[cell]}
             placed[(row, column)] = (sheet.instance(f"{cell}.sym", f"xr{row}c{column}", x, y, pins, nets), nets)
 
     for (row, column), (where, nets) in sorted(placed.items()):
         for pin, net in nets.items():
             if pin not in SUPPLIES:
-                sheet.port(net, *where[pin], direction(net))
+                sheet.port(net, *where[pin], direction[net])
     for where, _ in placed.values():
         supply_labels(sheet, where)
 
@@ -42,7 +45,8 @@ def draw(cell):
 
 
 def symbol(folder, cell):
-    pins = [(port, direction(port)) for port in array_ports(cell)]
+    direction = directions(cell)
+    pins = [(port, direction[port]) for port in array_ports(cell)]
     return write_symbol(folder, array_name(cell), left=[pin for pin in pins if pin[1] == "in"],
                         right=[pin for pin in pins if pin[1] == "out"],
                         bottom=[pin for pin in pins if pin[1] == "inout"], order=array_ports(cell),
