@@ -845,6 +845,8 @@ RS), the margin delay (tcam_logic_delay, RS to MD), the pulse generator
 through the pulse cell's three slow inverters, so the width slows with the corner as the
 capture latches do. The cells abut on one row, 16.56 um wide, and their nets run in
 vertical metal 2 and horizontal metal 3 above them (``pipit_tcam.cells.composed``).
+tcam_strobe_2x2, four copies with the upper row mirrored about VDD and every pin of
+every copy a port named as in the logic cells' arrays, is in tcam_cells beside it.
 
 tcam_bank_enable
 ----------------
@@ -868,7 +870,7 @@ From left to right: the clear pulse generator (tcam_logic_pulse, CLK to CLR), th
 BEN0, the NOR of ML0 and ML1 (NONE), and the latches of BEN1 and BEN2, each a
 tcam_logic_latch with G = STB1 and CLR = CLR. The latches are open only for the STB1
 pulse, so the match lines may precharge high at the fall of CLK while the enables hold.
-The cell is 29.52 um wide.
+The cell is 29.52 um wide, and tcam_bank_enable_2x2 is its abutment array.
 Logic and strobe benches
 ------------------------
 
@@ -1013,3 +1015,23 @@ row6 row_fo4_ns               0.1039     0.0690             0.0707    0.0730
 The row works at every crossing. The repeater is slowest at ss and -40 C, where the bench
 figure stays under its 0.10 ns limit and the repeater inside the row takes 0.105 ns,
 because its input falls more slowly there.
+
+The logic, strobe and bank-enable benches were run the same way on the extracted cells
+(``--out`` folders of their own, not in CI):
+
+============================  =========  =================  ========  ========
+figure                        ss, -40 C  ff, 1.62 V, 100 C  sf        fs
+============================  =========  =================  ========  ========
+logic_errors                  0          0                  0         0
+dff_clk_to_q_ns               0.466      0.264              0.278     0.291
+dff_setup_ns                  0.30       0.17               0.20      0.17
+dff_hold_ns                   -0.11      -0.07              -0.06     -0.09
+strobe_width_ns               0.570      0.406              0.378     0.392
+strobe_delay_ns               1.031      0.659              0.697     0.664
+ben_errors                    0          0                  0         0
+capture_width_ns              0.09       0.08               0.07      0.08
+capture_margin                6.67       5.16               5.73      4.89
+============================  =========  =================  ========  ========
+
+Every cell works at every crossing. The strobe at each crossing is at least 3.4 times the
+least capture width at ss (0.11 ns), and its delay is longest at ss and -40 C.

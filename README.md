@@ -19,7 +19,7 @@ and III).
 | tcam_starter, tcam_repeater, tcam_partial_match, tcam_main_match | drawn; DRC, LVS and extraction alone and in the rows; repeater delay bench in CI |
 | tcam_nand_row6, tcam_nand_row8 | one row of a sub-bank and of the extra bank; DRC, LVS, extraction and the search bench in CI |
 | tcam_logic_inv, _nand2, _nor2, _latch, _dff, _delay, _pulse and their 2x2 arrays | drawn on one row height; DRC, LVS, extraction and the logic bench in CI |
-| tcam_strobe, tcam_bank_enable | composed from the logic cells; DRC, LVS, extraction, the strobe and bank-enable benches in CI |
+| tcam_strobe, tcam_bank_enable and their 2x2 arrays | composed from the logic cells; DRC, LVS, extraction, the strobe and bank-enable benches in CI |
 | every other primitive, the banks and the block | not built; each is a row of signoff/pending |
 
 signoff/pending lists every row, cell, view and fault of the specification that is not met
