@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS, supply_labels
+from .gates import SYMBOL_COLUMNS, supply_labels, supply_ports
 
 NAME = "tcam_bank_enable"
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
@@ -61,11 +61,7 @@ def draw():
     sheet.label("STB1", 60, CLEAR_Y + 120, flip=True)
     for name, direction in INPUTS + OUTPUTS:
         sheet.port(name, *points[name], direction)
-    for index, net in enumerate(("VDD", "VSS")):
-        y = CLEAR_Y + 200 + 40 * index
-        sheet.port(net, 0, y, flip=True)
-        sheet.wire(net, (0, y), (60, y))
-        sheet.label(net, 60, y, flip=True)
+    supply_ports(sheet, 0, CLEAR_Y + 200)
     return sheet
 
 

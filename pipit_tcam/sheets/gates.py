@@ -138,6 +138,15 @@ def supply_labels(sheet, where):
     sheet.label("VSS", *where["VSS"], flip=True)
 
 
+def supply_ports(sheet, x, y):
+    """VDD at (x, y) and VSS below it, each a port tied to its label."""
+    for net in SUPPLIES:
+        sheet.port(net, x, y, flip=True)
+        sheet.wire(net, (x, y), (x + 60, y))
+        sheet.label(net, x + 60, y, flip=True)
+        y += 40
+
+
 def port_direction(name):
     if name in SUPPLIES:
         return "inout"

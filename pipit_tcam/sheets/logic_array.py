@@ -2,7 +2,7 @@ from pathlib import Path
 
 from ..cells.logic_names import ARRAYED, SUPPLIES, array_name, array_port, array_ports
 from ..schematic import PIN, Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS, supply_labels
+from .gates import SYMBOL_COLUMNS, supply_labels, supply_ports
 
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 COLUMN_PITCH = 640
@@ -35,12 +35,7 @@ def draw(cell):
     for where, _ in placed.values():
         supply_labels(sheet, where)
 
-    x, y = 40, 420 + ROW_PITCH
-    for net in SUPPLIES:
-        sheet.port(net, x, y, flip=True)
-        sheet.wire(net, (x, y), (x + 60, y))
-        sheet.label(net, x + 60, y, flip=True)
-        y += 40
+    supply_ports(sheet, 40, 420 + ROW_PITCH)
     return sheet
 
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from ..schematic import Sheet, symbol_pins, write_symbol
-from .gates import SYMBOL_COLUMNS, supply_labels
+from .gates import SYMBOL_COLUMNS, supply_labels, supply_ports
 
 NAME = "tcam_strobe"
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
@@ -59,11 +59,7 @@ def draw():
     sheet.port("REP", start[0] - 100, MAIN, "in")
     sheet.wire("REP", (start[0] - 100, MAIN), start)
     sheet.port("STB", *end, "out")
-    for index, net in enumerate(("VDD", "VSS")):
-        y = MAIN + 300 + 40 * index
-        sheet.port(net, 40, y, flip=True)
-        sheet.wire(net, (40, y), (100, y))
-        sheet.label(net, 100, y, flip=True)
+    supply_ports(sheet, 40, MAIN + 300)
     return sheet
 
 
