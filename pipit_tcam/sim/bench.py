@@ -19,6 +19,17 @@ class CheckError(RuntimeError):
     """A check could not be completed."""
 
 
+# replica contents are wired in the cells, so a preset there would hide a power-up fault
+REPLICA_NET = re.compile(r"(^|[._])x?replica", re.IGNORECASE)
+
+
+def initial_condition(node, value):
+    """One .ic line; a node inside a replica instance is refused."""
+    if not node or REPLICA_NET.search(node):
+        raise CheckError(f"no initial condition may be set on {node!r}")
+    return f".ic v({node})={{{value}}}"
+
+
 def extracted_netlist(header, netlist, cell):
     """Text of the netlist, after making sure that both inputs exist and hold `cell`."""
     for path in (Path(header), Path(netlist)):

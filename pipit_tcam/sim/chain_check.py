@@ -13,7 +13,7 @@ import numpy as np
 from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay
 from . import spice
-from .bench import (CheckError, command, extracted_netlist, ramp_switches, ramped_capacitance,
+from .bench import (CheckError, command, extracted_netlist, initial_condition, ramp_switches, ramped_capacitance,
                     switching_resistance)
 from .waves import crossing, step_wave
 
@@ -75,7 +75,7 @@ def storage_conditions():
             prefix = f"xdut.xr{row}b{bit}_"
             for net, level in ((f"v{column}", value), (f"vb{column}", 1 - value),
                                (f"m{column}", mask), (f"mb{column}", 1 - mask)):
-                lines.append(f".ic v({prefix}{net})={{{level}*vdd}}")
+                lines.append(initial_condition(f"{prefix}{net}", f"{level}*vdd"))
     return lines
 
 
@@ -126,7 +126,7 @@ def capacitance_deck(header, netlist):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += storage_conditions()
     elements, control = ramp_switches(nodes(0, 0), "2p")
-    lines += elements + [f".ic v({node})={{vdd}}" for node in nodes(0, 0)]
+    lines += elements + [initial_condition(node, "vdd") for node in nodes(0, 0)]
     lines += [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -13,7 +13,8 @@ import numpy as np
 from ..model.encoding import nor_encode
 from ..model.estimates import fifty_percent_delay
 from . import spice
-from .bench import RAMP, CheckError, command, extracted_netlist, ramped_capacitance, switching_resistance
+from .bench import (RAMP, CheckError, command, extracted_netlist, initial_condition, ramped_capacitance,
+                    switching_resistance)
 from .waves import crossing, step_wave
 
 CELL = "tcam_nor_cell_2x2"
@@ -80,7 +81,7 @@ def storage_conditions():
         for bit, (x, y) in enumerate(stored(word)):
             prefix = f"xdut.xr{row}b{bit}_"
             for net, level in (("x", x), ("xb", 1 - x), ("y", y), ("yb", 1 - y)):
-                lines.append(f".ic v({prefix}{net})={{{level}*vdd}}")
+                lines.append(initial_condition(f"{prefix}{net}", f"{level}*vdd"))
     return lines
 
 
@@ -119,7 +120,7 @@ def capacitance_deck(header, netlist):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += storage_conditions()
     lines += [f"vramp ramp 0 {RAMP}",
-              f"rswitch ramp {match_line(0)} 1e-3", f".ic v({match_line(1)})={{vdd}}",
+              f"rswitch ramp {match_line(0)} 1e-3", initial_condition(match_line(1), "vdd"),
               ".control", "tran 2p 2n", f"write ramp.raw v({match_line(0)}) i(vramp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

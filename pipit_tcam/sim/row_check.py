@@ -10,7 +10,7 @@ from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
-from .bench import (CheckError, check_port_positions, command, extracted_netlist, gate_delay,
+from .bench import (CheckError, check_port_positions, command, extracted_netlist, gate_delay, initial_condition,
                     parameter_names, ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .waves import crossing, step_wave
 
@@ -170,7 +170,7 @@ def circuit(header, netlist, ports, block):
 
 
 def initial_conditions(block, words):
-    return [f".ic v(xdut.{net})={{{level}*vdd}}" for net, level in stored_levels(block, words).items()]
+    return [initial_condition(f"xdut.{net}", f"{level}*vdd") for net, level in stored_levels(block, words).items()]
 
 
 def search_deck(header, netlist, ports, block, deck, width=STROBE_WIDTH):
@@ -389,7 +389,7 @@ def capacitance_deck(header, netlist, ports, block, nodes, words):
         lines += [f"vsl_b{bit} sl_b{bit} 0 0", f"vslb_b{bit} slb_b{bit} 0 0"]
     lines += initial_conditions(block, words)
     chain = [node for column in (0, 1) for side in "ab" for node in chain_nodes(block, column)[side]]
-    lines += [f".ic v(xdut.{node})={{vdd}}" for node in chain]
+    lines += [initial_condition(f"xdut.{node}", "vdd") for node in chain]
     elements, control = ramp_switches([f"xdut.{node}" for node in nodes], "10p")
     lines += elements + [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -407,7 +407,7 @@ def line_deck(header, netlist, ports, block, words):
     lines.append("vsl_b0 sl_b0 0 pwl(0 0 0.5n 0 1.5n {vdd} 2n {vdd})")
     lines += initial_conditions(block, words)
     chain = [node for column in (0, 1) for side in "ab" for node in chain_nodes(block, column)[side]]
-    lines += [f".ic v(xdut.{node})={{vdd}}" for node in chain]
+    lines += [initial_condition(f"xdut.{node}", "vdd") for node in chain]
     lines += [".control", "tran 10p 2n", "write line.raw v(sl_b0) i(vsl_b0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
