@@ -3,7 +3,7 @@ import os
 import sys
 from functools import partial
 
-from .cells import arrays, composed, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
+from .cells import arrays, composed, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, sl_driver, starter
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -40,6 +40,8 @@ CELLS = {
     "tcam_main_match": main_match.build,
     "tcam_nand_row6": lambda: row.build(6),
     "tcam_nand_row8": lambda: row.build(8),
+    "tcam_sl_driver": sl_driver.build,
+    "tcam_sl_column": sl_driver.build_column,
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})

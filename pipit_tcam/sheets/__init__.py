@@ -27,6 +27,8 @@ MODULES = {
     "tcam_logic_pulse": "logic_pulse",
     "tcam_strobe": "strobe",
     "tcam_bank_enable": "bank_enable",
+    "tcam_sl_driver": "sl_driver",
+    "tcam_sl_column": "sl_column",
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in ARRAYED})
 

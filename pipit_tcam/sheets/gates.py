@@ -48,12 +48,13 @@ def inverter(sheet, prefix, c, y, source, output, widths=(0.84, 0.42), length=0.
     return dict(input=(x, y), output=(c, y))
 
 
-def nand2(sheet, prefix, c, y, first, second, output, series, width=0.84):
+def nand2(sheet, prefix, c, y, first, second, output, series, width=0.84, first_up=None):
     """Parallel pMOS side by side, the nMOS stack under the left one with `first` next
     to the output.  `first` joins at the left bracket; `second` runs under the stack to
-    the right pMOS and joins at the returned point, left of the lower nMOS."""
+    the right pMOS and joins at the returned point, left of the lower nMOS.  `first_up`
+    widens the pMOS of `first` alone."""
     right = c + WRAP
-    near_up = device(sheet, PFET, f"M{prefix}PA", c, y - 60, output, first, "VDD", width)
+    near_up = device(sheet, PFET, f"M{prefix}PA", c, y - 60, output, first, "VDD", first_up or width)
     far_up = device(sheet, PFET, f"M{prefix}PB", right, y - 60, output, second, "VDD", width)
     near_down = device(sheet, NFET, f"M{prefix}NA", c, y + 60, output, first, series, width)
     low_down = device(sheet, NFET, f"M{prefix}NB", c, y + 160, series, second, "VSS", width)
