@@ -747,6 +747,101 @@ lifted start level, which the 2x2 chain check already uses, was added after that
 calculation because the match devices also charge their inversion layer through the
 search line when the chain discharges under them.
 
+tcam_sl_driver
+--------------
+
+The driver sits below a bank column and drives the search-line pair of one bit:
+SL = KEY and EN, SLB = (not KEY) and EN, so both lines are low while EN is low. An
+inverter makes KB from KEY, two NAND gates with EN next to their outputs make SLN and SLBN,
+and two inverters drive the lines. The same cell, with KEY tied high, drives the replica
+search line of a NAND bank.
+
+========  =====  ==================================================================
+port      layer  function
+========  =====  ==================================================================
+KEY       met2   key bit, from the bottom edge; set before EN rises
+EN        met3   bank enable, across the whole width, shared by a bank's drivers
+SL, SLB   met2   search lines, at the pair's own x, reaching the top edge
+VDD       met1   rail along the bottom edge
+VSS       met1   rail along the top edge, shared with the pair above
+========  =====  ==================================================================
+
+================  =========  ======  ============================================
+device            type       W (um)  connection
+================  =========  ======  ============================================
+output pull-up    pfet_01v8  2.52    VDD to SL, gate SLN (SLB, gate SLBN)
+output pull-down  nfet_01v8  1.68    SL to VSS, gate SLN (SLB, gate SLBN)
+NAND enable       pfet_01v8  1.26    VDD to SLN, gate EN
+NAND key          pfet_01v8  0.84    VDD to SLN, gate KEY (KB for SLBN)
+NAND stack        nfet_01v8  0.84    SLN to N1, gate EN; N1 to VSS, gate KEY
+key inverter      pfet_01v8  0.84    VDD to KB, gate KEY
+key inverter      nfet_01v8  0.42    KB to VSS, gate KEY
+================  =========  ======  ============================================
+
+The output devices are drawn as two fingers each, because one logic row holds at most
+1.26 um of pMOS and 0.84 um of nMOS in a finger. The cell is one logic row, 7.94 um by
+5.15 um, turned upside down so that VSS lies on the top edge where the pair's own VSS
+rail lies. Its substrate taps sit under the pair's taps, and no VSS contact column ends
+under the word-line contact of the pair above. Metal 2 stays clear of the four bitlines
+over the whole height, so the bitlines can pass through.
+
+The output stage was sized at ss against the driver's 0.4 ns share of the search budget
+for the longest search line, that of the extra bank (seven pairs). A wider pull-up gains
+little, because the NAND stage that drives it then sets the delay, and it adds its gate
+and drain to the energy of every search.
+
+tcam_sl_column
+~~~~~~~~~~~~~~
+
+The driver with seven pairs stacked above it by abutment, as a bank column of the extra
+bank places them (four rows, the replica row and a dummy row at each end). Its ports are
+the driver's, the four bitlines, and the word lines, PCHB and chain nodes of each row
+(``_R0`` to ``_R6``).
+
+Search-line check
+~~~~~~~~~~~~~~~~~
+
+The bench ``benches/sl_driver.py`` (``pipit_tcam.sim.sl_driver_check``) runs on the
+extracted column at tt, ss and ff. The word lines are low, PCHB is high and the bitlines
+are at VDD. Every chain node is held at VSS, so that each match device under a rising
+compare node is inverted and the lines carry their heaviest load. The pairs store a mix
+of 0, 1 and X in which SL reaches nine compare nodes and SLB five. KEY is set 0.4 ns
+before EN rises, EN stays high for 1.3 ns, and each key value is searched once.
+
+==================  ====================================================================
+figure              meaning
+==================  ====================================================================
+sl_errors           lines on the wrong side of VDD/2 before EN falls and before the next
+                    search, and storage nodes on the wrong side at the end
+sl_delay_ns         slowest of the line rises after EN rises and the line falls after EN
+                    falls, each from 50% to 50% (also sl_rise_ns and sl_fall_ns)
+sl_energy_fj        energy of one search of one bit, from VDD and the KEY and EN sources
+sl_hand_ratio       at tt, the rise of SL over its hand estimate
+==================  ====================================================================
+
+The hand estimate adds two stages of 0.69 R C, the NAND's two series nfets pulling SLN
+down and the output pfets charging SL. Each R is the switching resistance of the kit's
+device at the extracted size. Each C is weighed with a ramp in a copy of the column in
+which the devices that drive the node are held off through their gates.
+
+=====================  ==========  ==========  ==========
+figure                 tt          ss          ff
+=====================  ==========  ==========  ==========
+sl_errors              0           0           0
+sl_rise_ns             0.2131      0.2843      0.1733
+sl_fall_ns             0.1562      0.2130      0.1228
+sl_delay_ns            0.2131      0.2843      0.1733
+sl_energy_fj           277.2       228.2       330.6
+SL capacitance         63.59 fF
+SLN capacitance        8.54 fF
+hand estimate          0.1822 ns
+sl_hand_ratio          1.170
+=====================  ==========  ==========  ==========
+
+The figures come from ``signoff sim`` of the bench at each corner. The load of SL, 63.6 fF,
+draws 206 fJ at tt when it charges once, and the rest of the energy goes into SLN, the
+driver's own drains and the input gates.
+
 Logic cells
 -----------
 
