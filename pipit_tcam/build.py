@@ -3,7 +3,8 @@ import os
 import sys
 from functools import partial
 
-from .cells import arrays, composed, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
+from .cells import (arrays, composed, logic, main_match, nand_pair, nor_cell, nor_sense, partial_match, precharge,
+                    repeater, row, starter)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -34,6 +35,11 @@ CELLS = {
     "tcam_nand_pair_2x2": arrays.nand_pair_array,
     "tcam_nor_cell": nor_cell.build,
     "tcam_nor_cell_2x2": nor_cell.build_array,
+    "tcam_nor_replica": nor_cell.build_replica,
+    "tcam_nor_replica_idle": nor_cell.build_replica_idle,
+    "tcam_precharge": precharge.build,
+    "tcam_precharge_replica": lambda: precharge.build(load=True),
+    "tcam_nor_sense": nor_sense.build,
     "tcam_starter": starter.build,
     "tcam_repeater": repeater.build,
     "tcam_partial_match": partial_match.build,

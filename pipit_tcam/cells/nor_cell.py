@@ -3,9 +3,11 @@ from dataclasses import dataclass
 from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
-from .latch import LatchRows, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap, latch_columns, strap
+from .latch import ACCESS, LatchRows, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap, latch_columns, strap
 
 NAME = "tcam_nor_cell"
+REPLICA = "tcam_nor_replica"
+REPLICA_IDLE = "tcam_nor_replica_idle"
 PORTS = ["WL", "SL", "SLB", "BLX", "BLXB", "BLY", "BLYB", "ML", "VDD", "VSS"]
 
 STACK = 420
@@ -93,8 +95,21 @@ def draw_stacks(pen, plan):
     return dict(ml=ml, left=sides[-1], right=sides[1])
 
 
-def build(plan=Floorplan()):
-    cell = Cell(NAME)
+def tie(pen, plan, x, supply):
+    """Strap a storage node to a rail, so that a replica cell holds its value from power-up."""
+    contact_y = plan.nmos_y + ACCESS // 2
+    if supply == "VDD":
+        strap(pen, x, contact_y, plan.height)
+        pen.mcon(x, plan.height)
+    else:
+        strap(pen, x, 0, contact_y)
+        pen.mcon(x, 0)
+
+
+def build(plan=Floorplan(), name=NAME, stored=None):
+    """`stored` ties both X and Y to one rail: VDD makes the replica's wired mismatch, in
+    which one stack conducts whatever the key, and VSS a wired don't care."""
+    cell = Cell(name)
     pen = Pen(cell)
     width, height = plan.width, plan.height
 
@@ -104,6 +119,9 @@ def build(plan=Floorplan()):
     y_latch = draw_latch(pen, plan, plan.y_latch_left)
     hstrap(pen, plan.cross_low, x_latch["node1"], stacks["left"]["bit"])
     hstrap(pen, plan.cross_low, stacks["right"]["bit"], y_latch["node0"])
+    if stored is not None:
+        tie(pen, plan, x_latch["node1"], stored)
+        tie(pen, plan, y_latch["node0"], stored)
 
     # word line: poly under both latches and the stacks, strapped to metal 3 below the match line
     ml = stacks["ml"]
@@ -186,3 +204,11 @@ def build_array(rows=2, bits=2, plan=Floorplan()):
 
     cell.boundary = Box(0, 0, total, rows * height)
     return cell
+
+
+def build_replica():
+    return build(name=REPLICA, stored="VDD")
+
+
+def build_replica_idle():
+    return build(name=REPLICA_IDLE, stored="VSS")

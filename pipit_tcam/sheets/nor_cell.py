@@ -34,22 +34,28 @@ def stack(sheet, x, y, names, search, node, data, data_feed, flip=False):
     return top, port
 
 
-def draw():
-    sheet = Sheet(NAME, "pipit_tcam/sheets/nor_cell.py")
+def draw(name=NAME, stored=None):
+    """`stored` names the rail that a replica cell ties X and Y to."""
+    sheet = Sheet(name, "pipit_tcam/sheets/nor_cell.py")
     lines = Lines()
     port_points = {}
     port_flips = {}
     top = TOP
 
     drops = []
-    brackets = {}
+    feeds = {}
+    nodes = {"X": stored or "X", "Y": stored or "Y"}
     for cx, data, label in ((X_LATCH, "X", "X latch"), (Y_LATCH, "Y", "Y latch")):
         names = [f"M{data}PUA", f"M{data}PDA", f"M{data}PUB", f"M{data}PDB", f"M{data}ACA", f"M{data}ACB"]
-        latch_drops, latch_brackets = latch(sheet, lines, cx, top + 90, names, data, f"{data}B",
+        latch_drops, latch_brackets = latch(sheet, lines, cx, top + 90, names, nodes[data], f"{data}B",
                                             f"BL{data}", f"BL{data}B", "WL")
         drops += latch_drops
-        brackets.update(latch_brackets)
-        sheet.name_net(data, cx - 10, top + 140)
+        feeds[data] = latch_brackets[nodes[data]]
+        if stored:
+            sheet.label(stored, cx - 10, top + 140)
+            label = f"{label}, {data} tied to {stored}"
+        else:
+            sheet.name_net(data, cx - 10, top + 140)
         sheet.name_net(f"{data}B", cx + 30, top + 160)
         sheet.text(label, cx - 40, top + 12, 0.3)
 
@@ -62,10 +68,10 @@ def draw():
 
     # match-line stacks under the latches, data gates fed from the storage nodes
     y = top + 440
-    x_feed = brackets["X"]
-    y_feed = brackets["Y"]
-    x_top, port_points["SL"] = stack(sheet, x_feed[0] + 130, y, ("MSL", "MSX"), "SL", "NSL", "X", x_feed)
-    y_top, port_points["SLB"] = stack(sheet, y_feed[0] - 130, y, ("MSLB", "MSY"), "SLB", "NSLB", "Y",
+    x_feed = feeds["X"]
+    y_feed = feeds["Y"]
+    x_top, port_points["SL"] = stack(sheet, x_feed[0] + 130, y, ("MSL", "MSX"), "SL", "NSL", nodes["X"], x_feed)
+    y_top, port_points["SLB"] = stack(sheet, y_feed[0] - 130, y, ("MSLB", "MSY"), "SLB", "NSLB", nodes["Y"],
                                       y_feed, flip=True)
     port_flips["SLB"] = True
     middle = (x_top[0] + y_top[0]) // 2
