@@ -348,6 +348,113 @@ match-line capacitance                  3.85 fF    3.94 fF    3.78 fF
 simulated over estimate                 1.03
 ======================================  =========  =========  =========
 
+tcam_precharge
+--------------
+
+The precharge and sense of one main-bank word, placed at the right end of its row of
+tcam_nor_cell. A pMOS with gate PREB charges ML while PREB is low, following the
+conventional precharge of "A Power Efficient Improved NOR-Type TCAM Design using OR-Type
+Match-Line Segment" (Section III). A sense inverter drives MLB and an output inverter
+drives MLS, so MLS is a full-swing copy of ML (high for a match) that the bank enable
+latches. A weak pMOS keeper with gate MLB holds a matching line high against the
+leakage of the stacks once PREB is released, and lets go as soon as a conducting stack
+pulls ML through the sense inverter's threshold.
+
+======  =====  ===========================================================
+port    layer  function
+======  =====  ===========================================================
+PREB    met2   precharge, active low; runs the full height from row to row
+ML      met3   match line, at the height of the NOR cell's ML
+MLS     met3   sense output, high for a match; leaves on the right edge
+VDD     met1   rail along the top edge
+VSS     met1   rail along the bottom edge
+======  =====  ===========================================================
+
+=============  =========  ======  ======  ===================================
+device         type       W (um)  L (um)  connection
+=============  =========  ======  ======  ===================================
+precharge      pfet_01v8  0.84    0.15    VDD to ML, gate PREB
+keeper         pfet_01v8  0.42    0.45    VDD to ML, gate MLB
+sense          pfet_01v8  0.84    0.15    inverter from ML to MLB
+sense          nfet_01v8  0.42    0.15
+output         pfet_01v8  0.84    0.15    inverter from MLB to MLS
+output         nfet_01v8  0.42    0.15
+=============  =========  ======  ======  ===================================
+
+The cell is drawn by ``pipit_tcam.cells.precharge`` with the stick router of the logic
+cells, on the NOR cell's 3.8 um height and rails, and is 3.96 um wide. Its n-well starts
+at the NOR cell's well edge, so the two wells join. The 3.8 um row leaves three metal 1
+tracks, which is why the devices are no wider: a 1.26 um sense pMOS or a 0.84 um output
+nMOS does not route.
+
+tcam_precharge_replica
+~~~~~~~~~~~~~~~~~~~~~~
+
+The same cell with one more device, an nMOS of 0.42 um by 0.45 um with its gate on ML
+and both terminals on VSS. It loads the replica's match line, so that the replica row
+senses after the slowest one-bit mismatch of a real word (see the sense check below).
+Its frame, width and ports are those of tcam_precharge.
+
+tcam_nor_replica, tcam_nor_replica_idle
+---------------------------------------
+
+The replica row of the main bank is built from two variants of tcam_nor_cell, drawn by
+the same generator with the same frame and ports. In tcam_nor_replica both X and Y are
+strapped to VDD in local interconnect, so one stack conducts in every search whatever
+the key. In tcam_nor_replica_idle both are strapped to VSS, a wired don't care. Neither
+depends on how its latches power up, and the replica row's word line stays low.
+
+tcam_nor_sense
+--------------
+
+One main-bank word and the replica row, as the bank places them: four tcam_nor_cell and
+a tcam_precharge on the bottom row, and above it, mirrored onto the shared VDD rail,
+tcam_nor_replica at bit 0, tcam_nor_replica_idle at bits 1 to 3 and a
+tcam_precharge_replica. The replica's mismatch sits at bit 0, farthest from its sense.
+Both rows share PREB and the search lines and bitlines of each bit (``_B0`` to ``_B3``).
+The replica row's ports carry ``_REPLICA``, and its instances are named ``xreplica``.
+The cell is 32.92 um by 7.60 um.
+
+Sense check
+~~~~~~~~~~~
+
+The bench ``benches/main_sense.py`` (``pipit_tcam.sim.main_sense_check``) runs on the
+extracted cell. Each deck presets the word's latches only. Each cycle lasts 4 ns: PREB
+rises at 1.0 ns, the search lines rise at 1.2 ns with 100 ps edges, and fall at 3.0 ns,
+and PREB falls at 3.2 ns. Each MLS drives 5 fF. The decks store 0110, 1001 and X10X (bit
+0 first) and search a full match, every one-bit mismatch of the first two words (each
+bit position with each polarity) and both values of the don't-care bits.
+
+==================  =====================================================================
+figure              definition
+==================  =====================================================================
+sense_errors        a match whose MLS falls below VDD/2 during the evaluation, a mismatch
+                    whose MLS is above VDD/2 at 2.9 ns, or a replica MLS that does not fall
+precharge_ns        PREB fall to a discharged match line at 90% of VDD, slowest
+sense_mismatch_ns   search-line rise to MLS fall, both at VDD/2, slowest one-bit mismatch
+sense_replica_ns    the same for the replica row, fastest over every search
+replica_margin      sense_replica_ns over sense_mismatch_ns
+==================  =====================================================================
+
+The replica is taken at its fastest so that the margin holds for every key.
+
+=====================================  =========  =========  =========
+figure (signoff sim of tcam_nor_sense)  tt         ss         ff
+=====================================  =========  =========  =========
+sense_errors                           0          0          0
+precharge_ns                           0.272      0.354      0.219
+sense_mismatch_ns                      0.359      0.602      0.237
+sense_replica_ns                       0.365      0.611      0.242
+replica_margin                         1.018      1.016      1.021
+=====================================  =========  =========  =========
+
+Without its load device the replica row matches the word's slowest one-bit mismatch to
+within a few picoseconds, because ML is a metal 3 line and the position of the
+mismatching cell hardly matters. The load gives a margin near 2% at every corner, about
+6 ps at tt and 10 ps at ss, which delays the strobe by no more than that. At ss the
+one-bit mismatch takes 0.60 ns against the 0.4 ns that the time budget allows the main
+match line.
+
 tcam_starter
 ------------
 
