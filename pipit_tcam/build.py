@@ -3,7 +3,8 @@ import os
 import sys
 from functools import partial
 
-from .cells import arrays, composed, logic, main_match, nand_pair, nor_cell, partial_match, repeater, row, starter
+from .cells import (arrays, composed, logic, main_match, nand_pair, nand_replica, nor_cell, partial_match, repeater, row,
+                    starter)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -40,6 +41,9 @@ CELLS = {
     "tcam_main_match": main_match.build,
     "tcam_nand_row6": lambda: row.build(6),
     "tcam_nand_row8": lambda: row.build(8),
+    "tcam_nand_replica": nand_replica.build,
+    "tcam_nand_replica_row6": lambda: row.build(6, replica=True),
+    "tcam_nand_replica_row8": lambda: row.build(8, replica=True),
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
-from .latch import (LatchRows, CONTACT_OFFSET, HALF_LI, LENGTH, PITCH, STRIP_END, draw_latch, gate, hstrap,
-                    latch_columns, strap)
+from .latch import (ACCESS, LatchRows, CONTACT_OFFSET, HALF_LI, LENGTH, PITCH, PULL_UP, STRIP_END, draw_latch, gate,
+                    hstrap, latch_columns, strap)
 
 NAME = "tcam_nand_pair"
 PORTS = ["WL0", "WL1", "PCHB", "SL", "SLB", "BLV", "BLVB", "BLM", "BLMB",
@@ -172,8 +172,9 @@ def draw_chain(pen, plan):
                 p_gate=p_gate, p_supply=p_supply)
 
 
-def draw_column(pen, plan):
-    """One 19-transistor ternary cell and its routing, in the lower-half frame."""
+def draw_column(pen, plan, tied=False):
+    """One 19-transistor ternary cell and its routing, in the lower-half frame.  A tied
+    cell has V strapped to VDD and M to VSS, the stored 1 of a replica."""
     chain = draw_chain(pen, plan)
     mask = draw_latch(pen, plan, plan.mask_x)
     compare = draw_compare(pen, plan, plan.compare_x)
@@ -204,14 +205,21 @@ def draw_column(pen, plan):
     edge_column(pen, plan, edge)
     hstrap(pen, plan.r_track, chain["right"], edge, "m1", r.M1_WIDTH)
 
+    # replica ties, in li from the storage contacts into the rails
+    if tied:
+        strap(pen, value["node0"], plan.pmos_y + PULL_UP // 2, plan.half_height)
+        pen.mcon(value["node0"], plan.half_height)
+        strap(pen, mask["node0"], plan.nmos_y + ACCESS // 2, 0)
+        pen.mcon(mask["node0"], 0)
+
     return dict(chain=chain, mask=mask, compare=compare, value=value)
 
 
-def build(plan=Floorplan()):
-    cell = Cell(NAME)
+def build(plan=Floorplan(), name=NAME, tied=False):
+    cell = Cell(name)
     lower = Pen(cell)
     upper = Pen(cell, axis=plan.half_height)
-    columns = [draw_column(lower, plan), draw_column(upper, plan)]
+    columns = [draw_column(lower, plan, tied), draw_column(upper, plan, tied)]
     x = columns[0]
     hh, height, width = plan.half_height, plan.height, plan.width
 

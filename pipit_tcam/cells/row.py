@@ -1,7 +1,7 @@
 from ..layout import rules as r
 from ..layout.geometry import Box, Cell
-from ..model.rows import bit_of_cell, row_name
-from . import main_match, nand_pair, partial_match, repeater, starter
+from ..model.rows import bit_of_cell, replica_row_name, row_name
+from . import main_match, nand_pair, nand_replica, partial_match, repeater, starter
 
 LINES = ("SL", "SLB", "BLV", "BLVB", "BLM", "BLMB")
 
@@ -24,13 +24,16 @@ def floorplan(block):
     return row
 
 
-def build(block, plan=nand_pair.Floorplan()):
-    cells = dict(pair=nand_pair.build(plan), starter=starter.build(), repeater=repeater.build(),
+def build(block, plan=nand_pair.Floorplan(), replica=False):
+    """A word row, or with replica its replica row of tied pairs, which also brings out
+    the partial-match outputs for the gate that senses it."""
+    pair = nand_replica if replica else nand_pair
+    cells = dict(pair=pair.build(plan), starter=starter.build(), repeater=repeater.build(),
                  partial=partial_match.build(), main=main_match.build())
     for cell in cells.values():
         if cell.boundary.height != plan.height:
             raise ValueError(f"{cell.name} is {cell.boundary.height} nm high, not the row's {plan.height}")
-    row = Cell(row_name(block))
+    row = Cell(replica_row_name(block) if replica else row_name(block))
 
     # abut left to right; a mirrored cell's origin is its right edge
     x, placed = 0, []
@@ -71,6 +74,10 @@ def build(block, plan=nand_pair.Floorplan()):
         elif name in ("xsa", "xsb"):
             item = cell_port(cell, "EVAL")
             port("EVAL", item.layer, moved(item.box, left, width, mirrored))
+        elif name == "xpm" and replica:
+            for signal in ("P0", "P1"):
+                item = cell_port(cell, signal)
+                port(signal, item.layer, moved(item.box, left, width, mirrored))
         elif name == "xmm":
             for signal in ("STB2", "CLR"):
                 item = cell_port(cell, signal)

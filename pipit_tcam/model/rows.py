@@ -26,3 +26,7 @@ def row_name(block):
     if block not in BLOCKS:
         raise ValueError(f"no row with {block} cells in a block")
     return f"tcam_nand_row{block}"
+
+
+def replica_row_name(block):
+    return row_name(block).replace("nand_row", "nand_replica_row")

@@ -11,10 +11,10 @@ COLUMN_PITCH = 700
 TOP = 200
 
 
-def compare(sheet, lines, cx, top, column, brackets):
+def compare(sheet, lines, cx, top, column, brackets, v):
     """Two transmission gates stacked as a multiplexer, SL above and SLB below their
     shared output G.  Returns the end of G towards the chain."""
-    v, vb, g = f"V{column}", f"VB{column}", f"G{column}"
+    vb, g = f"VB{column}", f"G{column}"
     upper = top + 90
     lower = upper + 100
     feed = top
@@ -54,10 +54,10 @@ def compare(sheet, lines, cx, top, column, brackets):
     return (cx + 115, middle)
 
 
-def chain(sheet, x, y, column, g_end, m_bracket):
+def chain(sheet, x, y, column, g_end, m_bracket, m):
     """Match and don't-care devices in parallel from MLL to MLR, with the precharge
     device on MLR."""
-    g, m = f"G{column}", f"M{column}"
+    g = f"G{column}"
     left, right = f"ML{column}L", f"ML{column}R"
 
     match = sheet.fet(NFET, f"MMAT{column}", x, y, dict(D=left, G=g, S=right, B="VSS"), 1.26)
@@ -86,8 +86,9 @@ def chain(sheet, x, y, column, g_end, m_bracket):
     return ports
 
 
-def draw():
-    sheet = Sheet(NAME, "pipit_tcam/sheets/nand_pair.py")
+def draw(name=NAME, tied=False, generator="pipit_tcam/sheets/nand_pair.py"):
+    """The pair, or with tied its replica, whose V nodes are VDD and M nodes VSS."""
+    sheet = Sheet(name, generator)
     lines = Lines()
     port_points = {}
     port_flips = {}
@@ -95,18 +96,19 @@ def draw():
     for column in (0, 1):
         top = TOP + column * COLUMN_PITCH
         word_line = f"WL{column}"
+        v, m = ("VDD", "VSS") if tied else (f"V{column}", f"M{column}")
         sheet.text(f"column {column}", VALUE_X - 700, top - 60, 0.5)
 
         value_drops, value_brackets = latch(
             sheet, lines, VALUE_X, top + 90,
             [f"MVPU{column}A", f"MVPD{column}A", f"MVPU{column}B", f"MVPD{column}B",
              f"MVAC{column}A", f"MVAC{column}B"],
-            f"V{column}", f"VB{column}", "BLV", "BLVB", word_line)
+            v, f"VB{column}", "BLV", "BLVB", word_line)
         mask_drops, mask_brackets = latch(
             sheet, lines, MASK_X, top + 90,
             [f"MMPU{column}A", f"MMPD{column}A", f"MMPU{column}B", f"MMPD{column}B",
              f"MMAC{column}A", f"MMAC{column}B"],
-            f"M{column}", f"MB{column}", "BLM", "BLMB", word_line)
+            m, f"MB{column}", "BLM", "BLMB", word_line)
         sheet.text("value cell", VALUE_X - 55, top + 12, 0.3)
         sheet.text("mask cell", MASK_X - 50, top + 12, 0.3)
 
@@ -119,14 +121,17 @@ def draw():
         port_points[word_line] = (start, top)
 
         # storage nodes named on their cross-coupling wires
-        for cx, q, qb in ((VALUE_X, f"V{column}", f"VB{column}"), (MASK_X, f"M{column}", f"MB{column}")):
-            sheet.name_net(q, cx - 10, top + 140)
+        for cx, q, qb in ((VALUE_X, v, f"VB{column}"), (MASK_X, m, f"MB{column}")):
+            if tied:
+                sheet.label(q, cx - 10, top + 140)
+            else:
+                sheet.name_net(q, cx - 10, top + 140)
             sheet.name_net(qb, cx + 30, top + 160)
 
         lines.add("SL", VALUE_X - 500)
         lines.add("SLB", VALUE_X + 500)
-        g_end = compare(sheet, lines, VALUE_X, top + 290, column, value_brackets)
-        ports = chain(sheet, CHAIN_X, g_end[1], column, g_end, mask_brackets[f"M{column}"])
+        g_end = compare(sheet, lines, VALUE_X, top + 290, column, value_brackets, v)
+        ports = chain(sheet, CHAIN_X, g_end[1], column, g_end, mask_brackets[m], m)
         if column == 0:
             port_points["PCHB"] = ports.pop("PCHB")
         else:
