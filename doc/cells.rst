@@ -747,6 +747,59 @@ lifted start level, which the 2x2 chain check already uses, was added after that
 calculation because the match devices also charge their inversion layer through the
 search line when the chain discharges under them.
 
+tcam_nand_replica
+-----------------
+
+The replica pair is tcam_nand_pair with V tied to VDD and M tied to VSS in both columns,
+in the schematic and in the layout, so its chain conducts whenever SL is high, as a full
+match with no don't care, whatever its latches hold at power-up. The latches agree with
+the ties (VB is low and MB high), so nothing fights, and the replica row keeps its word
+lines low. With V high the compare node follows SL, so the replica row has its own search
+line, driven by a copy of the search-line driver with the key bit at 1, and SLB stays low.
+
+The cell is drawn by the pair's generator with ``tied=True``. In each column an li strap
+runs from the value latch's storage contact on the pMOS row into the VDD rail, and one
+from the mask latch's storage contact on the nMOS row into the VSS rail, each with an mcon
+on the rail. Nothing else changes, so the replica has the pair's frame, ports and
+abutment, 7.94 um by 7.60 um.
+
+tcam_nand_replica_row6, tcam_nand_replica_row8
+----------------------------------------------
+
+The replica rows are the rows of the sub-bank and of the extra bank with tcam_nand_replica
+in place of every pair, made by the row generator and the row drawing with
+``replica=True``. Starters, repeaters, partial match and main match are the row's own, so
+the replica chain carries the same loads as a real one. The replica rows also bring out
+P0 and P1 (met1, on the partial match's output pads), which drive the NAND whose falling
+edge the strobe senses. The rows have the widths of the real rows (120.955 um and 152.715 um).
+
+Replica check
+~~~~~~~~~~~~~
+
+The deck ``benches/replica_nand.sp`` is written by ``benches/replica_nand_deck.py`` from
+``pipit_tcam.sim.replica_check``, and a test holds the committed deck to its output. For
+each block length it holds three real rows and the replica row, all driven by the same
+EVAL, PCHB and search-line sources with the row bench's timing, over two search cycles.
+Each real row stores one word in both columns (all ones, all zeros, alternating) and is
+searched with it, a full match with no don't care; its storage is preset with initial
+conditions, and the replica's never. The replica's P0 and P1 drive a tcam_logic_nand2,
+which drives tcam_strobe, as in the timing generator.
+
+=================  ===========================================================================
+figure             meaning
+=================  ===========================================================================
+replicaN_ns        EVAL 50% rise to the 50% fall of the NAND of the replica's P0 and P1, the
+                   faster of the two cycles
+realN_ns           EVAL 50% rise to the later of P0 and P1 rising, the slowest real row and
+                   cycle
+replicaN_margin    replicaN_ns over realN_ns, at least 1.0 at every corner
+=================  ===========================================================================
+
+A replica that is the real row itself would put the comparison on numerical noise. In
+the bank the replica sits in the farthest row, which makes it slower, but a row bench
+cannot show that, so the replica is measured after the NAND that the strobe uses, one
+gate stage later than P.
+
 Logic cells
 -----------
 
