@@ -800,6 +800,20 @@ the bank the replica sits in the farthest row, which makes it slower, but a row 
 cannot show that, so the replica is measured after the NAND that the strobe uses, one
 gate stage later than P.
 
+=================  ========  ========  ========
+figure             tt        ss        ff
+=================  ========  ========  ========
+replica6_ns        0.5770    0.8989    0.3786
+real6_ns           0.4922    0.7644    0.3235
+replica6_margin    1.172     1.176     1.170
+replica8_ns        0.7188    1.1419    0.4679
+real8_ns           0.6316    1.0026    0.4118
+replica8_margin    1.138     1.139     1.136
+=================  ========  ========  ========
+
+The figures come from ``signoff sim`` of the bench on the extracted cells. The slowest
+real row stores all zeros at every corner, and the first cycle is the slower one.
+
 Logic cells
 -----------
 
