@@ -3,8 +3,8 @@ import os
 import sys
 from functools import partial
 
-from .cells import (arrays, composed, logic, main_match, nand_pair, nor_cell, nor_sense, partial_match, precharge,
-                    repeater, row, sl_driver, starter)
+from .cells import (arrays, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense, partial_match,
+                    precharge, repeater, row, sl_driver, starter)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -48,6 +48,9 @@ CELLS = {
     "tcam_nand_row8": lambda: row.build(8),
     "tcam_sl_driver": sl_driver.build,
     "tcam_sl_column": sl_driver.build_column,
+    "tcam_nand_replica": nand_replica.build,
+    "tcam_nand_replica_row6": lambda: row.build(6, replica=True),
+    "tcam_nand_replica_row8": lambda: row.build(8, replica=True),
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
