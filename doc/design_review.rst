@@ -8,8 +8,9 @@ and R14, which came from a pre-layout ngspice probe of the compare chain, and
 R17 to R19, which were found later by reading the architecture and the
 specification with nothing simulated. R20 to R24 came from one fresh reviewer
 of the rebudgeted architecture, by reading and hand calculation. R25 to R28 were
-found while the chain periphery and the word rows were built and simulated, and
-R29 and R30 while the logic cells and the strobe were.
+found while the chain periphery and the word rows were built and simulated,
+R29 and R30 while the logic cells and the strobe were, and R31 when the budgets
+were recomputed from measured parts.
 Severity is high where the block or a signed-off row would fail, medium where a
 check would prove less than it claims, and low where a budget or estimate is
 off.
@@ -67,10 +68,13 @@ gives the pending row that tracks it.
        bank's own block length and sits in the row farthest from the drivers.
      - The row benches measure the slowest full match of one row at every
        corner (row_match_ns): 0.77 ns for the sub-bank row and 1.01 ns for the
-       extra-bank row at ss (see R27). The replica and the driver are not
-       built yet; the slowest full match of the block is tracked by
-       ``tcam_bank:spec:search_errors`` and ``tcam_bank:spec:clk_to_match``,
-       and the driver by ``pipit:cell:tcam_sl_driver``.
+       extra-bank row at ss (see R27). The replica rows of both block lengths
+       are measured against the slowest real full match under the same
+       sources at tt, ss and ff (``replica6_margin``, ``replica8_margin``,
+       1.14 to 1.18), and tcam_sl_driver drives the extra bank's seven-pair
+       line in 0.28 ns at ss (``sl_delay``). The block's slowest full match
+       is tracked by ``tcam_bank:spec:search_errors`` and
+       ``tcam_bank:spec:clk_to_match``.
    * - R3
      - STB1 and STB2 were level strobes. At clk fall the main replica
        precharges while STB1 stays high for about 0.4 ns, so the open latches
@@ -175,8 +179,10 @@ gives the pending row that tracks it.
      - Only the key and mode registers are clocked in a search, and a bank
        that is not evaluated keeps its precharge gate static. The fixed energy
        F is carried as a bound (1.3 pJ after R15).
-     - Not built yet. The ratio at tt for sub-bank and extra-bank searches is
-       tracked by ``tcam_bank:spec:bank_select_ratio``.
+     - doc/budgets.rst predicts the ratio from measured parts: 0.35 for a
+       sub-bank search and 0.41 for an extra-bank search, but 0.64 when both
+       main words match. The ratio is tracked by
+       ``tcam_bank:spec:bank_select_ratio``.
    * - R11
      - CI was estimated at 47 minutes on 8 cores, but a direct count gives
        about 124 CPU-minutes of block simulation, about 52 minutes on 8 cores
@@ -244,8 +250,10 @@ gives the pending row that tracks it.
      - F is carried at 1.3 pJ. S and A are recomputed for the 19T cell, with
        full-swing G and a precharge device on every chain node of the selected
        bank, when the bank is designed.
-     - Not built yet (``pipit:bank:nand_bank``,
-       ``tcam_bank:spec:bank_select_ratio``).
+     - S and A are recomputed in doc/budgets.rst from the measured rows and
+       driver column: S is 7.2 pJ for a sub-bank and 8.7 pJ for the extra bank,
+       A 23.0 pJ, so F at 1.3 pJ no longer decides the ratio (see R31).
+       Tracked by ``tcam_bank:spec:bank_select_ratio``.
    * - R16
      - The rate base of 5,120 devices and the block count of about 6,800 were
        16T figures. With the 38-device pair the arrays, replicas, main bank,
@@ -349,9 +357,14 @@ gives the pending row that tracks it.
      - high
      - Replica contents are wired in schematic and layout, and no deck sets an
        initial condition on a replica net.
-     - Not built yet (``pipit:bank:nand_bank``, ``pipit:block:tcam_bank``).
-       The row benches set initial conditions only on the storage nodes of
-       the pairs.
+     - tcam_nand_replica ties V to VDD and M to VSS, and tcam_nor_replica ties
+       X and Y high (tcam_nor_replica_idle ties them low), in schematic and
+       layout, which LVS confirms. Every initial condition is written by
+       ``pipit_tcam.sim.bench.initial_condition``, which refuses a replica
+       net (tests/test_initial_condition.py), and the replica benches
+       (``replica6_margin``, ``replica8_margin``,
+       ``main_sense_replica_margin``) preset no replica net. The bank and the
+       block are not built yet (``pipit:bank:nand_bank``).
    * - R24
      - A memory slot held by a lock file is never released when signoff kills
        a bench at its time-out, so one stale slot serialises the next CI's
@@ -420,11 +433,14 @@ gives the pending row that tracks it.
      - Found on the extracted strobe. The time budget gives the replica
        sense and margin 0.4 ns at ss, but tcam_strobe takes 0.98 ns from the
        fall of REP to the rise of STB there, 0.46 ns of it in the margin
-       delay. With R27 the budget's 3.1 ns becomes about 3.9 ns at ss.
-     - medium
-     - None yet: the 5 ns row keeps about 1.1 ns of slack. The margin delay
-       is chosen again when the replicas exist and the variation it must
-       cover is measured.
+       delay, and both STB1 and STB2 come from such a strobe. With the
+       measured parts the search takes about 6.1 ns at ss (doc/budgets.rst).
+     - high
+     - None yet. The replicas are already slower than the real cases by
+       construction, so the margin delay must go from STB2 and shrink for
+       STB1, and the logic cells must drive their extracted wiring faster;
+       with the margin delays alone changed the path is still about 5.4 ns,
+       so the main-bank sense (0.61 ns against 0.4 ns) must also be faster.
      - ``strobe_delay`` (recorded at every corner);
        ``tcam_bank:spec:clk_to_match`` (pending).
    * - R30
@@ -438,6 +454,22 @@ gives the pending row that tracks it.
        the strobe at tt is 0.38 ns.
      - ``strobe_capture`` at ss, ``strobe_width`` and
        ``ben_capture_margin`` at tt, ss and ff.
+
+   * - R31
+     - Found while recomputing the budgets from measured parts. The energy
+       budget gave the selected NAND bank's search lines 0.6 pJ, counting one
+       line of about 15 fF for each of 12 to 16 pairs. Every search line of a
+       bank crosses all seven pair rows of its column (four rows, the replica
+       and two dummies), 63.6 fF in all, and one of each bit's two lines
+       toggles in every search: 0.277 pJ per bit with its driver, 4.7 pJ for
+       an extra-bank search. The prediction is 25.8 fJ per stored bit for a
+       sub-bank search and 30.5 fJ for an extra-bank search, against 20 fJ.
+     - high
+     - None yet. The search-line capacitance of the pair (the compare gates'
+       source and drain on both columns), the swing or the rows each line
+       crosses must come down by about half, then the rows' other energy
+       (R28).
+     - ``sl_energy`` at tt; ``tcam_bank:spec:search_energy`` (pending).
 
 Found sound
 -----------
@@ -459,7 +491,8 @@ Open cases
 
 R14 stays open: the starter's node reaches 1.96 V at tt and 2.15 V at ff in the
 rows, and the ff supply of 1.98 V is itself above the kit's 1.95 V. R27 stays
-open as a row that is out of reach within the architecture, R28 until the
-bank's energy is measured, and R29 until the replicas and the budget are. The fault repeater_pullup_min is expected to survive
+open as a row that is out of reach within the architecture, and R28, R29 and
+R31 until the strobe, the main-bank sense and the search-line energy are
+changed as doc/budgets.rst says. The fault repeater_pullup_min is expected to survive
 against clk_to_match (R7) and will be kept as a listed miss once it is declared
 with the block. Every other row waits on parts that are not built yet.
