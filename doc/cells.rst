@@ -438,15 +438,15 @@ replica_margin      sense_replica_ns over sense_mismatch_ns
 
 The replica is taken at its fastest so that the margin holds for every key.
 
-=====================================  =========  =========  =========
-figure (signoff sim of tcam_nor_sense)  tt         ss         ff
-=====================================  =========  =========  =========
-sense_errors                           0          0          0
-precharge_ns                           0.272      0.354      0.219
-sense_mismatch_ns                      0.359      0.602      0.237
-sense_replica_ns                       0.365      0.611      0.242
-replica_margin                         1.018      1.016      1.021
-=====================================  =========  =========  =========
+======================================  =========  =========  =========
+figure (signoff run of tcam_cells)      tt         ss         ff
+======================================  =========  =========  =========
+sense_errors                            0          0          0
+precharge_ns                            0.272      0.354      0.219
+sense_mismatch_ns                       0.359      0.602      0.237
+sense_replica_ns                        0.365      0.611      0.242
+replica_margin                          1.018      1.016      1.021
+======================================  =========  =========  =========
 
 Without its load device the replica row matches the word's slowest one-bit mismatch to
 within a few picoseconds, because ML is a metal 3 line and the position of the
@@ -945,7 +945,7 @@ hand estimate          0.1822 ns
 sl_hand_ratio          1.170
 =====================  ==========  ==========  ==========
 
-The figures come from ``signoff sim`` of the bench at each corner. The load of SL, 63.6 fF,
+The figures come from the signoff run of tcam_cells. The load of SL, 63.6 fF,
 draws 206 fJ at tt when it charges once, and the rest of the energy goes into SLN, the
 driver's own drains and the input gates.
 
@@ -1013,7 +1013,7 @@ real8_ns           0.6316    1.0026    0.4118
 replica8_margin    1.138     1.139     1.136
 =================  ========  ========  ========
 
-The figures come from ``signoff sim`` of the bench on the extracted cells. The slowest
+The figures come from the signoff run of tcam_cells on the extracted cells. The slowest
 real row stores all zeros at every corner, and the first cycle is the slower one.
 
 Logic cells
