@@ -1304,3 +1304,20 @@ capture_margin                6.67       5.16               5.73      4.89
 
 Every cell works at every crossing. The strobe at each crossing is at least 3.4 times the
 least capture width at ss (0.11 ns), and its delay is longest at ss and -40 C.
+
+The search-line driver, main-bank sense and replica benches were run the same way:
+
+============================  =========  =================  ========  ========
+figure                        ss, -40 C  ff, 1.62 V, 100 C  sf        fs
+============================  =========  =================  ========  ========
+sl_errors                     0          0                  0         0
+sl_delay_ns                   0.299      0.219              0.229     0.203
+sense_errors                  0          0                  0         0
+sense_mismatch_ns             0.560      0.339              0.323     0.411
+replica_margin (main bank)    1.021      1.018              1.023     1.016
+replica6_margin               1.172      1.184              1.165     1.179
+replica8_margin               1.137      1.147              1.133     1.142
+============================  =========  =================  ========  ========
+
+Every cell works at every crossing, the driver stays under its 0.4 ns, and both replicas
+stay slower than the real cases.
