@@ -122,9 +122,10 @@ def build():
     logic.draw_gates(row, result, FRAME)
     logic.draw_columns(row, result, FRAME)
 
-    # each VSS column ends on the rail, where an mcon joins it
+    # Each VSS column's mcon is centred on the top edge, so that a driver mirrored about
+    # the rail lands its own on the same spot. Half-overlapping mcons break the contact size rule.
     for x in supply_columns(result):
-        pen.at("mcon", x + shift, HEIGHT - r.MCON // 2, r.MCON, r.MCON)
+        pen.mcon(x + shift, HEIGHT)
 
     # search lines from the outputs up to the top edge at the pair's own x
     lines = pair_lines()
