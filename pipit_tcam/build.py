@@ -47,6 +47,7 @@ CELLS = {
     "tcam_nand_row6": lambda: row.build(6),
     "tcam_nand_row8": lambda: row.build(8),
     "tcam_sl_driver": sl_driver.build,
+    "tcam_sl_driver_2x2": sl_driver.build_array,
     "tcam_sl_column": sl_driver.build_column,
     "tcam_nand_replica": nand_replica.build,
     "tcam_nand_replica_row6": lambda: row.build(6, replica=True),

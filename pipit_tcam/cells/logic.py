@@ -210,9 +210,13 @@ def build_array(name, rows=2, columns=2):
     return abut(build(name), rows, columns)
 
 
-def abut(unit, rows=2, columns=2):
+def abut(unit, rows=2, columns=2, shared="VDD", joined=None):
     """Copies of a one-row cell abutted left to right, odd rows mirrored onto the shared
-    rail above.  Each copy's signal ports are brought out on copies of their shapes."""
+    rail above (`shared`, the supply on the cell's top edge).  Each copy's signal ports
+    are brought out on copies of their shapes; the copies of a pin that abutment joins
+    (`joined`, as in array_port) are one port spanning them."""
+    if joined and "column" in joined.values() and rows > 2:
+        raise ValueError(f"{unit.name}: pins joined across the shared rail allow two rows only")
     width, height = unit.boundary.width, unit.boundary.height
     cell = Cell(f"{unit.name}_{rows}x{columns}")
     for row in range(rows):
@@ -225,6 +229,7 @@ def abut(unit, rows=2, columns=2):
         cell.add(layer, box)
         cell.port(port_name, layer, box, use=use)
 
+    signals = {}
     for row in range(rows):
         for column in range(columns):
             for pin in unit.ports:
@@ -235,10 +240,19 @@ def abut(unit, rows=2, columns=2):
                     box = box.flipped_y().moved(0, (row + 1) * height)
                 else:
                     box = box.moved(0, row * height)
-                port(array_port(pin.name, row, column), pin.layer, box.moved(column * width, 0))
+                box = box.moved(column * width, 0)
+                name = array_port(pin.name, row, column, joined)
+                if name in signals:
+                    _, last = signals[name]
+                    box = Box(min(last.x0, box.x0), min(last.y0, box.y0), max(last.x1, box.x1), max(last.y1, box.y1))
+                signals[name] = (pin.layer, box)
+    for name, (layer, box) in signals.items():
+        port(name, layer, box)
+
     total = columns * width
     rail = FRAME.rail // 2
-    for supply, use, first in (("VDD", "power", 1), ("VSS", "ground", 0)):
+    for supply, use in (("VDD", "power"), ("VSS", "ground")):
+        first = 1 if supply == shared else 0
         for y in range(first, rows + 1, 2):
             port(supply, "m1", Box(0, y * height - rail, total, y * height + rail), use=use)
 

@@ -3,11 +3,13 @@ from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
 from . import logic, nand_pair
 from . import logic_router as router
+from .logic_names import DRIVERS, JOINED, array_name
 from .logic_router import TRACK_END, TRACK_WIDTH, is_supply
 
 NAME = "tcam_sl_driver"
 COLUMN = "tcam_sl_column"
-PORTS = ["KEY", "EN", "SL", "SLB", "VDD", "VSS"]
+ARRAY = array_name(NAME)
+PORTS = DRIVERS[NAME]
 
 # one logic row turned upside down, so that VSS is the top edge that the pair column
 # above shares; SLB = not (not KEY and EN) inverted, SL = not (KEY and EN) inverted
@@ -171,6 +173,13 @@ def build():
     cell.ports.sort(key=lambda item: PORTS.index(item.name))
     cell.boundary = Box(0, 0, WIDTH, HEIGHT)
     return cell
+
+
+def build_array(rows=2, columns=2):
+    """Drivers side by side at the pair pitch, as a bank places them, and a second row
+    mirrored about the shared VSS rail.  Abutment joins EN along each row and, because
+    both search lines reach the top edge, each column's SL and SLB across the rail."""
+    return logic.abut(build(), rows, columns, shared="VSS", joined=JOINED[NAME])
 
 
 COLUMN_ROWS = 7

@@ -4,7 +4,7 @@ import functools
 import importlib
 from types import SimpleNamespace
 
-from ..cells.logic_names import ARRAYED, array_name
+from ..cells.logic_names import ARRAYED, DRIVERS, array_name
 
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
@@ -38,7 +38,7 @@ MODULES = {
     "tcam_sl_driver": "sl_driver",
     "tcam_sl_column": "sl_column",
 }
-MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in ARRAYED})
+MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
 
 def drawings():
