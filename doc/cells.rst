@@ -897,6 +897,12 @@ for the longest search line, that of the extra bank (seven pairs). A wider pull-
 little, because the NAND stage that drives it then sets the delay, and it adds its gate
 and drain to the energy of every search.
 
+tcam_sl_driver_2x2 holds two drivers side by side at the pair pitch, as a bank places
+them, and a second row mirrored about the shared VSS rail. It checks the abutment only:
+the mirrored rows join SL and SLB at that edge, so each column's two drivers share one
+SL and one SLB (ports ``SL_C0`` and so on), and EN runs across each row (``EN_R0``,
+``EN_R1``). A bank never places a driver above another.
+
 tcam_sl_column
 ~~~~~~~~~~~~~~
 

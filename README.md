@@ -20,7 +20,7 @@ and III).
 | tcam_nand_row6, tcam_nand_row8 | one row of a sub-bank and of the extra bank; DRC, LVS, extraction and the search bench in CI |
 | tcam_logic_inv, _nand2, _nor2, _latch, _dff, _delay, _pulse and their 2x2 arrays | drawn on one row height; DRC, LVS, extraction and the logic bench in CI |
 | tcam_strobe, tcam_bank_enable and their 2x2 arrays | composed from the logic cells; DRC, LVS, extraction, the strobe and bank-enable benches in CI |
-| tcam_sl_driver, tcam_sl_column | search-line driver and its seven-pair line; DRC, LVS, extraction and the driver bench in CI |
+| tcam_sl_driver, tcam_sl_driver_2x2, tcam_sl_column | search-line driver, its abutment array and its seven-pair line; DRC, LVS, extraction and the driver bench in CI |
 | tcam_precharge, tcam_precharge_replica, tcam_nor_replica, tcam_nor_replica_idle, tcam_nor_sense | main-bank precharge and sense with its replica row; DRC, LVS, extraction and the sense bench in CI |
 | tcam_nand_replica, tcam_nand_replica_row6, tcam_nand_replica_row8 | NAND replica pair and rows; DRC, LVS, extraction and the replica bench in CI |
 | every other primitive, the banks and the block | not built; each is a row of signoff/pending |
