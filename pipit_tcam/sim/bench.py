@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from ..model.encoding import nand_encode
 from ..model.estimates import EstimateError, equivalent_resistance, ramp_capacitance
 from . import spice
 from .waves import resistance_deck
@@ -28,6 +29,16 @@ def initial_condition(node, value):
     if not node or REPLICA_NET.search(node):
         raise CheckError(f"no initial condition may be set on {node!r}")
     return f".ic v({node})={{{value}}}"
+
+
+def pair_levels(prefix, column, stored):
+    """Levels of the value and mask latches of one column of a NAND pair that stores
+    0, 1 or X."""
+    if stored not in ("0", "1", "X"):
+        raise CheckError(f"{prefix} column {column} cannot store {stored!r}")
+    value, mask = nand_encode(0, 1) if stored == "X" else nand_encode(int(stored), 0)
+    return {f"{prefix}v{column}": value, f"{prefix}vb{column}": 1 - value,
+            f"{prefix}m{column}": mask, f"{prefix}mb{column}": 1 - mask}
 
 
 def extracted_netlist(header, netlist, cell):

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ..model.encoding import nand_encode
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
 from .bench import (CheckError, check_port_positions, command, extracted_netlist, gate_delay, initial_condition,
-                    parameter_names, ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos)
+                    pair_levels, parameter_names, ramp_switches, ramped_capacitance, switching_resistance,
+                    switching_resistance_pmos)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
@@ -99,11 +99,7 @@ def stored_levels(block, words):
     for bit in range(2 * block):
         side, k = cell_of_bit(block, bit)
         for column, word in enumerate(words):
-            stored = word[bit]
-            value, mask = nand_encode(0, 1) if stored == "X" else nand_encode(int(stored), 0)
-            prefix = f"x{side}{k}_"
-            levels.update({f"{prefix}v{column}": value, f"{prefix}vb{column}": 1 - value,
-                           f"{prefix}m{column}": mask, f"{prefix}mb{column}": 1 - mask})
+            levels.update(pair_levels(f"x{side}{k}_", column, word[bit]))
     return levels
 
 

@@ -25,10 +25,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..model.encoding import nand_encode
 from . import spice
-from .bench import (CheckError, command, extracted_netlist, initial_condition, ramp_switches, ramped_capacitance,
-                    switching_resistance, switching_resistance_pmos)
+from .bench import (CheckError, command, extracted_netlist, initial_condition, pair_levels, ramp_switches,
+                    ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .row_check import delivered_charge, port_order
 from .strobe_check import NFET, PFET, flat_elements, stage_devices
 from .waves import crossing, pwl
@@ -84,12 +83,7 @@ def stored_levels(words=WORDS):
     levels = {}
     for row, pair in enumerate(words):
         for column, stored in enumerate(pair):
-            if stored not in ("0", "1", "X"):
-                raise CheckError(f"row {row} column {column} stores {stored!r}")
-            value, mask = nand_encode(0, 1) if stored == "X" else nand_encode(int(stored), 0)
-            prefix = f"xpair{row}_"
-            levels.update({f"{prefix}v{column}": value, f"{prefix}vb{column}": 1 - value,
-                           f"{prefix}m{column}": mask, f"{prefix}mb{column}": 1 - mask})
+            levels.update(pair_levels(f"xpair{row}_", column, stored))
     return levels
 
 
