@@ -142,6 +142,12 @@ def ramped_capacitance(raw_path, node, source="vramp"):
     return ramp_capacitance(ramp["time"][window], -ramp[f"i({source})"][window], ramp[f"v({node})"][window])
 
 
+def corner_option(parser):
+    """--corner, from signoff's environment, which decides whether a hand estimate is made."""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="the corner run, which decides whether the hand estimates are made")
+
+
 def command(prog, label, run, report, argv=None, arguments=None):
     """Run a check from signoff's environment; print its figures, or its error and exit 1.
     `arguments` adds options to the parser, and their values go to `run` by name."""

@@ -1,6 +1,5 @@
 """Search check of one extracted NAND word row (tcam_nand_row6 or tcam_nand_row8)."""
 
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,9 +8,9 @@ import numpy as np
 from ..model.estimates import fifty_percent_delay, ramp_capacitance
 from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
-from .bench import (CheckError, check_port_positions, command, extracted_netlist, gate_delay, initial_condition,
-                    pair_levels, parameter_names, ramp_switches, ramped_capacitance, switching_resistance,
-                    switching_resistance_pmos)
+from .bench import (CheckError, check_port_positions, command, corner_option, extracted_netlist, gate_delay,
+                    initial_condition, pair_levels, parameter_names, ramp_switches, ramped_capacitance,
+                    switching_resistance, switching_resistance_pmos)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
@@ -578,8 +577,7 @@ def report(result):
 
 def arguments(parser):
     parser.add_argument("--block", type=int, required=True, help="cells in each half word (6 or 8)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="the corner run, which decides whether the hand estimates are made")
+    corner_option(parser)
 
 
 def main(argv=None):

@@ -20,14 +20,13 @@ the node are held off through their gates, so that they keep their junctions and
 overlaps and the ramp does not fight them. The compare gates on SL stay as in the search.
 """
 
-import os
 from pathlib import Path
 
 import numpy as np
 
 from . import spice
-from .bench import (CheckError, command, extracted_netlist, initial_condition, pair_levels, ramp_switches,
-                    ramped_capacitance, switching_resistance, switching_resistance_pmos)
+from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, pair_levels,
+                    ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos)
 from .row_check import delivered_charge, port_order
 from .strobe_check import NFET, PFET, flat_elements, stage_devices
 from .waves import crossing, pwl
@@ -320,10 +319,5 @@ def report(result):
     print(f"sl_hand_ratio = {hand['ratio']:.4f}")
 
 
-def arguments(parser):
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="the corner run, which decides whether the hand estimate is made")
-
-
 def main(argv=None):
-    return command("benches/sl_driver.py", "search-line check", run_check, report, argv, arguments)
+    return command("benches/sl_driver.py", "search-line check", run_check, report, argv, corner_option)

@@ -23,7 +23,6 @@ taken as a linear ramp with the 10% to 90% time of a single pole (2.2 R C / 0.8)
 step-input sum is printed beside the estimate.
 """
 
-import os
 import re
 from pathlib import Path
 
@@ -31,8 +30,8 @@ import numpy as np
 
 from ..model.estimates import fifty_percent_delay
 from . import spice
-from .bench import (CheckError, command, extracted_netlist, ramp_switches, ramped_capacitance, switching_resistance,
-                    switching_resistance_pmos)
+from .bench import (CheckError, command, corner_option, extracted_netlist, ramp_switches, ramped_capacitance,
+                    switching_resistance, switching_resistance_pmos)
 from .logic_check import edge_time
 from .waves import pwl
 
@@ -358,11 +357,6 @@ def report(result):
     print(f"strobe_hand_ratio = {result['delay'] / estimate:.4f}")
 
 
-def arguments(parser):
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="the corner run, which decides whether the hand estimate is made")
-
-
 def main(argv=None):
-    return command("benches/strobe.py", "strobe check", run_check, report, argv, arguments)
+    return command("benches/strobe.py", "strobe check", run_check, report, argv, corner_option)
 
