@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from ..model.encoding import nand_encode
 from ..model.estimates import EstimateError, equivalent_resistance, ramp_capacitance
 from . import spice
@@ -39,6 +41,16 @@ def pair_levels(prefix, column, stored):
     value, mask = nand_encode(0, 1) if stored == "X" else nand_encode(int(stored), 0)
     return {f"{prefix}v{column}": value, f"{prefix}vb{column}": 1 - value,
             f"{prefix}m{column}": mask, f"{prefix}mb{column}": 1 - mask}
+
+
+def vector(waves, name):
+    """One vector of a run; a missing one, or one holding a value that is not a number, fails."""
+    values = waves.get(name)
+    if values is None:
+        raise CheckError(f"the transient holds no {name}")
+    if not np.all(np.isfinite(values)):
+        raise CheckError(f"{name} holds a value that is not a number")
+    return values
 
 
 def extracted_netlist(header, netlist, cell):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 from ..model.rows import BLOCKS, replica_row_name, row_name
 from ..sheets.row import ports
-from .bench import CheckError, initial_condition
+from .bench import CheckError, initial_condition, vector
 from .logic_check import post, read_run
 from .row_check import (EDGE, EVAL_EDGE, EVAL_OFF, EVAL_ON, PERIOD, PRECHARGE_EDGE, PRECHARGE_OFF, PRECHARGE_ON,
                         SEARCH_ON, STROBE_EDGE, WARM_UP, CLEAR_END, stored_levels)
@@ -123,13 +123,6 @@ def edge(time, wave, level, start, end, falling, what):
     if at is None or at > end:
         raise CheckError(f"{what} did not {'fall' if falling else 'rise'} through {level:.3f} V before EVAL fell")
     return at
-
-
-def vector(waves, name):
-    values = waves.get(name)
-    if values is None:
-        raise CheckError(f"the run holds no {name}")
-    return values
 
 
 def delays(waves, vdd, block):

@@ -10,7 +10,7 @@ from ..model.rows import BLOCKS, cell_of_bit, row_name
 from . import spice
 from .bench import (CheckError, check_port_positions, command, corner_option, extracted_netlist, gate_delay,
                     initial_condition, pair_levels, parameter_names, ramp_switches, ramped_capacitance,
-                    switching_resistance, switching_resistance_pmos)
+                    switching_resistance, switching_resistance_pmos, vector)
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle
@@ -216,13 +216,6 @@ class DeckResult:
     precharge_levels: list = field(default_factory=list)
     peak: float = 0.0
     energy: dict = field(default_factory=dict)
-
-
-def vector(waves, name):
-    values = waves.get(name)
-    if values is None:
-        raise CheckError(f"the transient holds no {name}")
-    return values
 
 
 def sample(time, wave, at):

@@ -26,8 +26,9 @@ import numpy as np
 
 from . import spice
 from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, pair_levels,
-                    ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos)
+                    ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos, vector)
 from .row_check import delivered_charge, port_order
+from .row_check import final_levels as row_final_levels
 from .strobe_check import NFET, PFET, flat_elements, stage_devices
 from .waves import crossing, pwl
 
@@ -122,27 +123,7 @@ def transient_deck(header, netlist, ports):
 
 
 def final_levels(log_text):
-    values = {}
-    for line in log_text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0].startswith("final_") and words[1] == "=":
-            try:
-                values[words[0].removeprefix("final_")] = float(words[2])
-            except ValueError:
-                raise CheckError(f"unreadable measure: {line.strip()}") from None
-    missing = [net for net in stored_levels() if net not in values]
-    if missing:
-        raise CheckError(f"no final level printed for {', '.join(missing[:4])}")
-    return values
-
-
-def vector(waves, name):
-    values = waves.get(name)
-    if values is None:
-        raise CheckError(f"the transient holds no {name}")
-    if not np.all(np.isfinite(values)):
-        raise CheckError(f"{name} holds a value that is not a number")
-    return values
+    return row_final_levels(log_text, stored_levels())
 
 
 def slowest(delays):
