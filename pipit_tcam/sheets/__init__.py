@@ -37,6 +37,8 @@ MODULES = {
     "tcam_bank_enable": "bank_enable",
     "tcam_sl_driver": "sl_driver",
     "tcam_sl_column": "sl_column",
+    "tcam_bitline_nand": ("bitline", {"name": "tcam_bitline_nand"}),
+    "tcam_bitline_nor": ("bitline", {"name": "tcam_bitline_nor"}),
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
