@@ -197,7 +197,7 @@ def edge_features(name):
     cell, move = neighbour(name)
     found = []
     for layer, box in cell.shapes:
-        if layer not in ("li", "mcon", "psc"):
+        if layer not in ("li", "mcon", "psc", "pc"):
             continue
         moved = move(box)
         if moved.y1 > -600:
@@ -461,8 +461,15 @@ def draw_rails(cell, pen, layout):
             pen.at("mcon", x, y, r.MCON, r.MCON)
 
     # the bottom edge is the bank cell's VSS rail: its taps, and an mcon on every supply column
+    # with the first row raised, its tap strip and li rail reach down to meet the bank
+    # cell's own edge taps, stopping short of its word-line contact
     if offset:
         cell.rect("m1", 0, -rail, width, offset + rail)
+        features = edge_features(layout.name)
+        contact = max(box.y1 for layer, box in features if layer == "pc")
+        cell.rect("ptap", 0, max(0, contact + r.PC_PDIFF_SPACE), width, offset + FRAME.tap_half)
+        clear = max(box.y1 for layer, box in features if layer == "li" and box.y1 < 0)
+        cell.rect("li", 0, clear + r.LI_SPACE, width, offset + r.LI_WIDTH // 2)
         return
     for x in bank_taps(layout.name):
         pen.tap("psc", x, 0)
