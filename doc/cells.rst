@@ -1327,3 +1327,89 @@ replica8_margin               1.137      1.147              1.133     1.142
 
 Every cell works at every crossing, the driver stays under its 0.4 ns, and both replicas
 stay slower than the real cases.
+
+tcam_bitline_nand and tcam_bitline_nor
+--------------------------------------
+
+The bitline cell sits on top of a bank column and holds the precharge, the write driver
+and the two sense amplifiers of one bit. tcam_bitline_nand serves a NAND pair column and
+is exactly 7.94 um wide. tcam_bitline_nor serves a main-bank column and is exactly
+7.24 um wide. Its bottom edge is the VSS rail that the top cell of the column shares, and
+its bitlines run full height in met2 at the x ranges of the bank cell's own bitlines. The
+search-line tracks of the pair stay free of met2.
+
+While BLPB is low, a pMOS from VDD and an equaliser across each pair hold the bitlines
+high. While WE is high, one nMOS stack per bitline (WE next to the bitline, the data gate
+next to VSS) pulls low the bitline of each pair that must be 0. The write encoding of each
+kind is given below.
+
+==================  ==========================================  ==========================================
+cell                value pair                                  mask pair
+==================  ==========================================  ==========================================
+tcam_bitline_nand   V = WDATA and not WMASK on BLV, BLVB        M = WMASK on BLM, BLMB
+tcam_bitline_nor    Y = WDATA and not WMASK on BLY, BLYB        X = not WMASK and not WDATA on BLX, BLXB
+==================  ==========================================  ==========================================
+
+Each sense amplifier is a latch of two cross-coupled inverters with a footer of its own on
+each side, fed from its bitline pair through two pMOS pass devices. SAE high turns the
+pass devices off and the footers on, so the latch resolves with the bitlines cut off and
+holds while SAE stays high. A read decodes RDATA = V and RMASK = M in the NAND cell. In
+the NOR cell it decodes RDATA = Y, RMASK = not X and not Y, and ERROR = X and Y.
+RMASK and ERROR are NOR gates fed straight from the latch nodes, which are all high
+before SAE rises, so they stay low until the latch resolves. In the NAND cell a dummy gate
+load on the other node of each latch matches the output inverter.
+
+Ports
+~~~~~
+
+==========================  =====  ========================================================
+port                        layer  function
+==========================  =====  ========================================================
+BLPB                        met3   bitline precharge and equalise, active low
+WE                          met3   write enable
+SAE                         met3   sense enable, latches on the rise
+WDATA, WMASK                met2   write data and mask, from the top edge
+RDATA, RMASK                met2   read data and mask, to the top edge
+ERROR                       met2   X = Y = 1 read from a main-bank cell (NOR cell only)
+BLV, BLVB, BLM, BLMB        met2   bitlines of the NAND pair column
+BLX, BLXB, BLY, BLYB        met2   bitlines of the main-bank column
+VDD, VSS                    met1   rails between the rows, VSS on the bottom and top edges
+==========================  =====  ========================================================
+
+Devices
+~~~~~~~
+
+All devices have L = 0.15 um.
+
+==========================  =========  ======
+device                      type       W (um)
+==========================  =========  ======
+precharge and equaliser     pfet_01v8  0.84
+write stack (two in series) nfet_01v8  0.84
+sense pass and pull-up      pfet_01v8  0.84
+sense pull-down and footer  nfet_01v8  0.84
+inverters                   both       0.84 p, 0.42 n
+NOR2 gates                  both       1.26 p, 0.42 n
+NAND2 gates                 both       0.84
+==========================  =========  ======
+
+Layout
+~~~~~~
+
+Both cells are drawn by ``pipit_tcam.cells.bitline`` from four rows of the logic cells'
+stick generator, stacked with every other row mirrored so that neighbouring rows share a
+rail. The rows are, from the bottom: the write stacks under the precharge devices, the
+write logic, and one sense amplifier in each of the two top rows. Each row is shifted so
+that its bitline tracks reach the bitlines, and nets between rows run on met2 columns
+chosen clear of the bitlines and the search-line tracks. The NAND cell's bottom row lands
+its supply columns on the pair's top rail, where its taps coincide with the pair's. The
+NOR cell raises its first row by 0.36 um, because the main-bank cell's edge contacts leave
+no room for supply columns on the shared rail. Its tap strip and li rail then reach down
+to the edge, short of the main-bank cell's word-line contact.
+
+==================  ==================  ==========================  ====================
+cell                tiling pitch        area (bounding box)         run
+==================  ==================  ==========================  ====================
+tcam_bitline_nand   7.94 um by 20.60 um  173.3 um2                  tcam_bitline_nand.area_um2
+tcam_bitline_nor    7.24 um by 20.96 um  160.9 um2                  tcam_bitline_nor.area_um2
+==================  ==================  ==========================  ====================
