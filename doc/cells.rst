@@ -1381,17 +1381,17 @@ Devices
 
 All devices have L = 0.15 um.
 
-==========================  =========  ======
-device                      type       W (um)
-==========================  =========  ======
-precharge and equaliser     pfet_01v8  0.84
-write stack (two in series) nfet_01v8  0.84
-sense pass and pull-up      pfet_01v8  0.84
-sense pull-down and footer  nfet_01v8  0.84
-inverters                   both       0.84 p, 0.42 n
-NOR2 gates                  both       1.26 p, 0.42 n
-NAND2 gates                 both       0.84
-==========================  =========  ======
+===========================  =========  ==============
+device                       type       W (um)
+===========================  =========  ==============
+precharge and equaliser      pfet_01v8  0.84
+write stack (two in series)  nfet_01v8  0.84
+sense pass and pull-up       pfet_01v8  0.84
+sense pull-down and footer   nfet_01v8  0.84
+inverters                    both       0.84 p, 0.42 n
+NOR2 gates                   both       1.26 p, 0.42 n
+NAND2 gates                  both       0.84
+===========================  =========  ==============
 
 Layout
 ~~~~~~
@@ -1407,9 +1407,9 @@ NOR cell raises its first row by 0.36 um, because the main-bank cell's edge cont
 no room for supply columns on the shared rail. Its tap strip and li rail then reach down
 to the edge, short of the main-bank cell's word-line contact.
 
-==================  ==================  ==========================  ====================
-cell                tiling pitch        area (bounding box)         run
-==================  ==================  ==========================  ====================
-tcam_bitline_nand   7.94 um by 20.60 um  173.3 um2                  tcam_bitline_nand.area_um2
-tcam_bitline_nor    7.24 um by 20.96 um  160.9 um2                  tcam_bitline_nor.area_um2
-==================  ==================  ==========================  ====================
+==================  ====================  ===================  ==========================
+cell                tiling pitch          area (bounding box)  figure
+==================  ====================  ===================  ==========================
+tcam_bitline_nand   7.94 um by 20.60 um   173.3 um2            tcam_bitline_nand.area_um2
+tcam_bitline_nor    7.24 um by 20.96 um   160.9 um2            tcam_bitline_nor.area_um2
+==================  ====================  ===================  ==========================
