@@ -4,7 +4,7 @@ import sys
 from functools import partial
 
 from .cells import (arrays, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense, partial_match,
-                    precharge, repeater, row, sl_driver, starter)
+                    precharge, repeater, row, sl_driver, starter, wl_driver)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -52,6 +52,7 @@ CELLS = {
     "tcam_nand_replica": nand_replica.build,
     "tcam_nand_replica_row6": lambda: row.build(6, replica=True),
     "tcam_nand_replica_row8": lambda: row.build(8, replica=True),
+    "tcam_wl_driver": wl_driver.build,
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
