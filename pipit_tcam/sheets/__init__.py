@@ -37,6 +37,7 @@ MODULES = {
     "tcam_bank_enable": "bank_enable",
     "tcam_sl_driver": "sl_driver",
     "tcam_sl_column": "sl_column",
+    "tcam_wl_driver": "wl_driver",
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
