@@ -1,0 +1,444 @@
+"""Write-and-read check of the extracted bit columns tcam_nand_column and tcam_nor_column.
+
+Each deck takes one word of the column through a fixed series of writes and reads, with
+every other word of the column preset to known contents.  A write must leave every known
+latch at its rail, and a read must return the bank's decode of the word on RDATA and
+RMASK (and ERROR on the main bank), holding it through the next cycle.  The write time is
+taken from the word line's rise to the crossing of the flipped latch's nodes, and the
+bitline split at the rise of SAE.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..model import encoding
+from . import spice
+from .bench import CheckError, command, corner_option, extracted_netlist, initial_condition, vector
+from .waves import crossing, step_wave
+
+# cycle events, ns from the start of a cycle; the word line is high for the 3 ns phase
+PERIOD = 5.0
+DATA, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.4, 0.5, 3.5, 3.8, 4.9
+EDGE = 0.1
+
+# a latch node or an output must lie within this share of vdd of its rail at a sample
+MARGIN = 0.1
+
+# the sense outputs each drive one input of the read-data register
+OUTPUT_LOAD = "5f"
+
+SYMBOLS = {"0": (0, 0), "1": (1, 0), "X": (0, 1)}
+
+
+@dataclass(frozen=True)
+class Kind:
+    cell: str
+    bank: str
+    bit: int
+    words: tuple
+    targets: tuple
+    latches: tuple
+    bitlines: tuple
+    outputs: tuple
+    inputs: tuple
+    tied: tuple
+    # ports left on nets of their own, such as the chain ends of the pairs
+    loose: tuple
+    # the rest of the bank row on each word line, as a capacitance per word line
+    row_load: str
+
+    def instance(self, word):
+        row, column = word
+        return f"xrow{row}" if self.bank != "main" else f"xrow{column}"
+
+    def word_line(self, word):
+        row, column = word
+        return f"wl{column}_r{row}" if self.bank != "main" else f"wl_r{column}"
+
+    def nodes(self, word):
+        """True and complement node of each latch of the word, in the extracted netlist."""
+        row, column = word
+        suffix = str(column) if self.bank != "main" else ""
+        return [(f"{self.instance(word)}_{true}{suffix}", f"{self.instance(word)}_{bar}{suffix}")
+                for true, bar in self.latches]
+
+
+NAND = Kind(
+    cell="tcam_nand_column", bank="extra", bit=0,
+    words=tuple((row, column) for row in range(4) for column in range(2)),
+    targets=((0, 0), (0, 1), (3, 0), (3, 1)),
+    latches=(("v", "vb"), ("m", "mb")),
+    bitlines=(("blv", "blvb"), ("blm", "blmb")),
+    outputs=("rdata", "rmask"),
+    inputs=("a0", "a1", "a2", "sel", "phase", "rd", "we", "blpb", "wdata", "wmask"),
+    tied=("sl", "slb") + tuple(f"pchb_r{row}" for row in range(6)),
+    loose=tuple(f"{end}_r{row}" for row in range(6) for end in ("ml0l", "ml0r", "ml1l", "ml1r")),
+    row_load="40f",
+)
+
+NOR = Kind(
+    cell="tcam_nor_column", bank="main", bit=15,
+    words=((0, 0), (0, 1)),
+    targets=((0, 0), (0, 1)),
+    latches=(("x", "xb"), ("y", "yb")),
+    bitlines=(("blx", "blxb"), ("bly", "blyb")),
+    outputs=("rdata", "rmask", "error"),
+    inputs=("a0", "a1", "a2", "sel", "phase", "rd", "we", "blpb", "wdata", "wmask"),
+    tied=("sl", "slb"),
+    loose=tuple(f"ml_r{row}" for row in range(4)),
+    row_load="10f",
+)
+
+KINDS = {kind.cell: kind for kind in (NAND, NOR)}
+
+# X = Y = 1 is no ternary value, but a main-bank latch pair can power up in it
+ILLEGAL = "E"
+
+
+def contents(kind, symbol):
+    """Latch levels (true nodes, in the kind's latch order) that the bank's write of
+    `symbol` at the column's key bit leaves, or that the illegal main-bank state holds."""
+    if symbol == ILLEGAL:
+        if kind.bank != "main":
+            raise CheckError(f"{kind.cell} has no state {ILLEGAL}")
+        return (1, 1)
+    if symbol not in SYMBOLS:
+        raise CheckError(f"no ternary symbol {symbol!r}")
+    if kind.bit not in encoding.FIELDS[kind.bank]:
+        raise CheckError(f"key bit {kind.bit} lies outside the {kind.bank} bank's field")
+    wdata, wmask = SYMBOLS[symbol]
+    cells = encoding.encode_word(kind.bank, wdata << kind.bit, wmask << kind.bit)
+    return cells[kind.bit]
+
+
+def read_outputs(kind, levels):
+    """RDATA, RMASK and for the main bank ERROR, as the sense amplifiers decode the latches."""
+    if kind.bank == "main":
+        x, y = levels
+        return dict(rdata=y, rmask=int(not x and not y), error=int(x and y))
+    value, mask = levels
+    return dict(rdata=value, rmask=mask)
+
+
+def expected_read(kind, symbol):
+    """The outputs of a read of `symbol`.  For a ternary symbol they are the key-aligned
+    word's bits from the encoding, which must agree with the sense decode."""
+    outputs = read_outputs(kind, contents(kind, symbol))
+    if symbol == ILLEGAL:
+        return outputs
+    rest = encoding.encode_word(kind.bank, 0, 0)
+    rest[kind.bit] = contents(kind, symbol)
+    rdata, rmask = encoding.decode_word(kind.bank, rest)
+    word = dict(rdata=(rdata >> kind.bit) & 1, rmask=(rmask >> kind.bit) & 1)
+    if any(outputs[name] != word[name] for name in word):
+        raise CheckError(f"the sense decode of {symbol} differs from the {kind.bank} bank's encoding")
+    return outputs
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    target: tuple
+    start: str
+    operations: str
+    background: dict
+
+
+def decks(kind):
+    """Every target word runs write 0, 1 and X, each from the opposite contents, with a
+    read after every write.  The main bank's second word starts in X = Y = 1 and is read
+    first, for the error flag."""
+    found = []
+    for index, target in enumerate(kind.targets):
+        others = [word for word in kind.words if word != target]
+        background = {word: "0X1"[(2 * word[0] + word[1] + index) % 3] for word in others}
+        start, operations = "1", "W0 R W1 R WX R W1 R"
+        if kind.bank == "main":
+            operations = "W0 R W1 R WX R W0 R"
+            if target == (0, 1):
+                start, operations = ILLEGAL, "R " + operations
+        found.append(Deck(f"r{target[0]}c{target[1]}", target, start, tuple(operations.split()), background))
+    return found
+
+
+def cycle_start(index):
+    """Cycle 0 is idle, so that the column settles from its initial conditions."""
+    return index * PERIOD
+
+
+def stop_time(deck):
+    return cycle_start(len(deck.operations) + 1)
+
+
+def states(deck):
+    """Contents of the target word at the end of each cycle, the idle cycle first."""
+    current = deck.start
+    found = [current]
+    for operation in deck.operations:
+        if operation.startswith("W"):
+            current = operation[1:]
+        elif operation != "R":
+            raise CheckError(f"no operation {operation!r}")
+        found.append(current)
+    return found
+
+
+def address_levels(kind, word):
+    row, column = word
+    return dict(a0=row & 1, a1=(row >> 1) & 1, a2=column)
+
+
+def input_waves(kind, deck):
+    """Events (ns, level) of every input of the deck."""
+    events = {name: [] for name in kind.inputs}
+    for name, level in address_levels(kind, deck.target).items():
+        events[name].append((0.0, level))
+    events["sel"].append((0.0, 1))
+    for index, operation in enumerate(deck.operations, start=1):
+        start = cycle_start(index)
+        events["blpb"] += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
+        events["phase"] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
+        strobe = "we" if operation.startswith("W") else "rd"
+        events[strobe] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
+        if operation.startswith("W"):
+            wdata, wmask = SYMBOLS[operation[1:]]
+            events["wdata"].append((start + DATA, wdata))
+            events["wmask"].append((start + DATA, wmask))
+    return events
+
+
+def latch_conditions(kind, word, symbol):
+    lines = []
+    for (true, bar), level in zip(kind.nodes(word), contents(kind, symbol)):
+        lines.append(initial_condition(f"xdut.{true}", f"{level}*vdd"))
+        lines.append(initial_condition(f"xdut.{bar}", f"{1 - level}*vdd"))
+    return lines
+
+
+def expected_ports(kind):
+    ports = {"vdd", "vss", "sae", *kind.inputs, *kind.outputs, *kind.tied, *kind.loose}
+    ports |= {line for pair in kind.bitlines for line in pair}
+    ports |= {kind.word_line(word) for word in kind.words}
+    return ports
+
+
+def port_order(netlist_text, cell):
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return [word.lower() for word in words[2:]]
+    raise CheckError(f"no .subckt {cell} line")
+
+
+def check_ports(kind, ports):
+    if set(ports) != expected_ports(kind):
+        missing, extra = sorted(expected_ports(kind) - set(ports)), sorted(set(ports) - expected_ports(kind))
+        raise CheckError(f"{kind.cell} ports differ from the bench's: missing {missing}, unexpected {extra}")
+
+
+def saved_vectors(kind):
+    names = ["sae", *kind.inputs, *kind.outputs]
+    names += [line for pair in kind.bitlines for line in pair]
+    names += [kind.word_line(word) for word in kind.words]
+    vectors = [f"v({name})" for name in names]
+    for word in kind.words:
+        vectors += [f"v(xdut.{node})" for pair in kind.nodes(word) for node in pair]
+    return vectors
+
+
+def deck_text(kind, header, netlist, ports, deck):
+    check_ports(kind, ports)
+    lines = [f"* write and read check of {kind.cell}, deck {deck.name}", f".include {header}",
+             f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0", f"xdut {' '.join(ports)} {kind.cell}"]
+    for name, events in input_waves(kind, deck).items():
+        lines.append(f"v{name} {name} 0 {step_wave(events, EDGE)}")
+    for name in kind.tied:
+        lines.append(f"v{name} {name} 0 0")
+    for name in kind.outputs:
+        lines.append(f"c{name} {name} 0 {OUTPUT_LOAD}")
+    for word in kind.words:
+        lines.append(f"c{kind.word_line(word)} {kind.word_line(word)} 0 {kind.row_load}")
+    lines += latch_conditions(kind, deck.target, deck.start)
+    for word, symbol in deck.background.items():
+        lines += latch_conditions(kind, word, symbol)
+    lines += [".control", f"tran 5p {stop_time(deck):.4f}n",
+              f"write {deck.name}.raw {' '.join(saved_vectors(kind))}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def off_rail(level, expected, vdd):
+    return abs(level - expected * vdd) > MARGIN * vdd
+
+
+@dataclass
+class DeckResult:
+    write_errors: int = 0
+    read_errors: int = 0
+    notes: list = None
+    write_times: dict = None
+    splits: dict = None
+    sense_times: dict = None
+
+    def __post_init__(self):
+        self.notes = [] if self.notes is None else self.notes
+        self.write_times = {} if self.write_times is None else self.write_times
+        self.splits = {} if self.splits is None else self.splits
+        self.sense_times = {} if self.sense_times is None else self.sense_times
+
+
+def check_latches(kind, deck, waves, time, cycle, target_state, vdd, result):
+    when = cycle_start(cycle) * 1e-9 + SAMPLE * 1e-9
+    known = dict(deck.background)
+    known[deck.target] = target_state
+    for word, symbol in known.items():
+        for (true, bar), level in zip(kind.nodes(word), contents(kind, symbol)):
+            for node, expected in ((true, level), (bar, 1 - level)):
+                value = at(time, vector(waves, f"v(xdut.{node})"), when)
+                if off_rail(value, expected, vdd):
+                    result.write_errors += 1
+                    result.notes.append(f"deck {deck.name} cycle {cycle}: {node} at {value:.3f} V, "
+                                        f"expected {expected * vdd:.2f} V")
+
+
+def write_time(kind, deck, waves, time, cycle, before, after, vdd, result):
+    """Word-line rise at vdd/2 to the crossing of each latch that the write flips."""
+    start = cycle_start(cycle) * 1e-9
+    line = vector(waves, f"v({kind.word_line(deck.target)})")
+    rise = crossing(time, line, vdd / 2, start, falling=False)
+    if rise is None or rise > start + PHASE_OFF * 1e-9:
+        result.write_errors += 1
+        result.notes.append(f"deck {deck.name} cycle {cycle}: the word line did not rise")
+        return
+    for (true, bar), old, new in zip(kind.nodes(deck.target), contents(kind, before), contents(kind, after)):
+        if old == new:
+            continue
+        difference = vector(waves, f"v(xdut.{true})") - vector(waves, f"v(xdut.{bar})")
+        flipped = crossing(time, difference if old else -difference, 0.0, start)
+        if flipped is None or flipped > start + PHASE_OFF * 1e-9:
+            result.write_errors += 1
+            result.notes.append(f"deck {deck.name} cycle {cycle}: {true} did not flip in the word-line pulse")
+            continue
+        result.write_times[(deck.name, cycle, true)] = max(flipped - rise, 0.0)
+
+
+def check_read(kind, deck, waves, time, cycle, symbol, vdd, result):
+    """Outputs at the end of the read cycle and again at the end of the next one, and the
+    split of each bitline pair when SAE crosses vdd/2."""
+    start = cycle_start(cycle) * 1e-9
+    expected = expected_read(kind, symbol)
+    samples = [cycle_start(cycle) + SAMPLE]
+    if cycle < len(deck.operations) and deck.operations[cycle].startswith("W"):
+        samples.append(cycle_start(cycle + 1) + SAMPLE)
+    for name, level in expected.items():
+        wave = vector(waves, f"v({name})")
+        for when in samples:
+            value = at(time, wave, when * 1e-9)
+            if off_rail(value, level, vdd):
+                result.read_errors += 1
+                result.notes.append(f"deck {deck.name} cycle {cycle}: {name} at {value:.3f} V at "
+                                    f"{when:.1f} ns, expected {level * vdd:.2f} V for {symbol}")
+    enable = vector(waves, "v(sae)")
+    strobe = crossing(time, vector(waves, "v(rd)"), vdd / 2, start, falling=False)
+    # SAE still holds the last read until the phase resets it
+    reset = crossing(time, enable, vdd / 2, start + (PHASE_ON - EDGE) * 1e-9)
+    if reset is None or reset > start + PHASE_OFF * 1e-9:
+        reset = start + (PHASE_ON - EDGE) * 1e-9
+    phase = (time >= reset) & (time <= start + PHASE_OFF * 1e-9)
+    lowest = time[phase][np.argmin(enable[phase])] if phase.any() else reset
+    fired = crossing(time, enable, vdd / 2, lowest, falling=False)
+    if strobe is None or fired is None or fired > start + PHASE_OFF * 1e-9:
+        result.read_errors += 1
+        result.notes.append(f"deck {deck.name} cycle {cycle}: SAE did not rise in the read phase")
+        return
+    result.sense_times[(deck.name, cycle)] = fired - strobe
+    for true, bar in kind.bitlines:
+        split = at(time, vector(waves, f"v({true})"), fired) - at(time, vector(waves, f"v({bar})"), fired)
+        result.splits[(deck.name, cycle, true)] = abs(split)
+
+
+def evaluate(kind, waves, deck, vdd):
+    time = waves.get("time")
+    if time is None:
+        raise CheckError("the transient holds no time vector")
+    time = np.abs(np.asarray(time, dtype=float))
+    if time[-1] < stop_time(deck) * 1e-9 * 0.999:
+        raise CheckError(f"deck {deck.name} ends at {time[-1] * 1e9:.2f} ns, before its last cycle")
+    result = DeckResult()
+    contents_at = states(deck)
+    check_latches(kind, deck, waves, time, 0, contents_at[0], vdd, result)
+    for cycle, operation in enumerate(deck.operations, start=1):
+        check_latches(kind, deck, waves, time, cycle, contents_at[cycle], vdd, result)
+        if operation.startswith("W"):
+            write_time(kind, deck, waves, time, cycle, contents_at[cycle - 1], contents_at[cycle], vdd, result)
+        else:
+            check_read(kind, deck, waves, time, cycle, contents_at[cycle], vdd, result)
+    return result
+
+
+def slowest(values, what):
+    if not values:
+        raise CheckError(f"no {what} was measured")
+    return max(values.values())
+
+
+def least(values, what):
+    if not values:
+        raise CheckError(f"no {what} was measured")
+    return min(values.values())
+
+
+def summary(results):
+    combined = DeckResult()
+    for result in results:
+        combined.write_errors += result.write_errors
+        combined.read_errors += result.read_errors
+        combined.notes += result.notes
+        combined.write_times.update(result.write_times)
+        combined.splits.update(result.splits)
+        combined.sense_times.update(result.sense_times)
+    return dict(write_errors=combined.write_errors, read_errors=combined.read_errors, notes=combined.notes,
+                write_time=slowest(combined.write_times, "write time"),
+                split=least(combined.splits, "bitline split"),
+                sense_time=slowest(combined.sense_times, "sense-enable delay"),
+                write_times=combined.write_times, splits=combined.splits)
+
+
+def run_check(header, netlist, folder, vdd, cell, corner=None):
+    if cell not in KINDS:
+        raise CheckError(f"no column {cell!r}; the columns are {', '.join(KINDS)}")
+    kind = KINDS[cell]
+    netlist_text = extracted_netlist(header, netlist, kind.cell)
+    ports = port_order(netlist_text, kind.cell)
+    folder = Path(folder)
+    results = []
+    for deck in decks(kind):
+        spice.run(deck_text(kind, header, netlist, ports, deck), folder, deck.name)
+        results.append(evaluate(kind, spice.read_raw(folder / f"{deck.name}.raw"), deck, vdd))
+    return summary(results)
+
+
+def report(result):
+    for note in result["notes"]:
+        print(f"* {note}")
+    for (deck, cycle, node), value in sorted(result["write_times"].items()):
+        print(f"* deck {deck} cycle {cycle}: {node} written in {value * 1e9:.4f} ns")
+    print(f"write_errors = {result['write_errors']}")
+    print(f"read_errors = {result['read_errors']}")
+    print(f"write_time_ns = {result['write_time'] * 1e9:.4f}")
+    print(f"bitline_split_mv = {result['split'] * 1e3:.1f}")
+    print(f"sense_enable_ns = {result['sense_time'] * 1e9:.4f}")
+
+
+def arguments(parser):
+    parser.add_argument("cell", help="the column cell, tcam_nand_column or tcam_nor_column")
+    corner_option(parser)
+
+
+def main(argv=None):
+    return command("benches/column_write_read.py", "write and read check", run_check, report, argv, arguments)
