@@ -15,7 +15,10 @@ import numpy as np
 
 from ..model import encoding
 from . import spice
-from .bench import CheckError, command, corner_option, extracted_netlist, initial_condition, vector
+from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, ramp_switches,
+                    ramped_capacitance, switching_resistance, vector)
+from .sl_driver_check import held_off_copy
+from .strobe_check import NFET, flat_elements, stage_devices
 from .waves import crossing, step_wave
 
 # cycle events, ns from the start of a cycle; the word line is high for the 3 ns phase
@@ -48,6 +51,8 @@ class Kind:
     loose: tuple
     # the rest of the bank row on each word line, as a capacitance per word line
     row_load: str
+    # the write of the hand check: deck, cycle, falling storage node, its latch partner and bitline
+    hand: tuple
 
     def instance(self, word):
         row, column = word
@@ -76,6 +81,7 @@ NAND = Kind(
     tied=("sl", "slb") + tuple(f"pchb_r{row}" for row in range(6)),
     loose=tuple(f"{end}_r{row}" for row in range(6) for end in ("ml0l", "ml0r", "ml1l", "ml1r")),
     row_load="40f",
+    hand=("r0c0", 1, "xrow0_v0", "xrow0_vb0", "blv"),
 )
 
 NOR = Kind(
@@ -89,6 +95,7 @@ NOR = Kind(
     tied=("sl", "slb"),
     loose=tuple(f"ml_r{row}" for row in range(4)),
     row_load="10f",
+    hand=("r0c0", 1, "xrow0_y", "xrow0_yb", "bly"),
 )
 
 KINDS = {kind.cell: kind for kind in (NAND, NOR)}
@@ -194,8 +201,8 @@ def input_waves(kind, deck):
     """Events (ns, level) of every input of the deck."""
     events = {name: [] for name in kind.inputs}
     for name, level in address_levels(kind, deck.target).items():
-        events[name].append((0.0, level))
-    events["sel"].append((0.0, 1))
+        events[name].append((PRECHARGE_OFF, level))
+    events["sel"].append((PRECHARGE_OFF, 1))
     for index, operation in enumerate(deck.operations, start=1):
         start = cycle_start(index)
         events["blpb"] += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
@@ -263,7 +270,7 @@ def deck_text(kind, header, netlist, ports, deck):
     lines += latch_conditions(kind, deck.target, deck.start)
     for word, symbol in deck.background.items():
         lines += latch_conditions(kind, word, symbol)
-    lines += [".control", f"tran 5p {stop_time(deck):.4f}n",
+    lines += [".control", f"tran 20p {stop_time(deck):.4f}n",
               f"write {deck.name}.raw {' '.join(saved_vectors(kind))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -409,6 +416,80 @@ def summary(results):
                 write_times=combined.write_times, splits=combined.splits)
 
 
+def write_stack(elements, line):
+    """(W, L) of the WE device on `line` and of the data device under it."""
+    found = [(nets, rest) for _, nets, model, rest in elements
+             if model == NFET and len(nets) == 4 and nets[1] == "we" and line in (nets[0], nets[2])]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} write-enable devices on {line}, not one")
+    nets, _ = found[0]
+    middle = nets[2] if nets[0] == line else nets[0]
+    enable = stage_devices(elements, "n", "we", (line, middle))
+    data = [nets for _, nets, model, _ in elements if model == NFET and len(nets) == 4
+            and {nets[0], nets[2]} == {middle, "vss"}]
+    if len(data) != 1:
+        raise CheckError(f"{len(data)} data devices under the write stack of {line}, not one")
+    return enable, stage_devices(elements, "n", data[0][1], (middle, "vss"))
+
+
+def single(devices, what):
+    if len(devices) != 1:
+        raise CheckError(f"{len(devices)} {what} devices, not one")
+    return devices[0]
+
+
+def hand_devices(kind, elements):
+    _, _, node, _, line = kind.hand
+    word_line = kind.word_line(kind.targets[0])
+    enable, data = write_stack(elements, line)
+    return dict(access=single(stage_devices(elements, "n", word_line, (node, line)), "access"),
+                enable=single(enable, "write-enable"), data=single(data, "write-data"))
+
+
+def capacitance_deck(kind, header, netlist, ports, elements):
+    """The bitline with the column idle and its precharge off, and the storage node with
+    its own latch and access devices held off."""
+    _, _, node, partner, line = kind.hand
+    idle = {name: "0" for name in kind.inputs}
+    idle["blpb"] = "{vdd}"
+    lines = [f"* bitline and storage-node capacitance of {kind.cell}", f".include {header}",
+             f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += [f"v{name} {name} 0 {level}" for name, level in idle.items()]
+    lines += [f"v{name} {name} 0 0" for name in kind.tied]
+    lines.append(f"xdut {' '.join(ports)} {kind.cell}")
+    held = f"{kind.cell}_held"
+    lines += held_off_copy(ports, elements, node, {partner, kind.word_line(kind.targets[0])}, held)
+    renamed = [f"{port}_copy" if port not in ("vdd", "vss", *idle, *kind.tied) else port for port in ports]
+    lines.append(f"xcopy {' '.join(renamed)} {held}")
+    lines += [initial_condition(f"xcopy.{partner}", "0")]
+    switches, control = ramp_switches([line, f"xcopy.{node}"], "2p")
+    lines += switches + [".control"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n", [line, f"xcopy.{node}"]
+
+
+def hand_estimate(resistances, capacitances):
+    """Elmore delay of the write path, seconds: the storage node through the access device,
+    the bitline and the write stack to ground, with the word line and WE taken as one step."""
+    for value in list(resistances.values()) + list(capacitances.values()):
+        if not np.isfinite(value) or value <= 0:
+            raise CheckError(f"a hand-estimate input of {value} is not positive")
+    stack = resistances["enable"] + resistances["data"]
+    return 0.69 * (resistances["access"] * capacitances["node"]
+                   + stack * (capacitances["node"] + capacitances["bitline"]))
+
+
+def hand_check(kind, header, netlist, netlist_text, ports, folder, vdd):
+    _, elements = flat_elements(netlist_text, kind.cell)
+    devices = hand_devices(kind, elements)
+    deck, nodes = capacitance_deck(kind, header, netlist, ports, elements)
+    spice.run(deck, folder, "ramp")
+    weighed = [ramped_capacitance(Path(folder) / f"ramp{index}.raw", node) for index, node in enumerate(nodes)]
+    capacitances = dict(bitline=weighed[0], node=weighed[1])
+    resistances = {name: switching_resistance(header, *devices[name], folder, vdd) for name in devices}
+    return dict(estimate=hand_estimate(resistances, capacitances), capacitances=capacitances,
+                resistances=resistances, devices=devices)
+
+
 def run_check(header, netlist, folder, vdd, cell, corner=None):
     if cell not in KINDS:
         raise CheckError(f"no column {cell!r}; the columns are {', '.join(KINDS)}")
@@ -420,7 +501,18 @@ def run_check(header, netlist, folder, vdd, cell, corner=None):
     for deck in decks(kind):
         spice.run(deck_text(kind, header, netlist, ports, deck), folder, deck.name)
         results.append(evaluate(kind, spice.read_raw(folder / f"{deck.name}.raw"), deck, vdd))
-    return summary(results)
+    result = summary(results)
+    result["hand"] = None
+    if corner == "tt":
+        hand = hand_check(kind, header, netlist, netlist_text, ports, folder, vdd)
+        deck, cycle, node, _, _ = kind.hand
+        measured = result["write_times"].get((deck, cycle, node))
+        if measured is None:
+            raise CheckError(f"no write time of {node} in deck {deck} cycle {cycle} to compare with the hand estimate")
+        hand["measured"] = measured
+        hand["ratio"] = measured / hand["estimate"]
+        result["hand"] = hand
+    return result
 
 
 def report(result):
@@ -433,6 +525,16 @@ def report(result):
     print(f"write_time_ns = {result['write_time'] * 1e9:.4f}")
     print(f"bitline_split_mv = {result['split'] * 1e3:.1f}")
     print(f"sense_enable_ns = {result['sense_time'] * 1e9:.4f}")
+    hand = result["hand"]
+    if hand is None:
+        return
+    for name, value in hand["capacitances"].items():
+        print(f"* {name} capacitance {value * 1e15:.2f} fF")
+    for name, value in hand["resistances"].items():
+        width, length = hand["devices"][name]
+        print(f"* {name} device {width}/{length} um switches like {value / 1e3:.2f} kOhm")
+    print(f"write_hand_ns = {hand['estimate'] * 1e9:.4f}")
+    print(f"write_hand_ratio = {hand['ratio']:.4f}")
 
 
 def arguments(parser):
