@@ -54,6 +54,8 @@ CELLS = {
     "tcam_nand_replica_row8": lambda: row.build(8, replica=True),
     "tcam_bitline_nand": bitline.build_nand,
     "tcam_bitline_nor": bitline.build_nor,
+    "tcam_bitline_nand_x2": bitline.build_nand_array,
+    "tcam_bitline_nor_x2": bitline.build_nor_array,
     "tcam_wl_driver": wl_driver.build,
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})

@@ -11,6 +11,8 @@ from .logic_router import TRACK_END, TRACK_WIDTH, is_supply
 
 NAND = "tcam_bitline_nand"
 NOR = "tcam_bitline_nor"
+SHARED = ("BLPB", "WE", "SAE")
+BITS = 2
 
 FRAME = logic.FRAME
 HEIGHT = FRAME.height
@@ -101,6 +103,22 @@ KINDS = {
               ("RDATA", "RMASK", "ERROR"), (("BLPB", "drive"), ("WE", "drive"), ("SAE", "x")), offset=360),
 }
 PORTS = {name: kind.ports for name, kind in KINDS.items()}
+
+
+def array_name(name):
+    return f"{name}_x{BITS}"
+
+
+def array_ports(name):
+    """Shared strips first, then each bit's own ports with the bit as suffix, supplies last."""
+    kind = KINDS[name]
+    ports = [*SHARED]
+    for group in (kind.inputs, kind.outputs, kind.bitlines):
+        ports += [f"{port}_B{bit}" for bit in range(BITS) for port in group if port not in SHARED]
+    return ports + ["VDD", "VSS"]
+
+
+ARRAY_PORTS = {array_name(name): array_ports(name) for name in KINDS}
 
 
 def neighbour(name):
@@ -530,3 +548,39 @@ def build_nand():
 
 def build_nor():
     return build(NOR)
+
+
+def build_array(name=NAND):
+    """Bit 0 on the left and bit 1 abutted on its right, unmirrored, so that the metal 3
+    strips and the supply rails run on across both."""
+    unit = build(name)
+    width = unit.boundary.width
+    total = BITS * width
+    cell = Cell(array_name(name))
+    for bit in range(BITS):
+        cell.place(unit, f"xb{bit}", bit * width, 0)
+
+    # labels go on top-cell copies of the metal they name
+    def port(net, layer, box, use="signal"):
+        cell.add(layer, box)
+        cell.port(net, layer, box, use=use)
+
+    for item in unit.ports:
+        box = item.box
+        if item.name in SHARED or is_supply(item.name):
+            port(item.name, item.layer, Box(0, box.y0, total, box.y1), use=item.use)
+            continue
+        for bit in range(BITS):
+            port(f"{item.name}_B{bit}", item.layer, box.moved(bit * width, 0))
+    order = ARRAY_PORTS[cell.name]
+    cell.ports.sort(key=lambda item: order.index(item.name))
+    cell.boundary = Box(0, 0, total, unit.boundary.height)
+    return cell
+
+
+def build_nand_array():
+    return build_array(NAND)
+
+
+def build_nor_array():
+    return build_array(NOR)

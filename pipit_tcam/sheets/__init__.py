@@ -39,6 +39,8 @@ MODULES = {
     "tcam_sl_column": "sl_column",
     "tcam_bitline_nand": ("bitline", {"name": "tcam_bitline_nand"}),
     "tcam_bitline_nor": ("bitline", {"name": "tcam_bitline_nor"}),
+    "tcam_bitline_nand_x2": ("bitline_array", {"name": "tcam_bitline_nand"}),
+    "tcam_bitline_nor_x2": ("bitline_array", {"name": "tcam_bitline_nor"}),
     "tcam_wl_driver": "wl_driver",
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
