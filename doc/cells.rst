@@ -1413,3 +1413,31 @@ cell                tiling pitch          area (bounding box)  figure
 tcam_bitline_nand   7.94 um by 20.60 um   173.3 um2            tcam_bitline_nand.area_um2
 tcam_bitline_nor    7.24 um by 20.96 um   160.9 um2            tcam_bitline_nor.area_um2
 ==================  ====================  ===================  ==========================
+
+The met3 strips run the full width of both cells at fixed heights. The replica bitline
+cell places its own strips at these heights by reading the ports of the bitline cell, and
+a test holds them in place.
+
+=====  =========================  =========================
+strip  tcam_bitline_nand (um)     tcam_bitline_nor (um)
+=====  =========================  =========================
+WE     1.805 to 2.135             2.165 to 2.495
+BLPB   3.345 to 3.675             3.705 to 4.035
+SAE    12.875 to 13.205           12.850 to 13.180
+=====  =========================  =========================
+
+Two-bit arrays
+~~~~~~~~~~~~~~
+
+tcam_bitline_nand_x2 and tcam_bitline_nor_x2 abut two bitline cells as a bank places them,
+bit 0 on the left and bit 1 on its right, neither mirrored. BLPB, WE, SAE and the supply
+rails run on across both cells and are shared. Every other port belongs to one bit and
+carries the bit as a suffix (WDATA_B0, RDATA_B1, BLV_B0). The schematic places two
+instances of the cell's symbol.
+
+=====================  ====================  ===================  =============================
+cell                   tiling pitch          area (bounding box)  figure
+=====================  ====================  ===================  =============================
+tcam_bitline_nand_x2   15.88 um by 20.60 um  341.3 um2            tcam_bitline_nand_x2.area_um2
+tcam_bitline_nor_x2    14.48 um by 20.96 um  316.4 um2            tcam_bitline_nor_x2.area_um2
+=====================  ====================  ===================  =============================
