@@ -4,7 +4,7 @@ import sys
 from functools import partial
 
 from .cells import (arrays, bitline, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense,
-                    partial_match, precharge, repeater, row, sl_driver, starter, wl_driver)
+                    partial_match, precharge, repeater, row, row_decoder, sl_driver, starter, wl_driver)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -54,8 +54,10 @@ CELLS = {
     "tcam_nand_replica_row8": lambda: row.build(8, replica=True),
     "tcam_bitline_nand": bitline.build_nand,
     "tcam_bitline_nor": bitline.build_nor,
-    "tcam_wl_driver": wl_driver.build,
+    "tcam_row_decoder": row_decoder.build,
+    "tcam_wl_driver_x4": row_decoder.build_column,
 }
+CELLS.update({name: partial(wl_driver.build, name) for name in wl_driver.NAMES})
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})
 CELLS.update({name: partial(composed.build, name) for name in composed.NAMES})

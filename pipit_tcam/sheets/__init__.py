@@ -39,8 +39,11 @@ MODULES = {
     "tcam_sl_column": "sl_column",
     "tcam_bitline_nand": ("bitline", {"name": "tcam_bitline_nand"}),
     "tcam_bitline_nor": ("bitline", {"name": "tcam_bitline_nor"}),
-    "tcam_wl_driver": "wl_driver",
+    "tcam_row_decoder": "row_decoder",
+    "tcam_wl_driver_x4": "wl_driver_x4",
 }
+MODULES.update({name: ("wl_driver", {"name": name}) for name in
+                ["tcam_wl_driver"] + [f"tcam_wl_driver_r{row}" for row in range(4)] + ["tcam_wl_driver_nor"]})
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
 
