@@ -9,7 +9,8 @@ CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2 tcam_
          tcam_sl_driver tcam_sl_driver_2x2 tcam_sl_column tcam_bitline_nand tcam_bitline_nor \
          tcam_bitline_nand_x2 tcam_bitline_nor_x2 \
          tcam_wl_driver tcam_wl_driver_r0 tcam_wl_driver_r1 tcam_wl_driver_r2 tcam_wl_driver_r3 \
-         tcam_wl_driver_nor tcam_row_decoder tcam_wl_driver_x4 tcam_nand_column
+         tcam_wl_driver_nor tcam_row_decoder tcam_wl_driver_x4 \
+         tcam_wl_driver_nor_r0 tcam_nand_column tcam_nor_column
 LOGIC := tcam_logic_inv tcam_logic_nand2 tcam_logic_nor2 tcam_logic_latch tcam_logic_dff tcam_logic_delay \
          tcam_logic_pulse
 LOGIC += $(addsuffix _2x2,$(LOGIC)) tcam_strobe tcam_bank_enable

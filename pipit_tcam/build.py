@@ -59,6 +59,7 @@ CELLS = {
     "tcam_row_decoder": row_decoder.build,
     "tcam_wl_driver_x4": row_decoder.build_column,
     "tcam_nand_column": column.build_nand,
+    "tcam_nor_column": column.build_nor,
 }
 CELLS.update({name: partial(wl_driver.build, name) for name in wl_driver.NAMES})
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})

@@ -3,126 +3,210 @@ from dataclasses import dataclass
 from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
-from . import bitline, nand_pair, nand_replica, nor_cell, wl_driver
+from . import bitline, nand_pair, nand_replica, nor_cell, row_decoder, wl_driver
 
 NAND = "tcam_nand_column"
 NOR = "tcam_nor_column"
+NAMES = (NAND, NOR)
 
 # the pairs' chain diffusion reaches past their left edge, so the driver column keeps
 # this far off
 GAP = 500
-
-PAIR_ROWS = 4
-PAIR_PORTS = ("PCHB", "ML0L", "ML0R", "ML1L", "ML1R")
-
-
-def edge_shapes(cell, layer, x, reach):
-    """Shapes of `layer` in `cell` that end within `reach` of the vertical line x."""
-    return [box for name, box in cell.flatten() if name == layer and box.x0 - reach <= x <= box.x1 + reach]
+RAIL = 240
+DECODER_INPUTS = ("A0", "A1", "A2", "SEL")
 
 
-def bridge_wells(cell, left, left_x, right, right_x, base_left=0, base_right=0):
-    """N-well across the gap wherever both neighbours' wells reach their facing edges, so
-    that no well-to-well spacing arises in the gap."""
-    for a in edge_shapes(left, "nwell", left.boundary.x1, 0):
-        for b in edge_shapes(right, "nwell", 0, 0):
-            y0 = max(a.y0 + base_left, b.y0 + base_right)
-            y1 = min(a.y1 + base_left, b.y1 + base_right)
-            if y1 > y0:
-                cell.add("nwell", Box(left_x, y0, right_x, y1))
+@dataclass(frozen=True)
+class Plan:
+    name: str
+    # (instance, builder, flipped, word lines tied low) from the bottom row up
+    rows: tuple
+    row_ports: tuple
+    word_lines: tuple
+    top: object
+    outputs: tuple
+
+
+def nand_rows():
+    rows = [(f"xrow{row}", nand_pair.build, False, False) for row in range(4)]
+    return tuple(rows + [("xreplica", nand_replica.build, False, True), ("xdummy", nand_pair.build, False, True)])
+
+
+def nor_rows():
+    rows = [("xrow0", nor_cell.build, False, False), ("xrow1", nor_cell.build, True, False),
+            ("xreplica", nor_cell.build_replica, False, True), ("xdummy", nor_cell.build, True, True)]
+    return tuple(rows)
+
+
+PLANS = {
+    NAND: Plan(NAND, nand_rows(), ("PCHB", "ML0L", "ML0R", "ML1L", "ML1R"), ("WL0", "WL1"), bitline.build_nand,
+               ("RDATA", "RMASK")),
+    NOR: Plan(NOR, nor_rows(), ("ML",), ("WL",), bitline.build_nor, ("RDATA", "RMASK", "ERROR")),
+}
+
+
+def driver_block(name):
+    """The decoder with the word-line drivers over it, and the drivers' word lines by row."""
+    if name == NAND:
+        cell = row_decoder.build_column()
+        lines = {(row, line): f"{line}_R{row}" for row in range(4) for line in ("WL0", "WL1")}
+        return cell, lines
+    decoder = row_decoder.build()
+    driver = wl_driver.build(f"{wl_driver.NAME}_nor_r0")
+    cell = Cell(f"{NOR}_drivers")
+    cell.place(decoder, "xdecoder", 0, 0)
+    cell.place(driver, "xdriver0", 0, decoder.boundary.height)
+
+    def port(net, layer, box):
+        cell.add(layer, box)
+        cell.port(net, layer, box)
+
+    for item in decoder.ports:
+        if item.name in DECODER_INPUTS + ("VDD", "VSS"):
+            port(item.name, item.layer, item.box)
+    for item in driver.ports:
+        if item.name in ("WL0", "WL1"):
+            port(f"WL_R{item.name[-1]}", item.layer, item.box.moved(0, decoder.boundary.height))
+        if item.name == "PHASE":
+            port("PHASE", "m2", item.box.moved(0, decoder.boundary.height))
+    cell.boundary = Box(0, 0, max(decoder.boundary.x1, driver.boundary.x1),
+                        decoder.boundary.height + driver.boundary.height)
+    return cell, {(0, "WL"): "WL_R0", (1, "WL"): "WL_R1"}
 
 
 @dataclass
 class Placed:
     cell: Cell
-    name: str
     x: int
     y: int
+    flipped: bool = False
+
+    def ports(self, name):
+        found = []
+        for port in self.cell.ports:
+            if port.name == name:
+                box = port.box.flipped_y(0) if self.flipped else port.box
+                found.append(box.moved(self.x, self.y))
+        if not found:
+            raise KeyError(f"{self.cell.name} has no port {name}")
+        return found
 
     def port(self, name):
-        boxes = [port.box.moved(self.x, self.y) for port in self.cell.ports if port.name == name]
-        if not boxes:
-            raise KeyError(f"{self.cell.name} has no port {name}")
-        return boxes
-
-    @property
-    def right(self):
-        return self.x + self.cell.boundary.x1
+        return self.ports(name)[0]
 
 
-def build_nand():
-    driver = wl_driver.build()
-    pair = nand_pair.build()
-    replica = nand_replica.build()
-    top = bitline.build_nand()
-    cell = Cell(NAND)
+def build(name=NAND):
+    plan = PLANS[name]
+    drivers, driven = driver_block(name)
+    decoder_height = row_decoder.build().boundary.height
+    cell = Cell(name)
     pen = Pen(cell)
 
-    pitch = pair.boundary.height
-    column_x = driver.boundary.x1 + GAP
-    drivers = []
-    for row in range(PAIR_ROWS):
-        drivers.append(Placed(driver, f"xdriver{row}", 0, row * pitch))
-        cell.place(driver, f"xdriver{row}", 0, row * pitch)
-    rows = []
-    for row in range(PAIR_ROWS + 2):
-        unit = replica if row == PAIR_ROWS else pair
-        name = "xreplica" if row == PAIR_ROWS else "xdummy" if row == PAIR_ROWS + 1 else f"xrow{row}"
-        rows.append(Placed(unit, name, column_x, row * pitch))
-        cell.place(unit, name, column_x, row * pitch)
-    head = Placed(top, "xbitline", column_x, (PAIR_ROWS + 2) * pitch)
-    cell.place(top, "xbitline", head.x, head.y)
-    width = column_x + pair.boundary.x1
+    # driver block with its decoder below row 0
+    block = Placed(drivers, 0, -decoder_height)
+    cell.place(drivers, "xdrivers", block.x, block.y)
+    column_x = drivers.boundary.x1 + GAP
 
-    def port(name, layer, box, use="signal"):
+    rows, y = [], 0
+    for instance, builder, flipped, _ in plan.rows:
+        unit = builder()
+        height = unit.boundary.height
+        placed = Placed(unit, column_x, y + height if flipped else y, flipped)
+        cell.place(unit, instance, placed.x, placed.y, flip_y=flipped)
+        rows.append(placed)
+        y += height
+    head = Placed(plan.top(), column_x, y)
+    cell.place(head.cell, "xbitline", head.x, head.y)
+    width = column_x + head.cell.boundary.x1
+
+    def port(net, layer, box, use="signal"):
         cell.add(layer, box)
-        cell.port(name, layer, box, use=use)
+        cell.port(net, layer, box, use=use)
 
-    # word lines across the gap, and the replica and dummy rows' tied to VSS
-    for row, placed in enumerate(rows):
-        for line in ("WL0", "WL1"):
-            box = placed.port(line)[0]
-            if row < PAIR_ROWS:
-                port(f"{line}_R{row}", "m3", Box(driver.boundary.x1 - 400, box.y0, box.x1, box.y1))
+    # rails over the full width, through the gap and over the empty driver places
+    supplies = {}
+    for placed in rows:
+        for net in ("VDD", "VSS"):
+            for box in placed.ports(net):
+                supplies.setdefault((net, box.y0, box.y1), box)
+    for (net, y0, y1) in sorted(supplies):
+        port(net, "m1", Box(0, y0, width, y1), use="power" if net == "VDD" else "ground")
+    ground = sorted((y0 + y1) // 2 for net, y0, y1 in supplies if net == "VSS")
+
+    # n-well across the gap wherever both sides' wells reach their facing edges, so that
+    # no well-to-well spacing arises in it
+    left = [box.moved(block.x, block.y) for layer, box in drivers.flatten()
+            if layer == "nwell" and box.x1 >= drivers.boundary.x1]
+    for placed in rows:
+        for layer, box in placed.cell.flatten():
+            if layer != "nwell" or box.x0 > 0:
                 continue
-            x = column_x - GAP - 600
-            cell.add("m3", Box(x - 300, box.y0, box.x1, box.y1))
-            rail = placed.y + (0 if line == "WL0" else pitch)
+            box = (box.flipped_y(0) if placed.flipped else box).moved(placed.x, placed.y)
+            for other in left:
+                y0, y1 = max(box.y0, other.y0), min(box.y1, other.y1)
+                if y1 > y0:
+                    cell.add("nwell", Box(other.x1, y0, box.x0, y1))
+
+    # word lines across the gap; the replica and dummy rows' are tied to VSS
+    for index, (placed, (_, _, _, tied)) in enumerate(zip(rows, plan.rows)):
+        for line in plan.word_lines:
+            box = placed.port(line)
+            if not tied:
+                driver = block.port(driven[(index, line)])
+                port(driven[(index, line)], "m3", Box(driver.x0, box.y0, box.x1, box.y1))
+                continue
+            x = drivers.boundary.x1 - 600
             middle = (box.y0 + box.y1) // 2
+            rail = min(ground, key=lambda level: abs(level - middle))
+            cell.add("m3", Box(x - 300, box.y0, box.x1, box.y1))
             pen.via2(x, middle)
             pen.rect("m2", x - r.VIA1 // 2, min(rail, middle), x + r.VIA1 // 2, max(rail, middle))
             pen.via1(x, rail)
 
-    # rails run the full width, through the gap and over the empty driver places
-    rail = 240
-    for row in range(PAIR_ROWS + 2):
-        middle = row * pitch + pitch // 2
-        port("VDD", "m1", Box(0, middle - rail, width, middle + rail), use="power")
-    for row in range(PAIR_ROWS + 3):
-        port("VSS", "m1", Box(0, row * pitch - rail, width, row * pitch + rail), use="ground")
-    for row in range(PAIR_ROWS):
-        bridge_wells(cell, driver, driver.boundary.x1, pair, column_x, row * pitch, row * pitch)
-
-    for row, placed in enumerate(rows):
-        label = f"_R{row}"
-        for name in PAIR_PORTS:
-            box = placed.port(name)[0]
-            port(f"{name}{label}", "m3" if name == "PCHB" else "m1", box)
-    for name in ("SL", "SLB"):
-        box = rows[0].port(name)[0]
-        port(name, "m2", Box(box.x0, 0, box.x1, head.y))
-    for name in ("BLV", "BLVB", "BLM", "BLMB", "WDATA", "WMASK", "RDATA", "RMASK"):
-        box = head.port(name)[0]
-        port(name, "m2", box)
-    for name in ("BLPB", "WE", "SAE"):
-        port(name, "m3", head.port(name)[0])
-    for name in ("PHASE", "COL0", "COL1"):
-        box = drivers[0].port(name)[0]
-        port(name, "m2", Box(box.x0, 0, box.x1, PAIR_ROWS * pitch))
-    for row, placed in enumerate(drivers):
-        port(f"ROW{row}", "m2", placed.port("ROW")[0])
-    for name, use in (("VDD", "power"), ("VSS", "ground")):
-        for box in head.port(name):
-            port(name, "m1", box, use=use)
-    cell.boundary = Box(0, 0, width, head.y + top.boundary.y1)
+    for index, placed in enumerate(rows):
+        for net in plan.row_ports:
+            port(f"{net}_R{index}", layer_of(placed.cell, net), placed.port(net))
+    for net in ("SL", "SLB"):
+        box = rows[0].port(net)
+        port(net, "m2", Box(box.x0, 0, box.x1, head.y))
+    for net in bitline.KINDS[head.cell.name].bitlines + ("WDATA", "WMASK") + plan.outputs:
+        port(net, "m2", head.port(net))
+    for net in ("BLPB", "WE", "SAE"):
+        port(net, "m3", head.port(net))
+    for net in DECODER_INPUTS:
+        port(net, "m3", block.port(net))
+    port("PHASE", "m2", block.port("PHASE"))
+    for net, use in (("VDD", "power"), ("VSS", "ground")):
+        for box in head.ports(net) + block.ports(net):
+            port(net, "m1", box, use=use)
+    order = [net for net in ports(name) if net != "RD"]
+    cell.ports.sort(key=lambda item: order.index(item.name))
+    cell.boundary = Box(0, block.y, width, head.y + head.cell.boundary.y1)
     return cell
+
+
+def ports(name):
+    """Port order of a column, as its symbol lists them."""
+    plan = PLANS[name]
+    kind = bitline.KINDS[bitline.NAND if name == NAND else bitline.NOR]
+    found = [*DECODER_INPUTS, "PHASE", "RD", "WE", "BLPB", "WDATA", "WMASK", "SAE", *plan.outputs]
+    words = sum(1 for *_, tied in plan.rows if not tied)
+    if name == NAND:
+        found += [f"{line}_R{row}" for row in range(words) for line in plan.word_lines]
+    else:
+        found += [f"WL_R{row}" for row in range(words)]
+    found += ["SL", "SLB", *kind.bitlines]
+    found += [f"{net}_R{row}" for row in range(len(plan.rows)) for net in plan.row_ports]
+    return found + ["VDD", "VSS"]
+
+
+def layer_of(cell, net):
+    return next(port.layer for port in cell.ports if port.name == net)
+
+
+def build_nand():
+    return build(NAND)
+
+
+def build_nor():
+    return build(NOR)

@@ -75,10 +75,11 @@ def variants():
         name = f"{NAME}_r{row}"
         found[name] = Variant(name, 10, 14, words, row)
     found[f"{NAME}_nor"] = Variant(f"{NAME}_nor", 6, 8, nor_words())
+    found[f"{NAME}_nor_r0"] = Variant(f"{NAME}_nor_r0", 6, 8, nor_words(), 0)
     return found
 
 
-NAMES = [NAME] + [f"{NAME}_r{row}" for row in range(ROWS)] + [f"{NAME}_nor"]
+NAMES = [NAME] + [f"{NAME}_r{row}" for row in range(ROWS)] + [f"{NAME}_nor", f"{NAME}_nor_r0"]
 
 
 def variant(name=NAME):

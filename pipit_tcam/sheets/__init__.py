@@ -5,6 +5,7 @@ import importlib
 from types import SimpleNamespace
 
 from ..cells.logic_names import ARRAYED, DRIVERS, array_name
+from ..cells.wl_driver import NAMES as WL_DRIVERS
 
 # cell name: module that draws it, or (module, keyword arguments of its draw and symbol);
 # a module has draw() returning a Sheet and, where the symbol is drawn too, symbol(folder)
@@ -43,10 +44,10 @@ MODULES = {
     "tcam_bitline_nor_x2": ("bitline_array", {"name": "tcam_bitline_nor"}),
     "tcam_row_decoder": "row_decoder",
     "tcam_wl_driver_x4": "wl_driver_x4",
-    "tcam_nand_column": "column",
+    "tcam_nand_column": ("column", {"name": "tcam_nand_column"}),
+    "tcam_nor_column": ("column", {"name": "tcam_nor_column"}),
 }
-MODULES.update({name: ("wl_driver", {"name": name}) for name in
-                ["tcam_wl_driver"] + [f"tcam_wl_driver_r{row}" for row in range(4)] + ["tcam_wl_driver_nor"]})
+MODULES.update({name: ("wl_driver", {"name": name}) for name in WL_DRIVERS})
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
 

@@ -1,57 +1,69 @@
 from pathlib import Path
 
-from ..cells.column import NAND
+from ..cells import column
+from ..cells.column import NAND, PLANS
 from ..schematic import Sheet, symbol_pins, write_symbol
 from .instances import label_pins, port_columns
 
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 ROW_PITCH = 400
-ROWS = 4
-BITLINES = ("BLV", "BLVB", "BLM", "BLMB")
-CHAINS = ("PCHB", "ML0L", "ML0R", "ML1L", "ML1R")
+INPUTS = ("A0", "A1", "A2", "SEL", "PHASE", "RD", "WE", "BLPB", "WDATA", "WMASK", "SAE")
 
 
-def ports(name=NAND):
-    found = [("PHASE", "in"), ("COL0", "in"), ("COL1", "in")]
-    found += [(f"ROW{row}", "in") for row in range(ROWS)]
-    found += [(port, "in") for port in ("BLPB", "WE", "WDATA", "WMASK", "SAE")]
-    found += [("RDATA", "out"), ("RMASK", "out")]
-    found += [(f"{line}_R{row}", "out") for row in range(ROWS) for line in ("WL0", "WL1")]
-    found += [(line, "inout") for line in ("SL", "SLB", *BITLINES)]
-    found += [(f"{port}_R{row}", "in" if port == "PCHB" else "inout") for row in range(ROWS + 2) for port in CHAINS]
-    return found + [("VDD", "inout"), ("VSS", "inout")]
+def direction(port):
+    if port in INPUTS or port.startswith("PCHB"):
+        return "in"
+    if port in ("RDATA", "RMASK", "ERROR") or port.startswith("WL"):
+        return "out"
+    return "inout"
+
+
+def listed(name):
+    return [(port, direction(port)) for port in column.ports(name) if port != "RD"]
 
 
 def symbol(folder, name=NAND):
-    listed = ports(name)
-    inputs = [item for item in listed if item[1] == "in"]
-    outputs = [item for item in listed if item[1] != "in" and item[0] not in ("VDD", "VSS")]
+    items = listed(name)
+    inputs = [item for item in items if item[1] == "in"]
+    outputs = [item for item in items if item[1] != "in" and item[0] not in ("VDD", "VSS")]
     return write_symbol(folder, name, left=inputs, right=outputs, bottom=[("VDD", "inout"), ("VSS", "inout")],
-                        order=[port for port, _ in listed], columns=4)
+                        order=[port for port, _ in items], columns=4)
 
 
 def draw(name=NAND):
+    plan = PLANS[name]
     sheet = Sheet(name, "pipit_tcam/sheets/column.py")
-    cells = ("tcam_wl_driver", "tcam_nand_pair", "tcam_nand_replica", "tcam_bitline_nand")
+    top = "tcam_bitline_nand" if name == NAND else "tcam_bitline_nor"
+    cells = {top, "tcam_row_decoder", "tcam_wl_driver_x4", "tcam_wl_driver_nor_r0", "tcam_nand_pair",
+             "tcam_nand_replica", "tcam_nor_cell", "tcam_nor_replica"}
     pins = {cell: symbol_pins(SYMBOLS / f"{cell}.sym") for cell in cells}
     placed = []
 
     def place(cell, instance, x, y, nets):
         placed.append((instance, sheet.instance(f"{cell}.sym", instance, x, y, pins[cell], nets), nets))
 
-    place("tcam_bitline_nand", "xbitline", 0, 0, {pin: pin for pin in pins["tcam_bitline_nand"]})
-    for row in range(ROWS + 2):
-        cell = "tcam_nand_replica" if row == ROWS else "tcam_nand_pair"
-        instance = "xreplica" if row == ROWS else "xdummy" if row == ROWS + 1 else f"xrow{row}"
-        nets = {pin: pin for pin in ("SL", "SLB", *BITLINES, "VDD", "VSS")}
-        nets.update({port: f"{port}_R{row}" for port in CHAINS})
-        for line in ("WL0", "WL1"):
-            nets[line] = f"{line}_R{row}" if row < ROWS else "VSS"
-        place(cell, instance, 0, (ROWS + 2 - row) * ROW_PITCH, nets)
-    for row in range(ROWS):
-        nets = {"ROW": f"ROW{row}", "COL0": "COL0", "COL1": "COL1", "PHASE": "PHASE",
-                "WL0": f"WL0_R{row}", "WL1": f"WL1_R{row}", "VDD": "VDD", "VSS": "VSS"}
-        place("tcam_wl_driver", f"xdriver{row}", -800, (ROWS + 2 - row) * ROW_PITCH, nets)
+    place(top, "xbitline", 0, 0, {pin: pin for pin in pins[top]})
+    rows = len(plan.rows)
+    for index, (instance, builder, _, tied) in enumerate(plan.rows):
+        if name == NAND:
+            cell = "tcam_nand_replica" if instance == "xreplica" else "tcam_nand_pair"
+        else:
+            cell = "tcam_nor_replica" if instance == "xreplica" else "tcam_nor_cell"
+        nets = {pin: pin for pin in pins[cell]}
+        nets.update({net: f"{net}_R{index}" for net in plan.row_ports})
+        for line in plan.word_lines:
+            nets[line] = "VSS" if tied else f"{line}_R{index}"
+        place(cell, instance, 0, (rows - index) * ROW_PITCH, nets)
+
+    if name == NAND:
+        place("tcam_wl_driver_x4", "xdrivers", -1000, rows * ROW_PITCH,
+              {pin: pin for pin in pins["tcam_wl_driver_x4"]})
+    else:
+        decoder = {pin: pin for pin in pins["tcam_row_decoder"]}
+        place("tcam_row_decoder", "xdecoder", -1000, (rows + 1) * ROW_PITCH, decoder)
+        driver = {pin: pin for pin in pins["tcam_wl_driver_nor_r0"]}
+        driver.update(WL0="WL_R0", WL1="WL_R1")
+        place("tcam_wl_driver_nor_r0", "xdriver0", -1000, rows * ROW_PITCH // 2, driver)
     label_pins(sheet, placed, set())
-    port_columns(sheet, ports(name), -1400)
+    port_columns(sheet, listed(name), -1800)
     return sheet
