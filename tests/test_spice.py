@@ -27,6 +27,19 @@ def test_initial_condition_on_a_missing_node_fails(tmp_path):
         spice.run(DIVIDER.format(ic=".ic v(nowhere)=0.5"), tmp_path, "run")
 
 
+def test_net_named_error_in_the_initial_solution_passes(tmp_path):
+    deck = DIVIDER.replace("b", "error").format(ic=".ic v(error)=0.5")
+    spice.run(deck, tmp_path, "run")
+    assert "error" in (tmp_path / "run.log").read_text().lower()
+
+
+def test_solution_rows_are_told_from_messages():
+    assert spice.solution_row("error                              2.61289e-07")
+    assert not spice.solution_row("Error: no such vector")
+    assert not spice.solution_row("error 2.6e-07 at node x")
+    assert not spice.solution_row("doAnalyses: TRAN:  Timestep too small")
+
+
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DIVIDER.format(ic="r3 b").replace("tran 1n 5n", "tran"), tmp_path, "run")

@@ -28,6 +28,19 @@ def kit_spinit():
     return path
 
 
+def solution_row(line):
+    """A node and its voltage in the initial transient solution, which may name a net such
+    as a read error flag."""
+    words = line.split()
+    if len(words) != 2:
+        return False
+    try:
+        float(words[1])
+    except ValueError:
+        return False
+    return True
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode in `folder` and return the path of its log."""
     folder = Path(folder)
@@ -43,6 +56,8 @@ def run(deck, folder, name):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
     for line in text.splitlines():
+        if solution_row(line):
+            continue
         lowered = line.lower()
         failed = any(word in lowered for word in FAILURES) and "warning" not in lowered
         if failed or any(word in lowered for word in FATAL_WARNINGS):
