@@ -11,7 +11,7 @@ from synthetic import VDD, write_raw
 from pipit_tcam.sim import spice
 
 # ideal column: the word line follows PHASE after 0.2 ns, a write flips its latches
-# 0.3 ns after the word line, SAE rises 0.8 ns after RD with the bitlines 0.3 V apart
+# 0.3 ns after the word line, SAE rises 0.8 ns after the word line with the bitlines 0.3 V apart
 WORD_LINE_DELAY = 0.2e-9
 FLIP = 0.3e-9
 SENSE = 0.8e-9
@@ -72,8 +72,8 @@ def ideal_waves(kind, deck, flip=FLIP, split=SPLIT):
                 latch_events[true].append((rise + flip - 10e-12, level * VDD))
                 latch_events[bar].append((rise + flip - 10e-12, (1 - level) * VDD))
         else:
-            enable = start + check.PHASE_ON * 1e-9 + 10e-12 + SENSE
-            sense += [(start + check.PHASE_ON * 1e-9 + 0.1e-9, 0.0), (enable - 10e-12, VDD)]
+            enable = rise + SENSE
+            sense += [(start + check.READ_ON * 1e-9 + 0.1e-9, 0.0), (enable - 10e-12, VDD)]
             for name, level in check.expected_read(kind, states[cycle]).items():
                 outputs[name].append((enable + 0.1e-9, level * VDD))
             for (true, bar), level in zip(kind.bitlines, check.contents(kind, states[cycle])):

@@ -21,9 +21,11 @@ from .sl_driver_check import held_off_copy
 from .strobe_check import NFET, flat_elements, stage_devices
 from .waves import crossing, step_wave
 
-# cycle events, ns from the start of a cycle; the word line is high for the 3 ns phase
+# cycle events, ns from the start of a cycle; the word line is high for the 3 ns phase.
+# RD rises at the clock edge, so that SAE drops and the sense nodes charge with the
+# bitlines while the precharge is still on; the phase follows the precharge release
 PERIOD = 5.0
-DATA, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.4, 0.5, 3.5, 3.8, 4.9
+DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 0.6, 0.6, 3.6, 3.9, 4.9
 EDGE = 0.1
 
 # a latch node or an output must lie within this share of vdd of its rail at a sample
@@ -207,8 +209,10 @@ def input_waves(kind, deck):
         start = cycle_start(index)
         events["blpb"] += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
         events["phase"] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
-        strobe = "we" if operation.startswith("W") else "rd"
-        events[strobe] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
+        if operation.startswith("W"):
+            events["we"] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
+        else:
+            events["rd"] += [(start + READ_ON, 1), (start + PHASE_OFF, 0)]
         if operation.startswith("W"):
             wdata, wmask = SYMBOLS[operation[1:]]
             events["wdata"].append((start + DATA, wdata))
@@ -351,17 +355,17 @@ def check_read(kind, deck, waves, time, cycle, symbol, vdd, result):
                 result.notes.append(f"deck {deck.name} cycle {cycle}: {name} at {value:.3f} V at "
                                     f"{when:.1f} ns, expected {level * vdd:.2f} V for {symbol}")
     enable = vector(waves, "v(sae)")
-    strobe = crossing(time, vector(waves, "v(rd)"), vdd / 2, start, falling=False)
-    # SAE still holds the last read until the phase resets it
-    reset = crossing(time, enable, vdd / 2, start + (PHASE_ON - EDGE) * 1e-9)
+    strobe = crossing(time, vector(waves, f"v({kind.word_line(deck.target)})"), vdd / 2, start, falling=False)
+    # SAE still holds the last read until RD resets it
+    reset = crossing(time, enable, vdd / 2, start)
     if reset is None or reset > start + PHASE_OFF * 1e-9:
-        reset = start + (PHASE_ON - EDGE) * 1e-9
+        reset = start
     phase = (time >= reset) & (time <= start + PHASE_OFF * 1e-9)
     lowest = time[phase][np.argmin(enable[phase])] if phase.any() else reset
     fired = crossing(time, enable, vdd / 2, lowest, falling=False)
     if strobe is None or fired is None or fired > start + PHASE_OFF * 1e-9:
         result.read_errors += 1
-        result.notes.append(f"deck {deck.name} cycle {cycle}: SAE did not rise in the read phase")
+        result.notes.append(f"deck {deck.name} cycle {cycle}: the word line or SAE did not rise in the read phase")
         return
     result.sense_times[(deck.name, cycle)] = fired - strobe
     for true, bar in kind.bitlines:
