@@ -104,6 +104,7 @@ def test_ideal_column_passes_with_its_write_time_and_split(kind):
         assert max(result.write_times.values()) == pytest.approx(FLIP, abs=25e-12)
         assert min(result.splits.values()) == pytest.approx(SPLIT, abs=0.01)
         assert max(result.sense_times.values()) == pytest.approx(SENSE, abs=25e-12)
+        assert max(result.word_lines.values()) == pytest.approx(WORD_LINE_DELAY, abs=25e-12)
 
 
 def test_every_latch_of_the_target_flips_both_ways(kind):

@@ -8,6 +8,7 @@ taken from the word line's rise to the crossing of the flipped latch's nodes, an
 bitline split at the rise of SAE.
 """
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,9 @@ MARGIN = 0.1
 
 # the sense outputs each drive one input of the read-data register
 OUTPUT_LOAD = "5f"
+
+# decks run two at a time, each ngspice on one thread
+WORKERS = 2
 
 SYMBOLS = {"0": (0, 0), "1": (1, 0), "X": (0, 1)}
 
@@ -82,7 +86,9 @@ NAND = Kind(
     inputs=("a0", "a1", "a2", "sel", "phase", "rd", "we", "blpb", "wdata", "wmask"),
     tied=("sl", "slb") + tuple(f"pchb_r{row}" for row in range(6)),
     loose=tuple(f"{end}_r{row}" for row in range(6) for end in ("ml0l", "ml0r", "ml1l", "ml1r")),
-    row_load="40f",
+    # the other 15 pairs of the extra-bank row, each 2.6 fF of extracted wiring and four
+    # access gates of 0.42 um
+    row_load="85f",
     hand=("r0c0", 1, "xrow0_v0", "xrow0_vb0", "blv"),
 )
 
@@ -96,7 +102,8 @@ NOR = Kind(
     inputs=("a0", "a1", "a2", "sel", "phase", "rd", "we", "blpb", "wdata", "wmask"),
     tied=("sl", "slb"),
     loose=tuple(f"ml_r{row}" for row in range(4)),
-    row_load="10f",
+    # the other three cells of the main-bank row, each 2.9 fF of wiring and four access gates
+    row_load="18f",
     hand=("r0c0", 1, "xrow0_y", "xrow0_yb", "bly"),
 )
 
@@ -295,8 +302,10 @@ class DeckResult:
     write_times: dict = None
     splits: dict = None
     sense_times: dict = None
+    word_lines: dict = None
 
     def __post_init__(self):
+        self.word_lines = {} if self.word_lines is None else self.word_lines
         self.notes = [] if self.notes is None else self.notes
         self.write_times = {} if self.write_times is None else self.write_times
         self.splits = {} if self.splits is None else self.splits
@@ -383,8 +392,14 @@ def evaluate(kind, waves, deck, vdd):
     result = DeckResult()
     contents_at = states(deck)
     check_latches(kind, deck, waves, time, 0, contents_at[0], vdd, result)
+    phase, line = vector(waves, "v(phase)"), vector(waves, f"v({kind.word_line(deck.target)})")
     for cycle, operation in enumerate(deck.operations, start=1):
         check_latches(kind, deck, waves, time, cycle, contents_at[cycle], vdd, result)
+        start = cycle_start(cycle) * 1e-9
+        rise = crossing(time, phase, vdd / 2, start, falling=False)
+        full = crossing(time, line, 0.9 * vdd, start, falling=False)
+        if rise is not None and full is not None and full < start + PHASE_OFF * 1e-9:
+            result.word_lines[(deck.name, cycle)] = full - rise
         if operation.startswith("W"):
             write_time(kind, deck, waves, time, cycle, contents_at[cycle - 1], contents_at[cycle], vdd, result)
         else:
@@ -413,10 +428,12 @@ def summary(results):
         combined.write_times.update(result.write_times)
         combined.splits.update(result.splits)
         combined.sense_times.update(result.sense_times)
+        combined.word_lines.update(result.word_lines)
     return dict(write_errors=combined.write_errors, read_errors=combined.read_errors, notes=combined.notes,
                 write_time=slowest(combined.write_times, "write time"),
                 split=least(combined.splits, "bitline split"),
                 sense_time=slowest(combined.sense_times, "sense-enable delay"),
+                word_line=slowest(combined.word_lines, "word-line rise"),
                 write_times=combined.write_times, splits=combined.splits)
 
 
@@ -501,10 +518,13 @@ def run_check(header, netlist, folder, vdd, cell, corner=None):
     netlist_text = extracted_netlist(header, netlist, kind.cell)
     ports = port_order(netlist_text, kind.cell)
     folder = Path(folder)
-    results = []
-    for deck in decks(kind):
-        spice.run(deck_text(kind, header, netlist, ports, deck), folder, deck.name)
-        results.append(evaluate(kind, spice.read_raw(folder / f"{deck.name}.raw"), deck, vdd))
+    found = decks(kind)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(spice.run, deck_text(kind, header, netlist, ports, deck), folder, deck.name)
+                for deck in found]
+        for run in runs:
+            run.result()
+    results = [evaluate(kind, spice.read_raw(folder / f"{deck.name}.raw"), deck, vdd) for deck in found]
     result = summary(results)
     result["hand"] = None
     if corner == "tt":
@@ -529,6 +549,7 @@ def report(result):
     print(f"write_time_ns = {result['write_time'] * 1e9:.4f}")
     print(f"bitline_split_mv = {result['split'] * 1e3:.1f}")
     print(f"sense_enable_ns = {result['sense_time'] * 1e9:.4f}")
+    print(f"word_line_ns = {result['word_line'] * 1e9:.4f}")
     hand = result["hand"]
     if hand is None:
         return
