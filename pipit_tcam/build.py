@@ -3,7 +3,7 @@ import os
 import sys
 from functools import partial
 
-from .cells import (arrays, bitline, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense,
+from .cells import (arrays, bitline, bitline_replica, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense,
                     partial_match, precharge, repeater, row, sl_driver, starter, wl_driver)
 from .layout import magic
 from .layout.geometry import Cell
@@ -55,6 +55,10 @@ CELLS = {
     "tcam_bitline_nand": bitline.build_nand,
     "tcam_bitline_nor": bitline.build_nor,
     "tcam_wl_driver": wl_driver.build,
+    "tcam_bitline_replica_nand": bitline_replica.build_nand,
+    "tcam_bitline_replica_nor": bitline_replica.build_nor,
+    "tcam_bitline_nand_rx": partial(bitline_replica.build_abutted, bitline_replica.NAND),
+    "tcam_bitline_nor_rx": partial(bitline_replica.build_abutted, bitline_replica.NOR),
 }
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})
 CELLS.update({f"{name}_2x2": partial(logic.build_array, name) for name in logic.NAMES})

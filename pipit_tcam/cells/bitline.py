@@ -294,7 +294,7 @@ class Layout:
             for shift in sorted(range(0, room + 1, r.GRID), key=lambda value: abs(value - room // 2)):
                 item.shift = shift
                 init_used(item)
-                if item.index == 0 and not self.kind.offset and not edge_clear(self.name, supply_columns(item), self.width):
+                if item.index == 0 and not self.edge_ok(item):
                     continue
                 chosen = self.land_bitlines(item, bitlines)
                 if chosen is not None:
@@ -319,6 +319,12 @@ class Layout:
                     y = item.y(net)
                     self.metal2.add(net, Box(box.x0 + LINE_WIDTH // 2 - PAD_HALF_WIDTH, y - PAD_HALF_HEIGHT,
                                              box.x1 - LINE_WIDTH // 2 + PAD_HALF_WIDTH, y + PAD_HALF_HEIGHT))
+
+    def edge_ok(self, item):
+        return bool(self.kind.offset) or edge_clear(self.name, supply_columns(item), self.width)
+
+    def strip_y(self, net, strip):
+        return strip.y(net)
 
     def land_bitlines(self, item, bitlines):
         """Via landings of the row's bitlines: on the track stretched to the line, or else
@@ -353,14 +359,15 @@ class Layout:
             if not all(item.can_reach(net, x) for item in ends):
                 continue
             ys = [item.y(net) for item in ends]
-            low, high = min(ys), max(ys)
+            strip_y = None if strip is None else self.strip_y(net, strip)
+            low, high = min(ys + [strip_y or ys[0]]), max(ys + [strip_y or ys[0]])
             shapes = vertical(net, x, low, high)
             shapes += [Box(x - PAD_HALF_WIDTH, y - PAD_HALF_HEIGHT, x + PAD_HALF_WIDTH, y + PAD_HALF_HEIGHT)
                        for y in ys]
             if top:
                 shapes.append(Box(x - LINE_WIDTH // 2, low, x + LINE_WIDTH // 2, self.height))
             if strip is not None:
-                y = strip.y(net)
+                y = strip_y
                 if not self.strip_fits(y):
                     continue
                 half = r.VIA2 // 2 + r.VIA2_M2_ENCLOSURE_END
@@ -375,8 +382,7 @@ class Layout:
             if top:
                 self.port_boxes.append((net, "m2", Box(x - LINE_WIDTH // 2, low, x + LINE_WIDTH // 2, self.height)))
             if strip is not None:
-                y = strip.y(net)
-                self.strips.append((net, x, y))
+                self.strips.append((net, x, strip_y))
             return x
         raise router.RoutingError(f"{self.name}: no metal 2 column for {net}")
 

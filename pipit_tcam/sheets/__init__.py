@@ -40,6 +40,8 @@ MODULES = {
     "tcam_bitline_nand": ("bitline", {"name": "tcam_bitline_nand"}),
     "tcam_bitline_nor": ("bitline", {"name": "tcam_bitline_nor"}),
     "tcam_wl_driver": "wl_driver",
+    "tcam_bitline_replica_nand": ("bitline_replica", {"name": "tcam_bitline_replica_nand"}),
+    "tcam_bitline_replica_nor": ("bitline_replica", {"name": "tcam_bitline_replica_nor"}),
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 
