@@ -7,7 +7,7 @@ CELLS := tcam_nand_pair tcam_nand_pair_2x2 tcam_nor_cell tcam_nor_cell_2x2 tcam_
          tcam_logic_latch tcam_logic_latch_2x2 tcam_logic_dff tcam_logic_dff_2x2 tcam_logic_delay tcam_logic_delay_2x2 \
          tcam_logic_pulse tcam_logic_pulse_2x2 tcam_strobe tcam_strobe_2x2 tcam_bank_enable tcam_bank_enable_2x2 \
          tcam_sl_driver tcam_sl_driver_2x2 tcam_sl_column tcam_bitline_nand tcam_bitline_nor \
-         tcam_wl_driver tcam_bitline_replica_nand tcam_bitline_replica_nor
+         tcam_wl_driver tcam_bitline_replica_nand tcam_bitline_replica_nor tcam_bitline_nand_rx tcam_bitline_nor_rx
 LOGIC := tcam_logic_inv tcam_logic_nand2 tcam_logic_nor2 tcam_logic_latch tcam_logic_dff tcam_logic_delay \
          tcam_logic_pulse
 LOGIC += $(addsuffix _2x2,$(LOGIC)) tcam_strobe tcam_bank_enable

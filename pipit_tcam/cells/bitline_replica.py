@@ -35,13 +35,13 @@ BANKS = {
 
 ROWS = (
     Row("drive",
-        "RDB  RD:420  VSS  RDB:840  RWL  RDB:840  VSS  .  .",
-        "RDB  RD:840  VDD  RDB:1260  RWL  RDB:1260  VDD  BLPB:840  RBL",
-        ("RD", "RDB", "RWL", "BLPB", "RBL")),
+        "VSS  RD:840  ~N1  QB:840  RWLB|VSS  RWLB:840  RWL  RWLB:840  VSS  .  .",
+        "VDD  RD:840  RWLB  QB:840  VDD  RWLB:1260  RWL  RWLB:1260  VDD  BLPB:840  RBL",
+        ("RD", "RWL", "BLPB", "RBL", "QB")),
     Row("detect",
-        "VSS  RDB:420  R  S:420  VSS  RBL:420  S",
-        "R  RDB:1260  ~P1  S:1260  VDD  RBL:1260  S",
-        ("RBL", "S", "RDB", "R")),
+        "RDB  RD:420  VSS  RDB:420  R  S:420  VSS  RBL:420  S",
+        "RDB  RD:840  VDD|R  RDB:1260  ~P1  S:1260  VDD  RBL:1260  S",
+        ("RD", "RBL", "S", "R")),
     Row("latch",
         "QB  S:840  VSS  Q:840  QB|Q  QB:420  VSS  R:420  Q",
         "VDD  S:1260  ~P2  Q:1260  QB|Q  QB:1260  ~P3  R:1260  VDD",
@@ -90,7 +90,7 @@ def stack_columns():
 
 COLUMNS = stack_columns()
 STRIP_RIGHT = COLUMNS["rbl"][-1] + latch.STRIP_END
-RWL_X = STRIP_RIGHT + r.POLY_DIFF_SPACE + PAD_WIDE // 2 + 60
+RWL_X = STRIP_RIGHT + r.POLY_DIFF_SPACE + PAD_WIDE // 2 + 460
 # RBL lies right of RWL, as the drive row has them
 RBL_X = RWL_X + 480
 WIDTH = RBL_X + 500
@@ -335,8 +335,14 @@ def build_abutted(name=NAND):
     cell.place(replica, "xr", width, 0)
     for port in cell_bitline.ports:
         cell.port(port.name, port.layer, port.box.moved(0, base), use=port.use)
+    # the row part's rails meet the bank's rows only in the bank, so they are ports here
     for port in replica.ports:
-        if port.name == "RD":
+        if port.name in ("RD", "VDD", "VSS") and port.box.y1 <= base + FRAME.rail:
             cell.port(port.name, port.layer, port.box.moved(width, 0), use=port.use)
+        elif port.name == "RD":
+            cell.port(port.name, port.layer, port.box.moved(width, 0), use=port.use)
+    kind = bitline.KINDS[bank.bitline]
+    order = [*kind.inputs, "RD", *kind.outputs, *kind.bitlines, "VDD", "VSS"]
+    cell.ports.sort(key=lambda item: order.index(item.name))
     cell.boundary = Box(0, 0, width + replica.boundary.width, replica.boundary.height)
     return cell

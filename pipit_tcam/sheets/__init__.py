@@ -42,6 +42,8 @@ MODULES = {
     "tcam_wl_driver": "wl_driver",
     "tcam_bitline_replica_nand": ("bitline_replica", {"name": "tcam_bitline_replica_nand"}),
     "tcam_bitline_replica_nor": ("bitline_replica", {"name": "tcam_bitline_replica_nor"}),
+    "tcam_bitline_nand_rx": ("bitline_rx", {"name": "tcam_bitline_nand"}),
+    "tcam_bitline_nor_rx": ("bitline_rx", {"name": "tcam_bitline_nor"}),
 }
 MODULES.update({array_name(cell): ("logic_array", {"cell": cell}) for cell in {**ARRAYED, **DRIVERS}})
 

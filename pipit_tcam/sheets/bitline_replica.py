@@ -1,6 +1,6 @@
 from ..cells import bitline_replica as cell
 from ..schematic import Sheet, write_symbol
-from .gates import device, inverter, nor2, supply_ports
+from .gates import device, inverter, nand2, nor2, supply_ports
 from .latch import NFET, PFET, Lines
 
 GATES = 1400
@@ -11,7 +11,7 @@ RIGHT_LINES = 2000
 LINE_PITCH = 40
 
 # nets carried on vertical lines: inputs join on the left, outputs on the right
-NETS = ("RDB", "RWL", "RBL", "S", "R", "Q", "QB")
+NETS = ("RDB", "RWLB", "RWL", "RBL", "S", "R", "Q", "QB")
 
 
 class Joins:
@@ -49,10 +49,17 @@ def draw_logic(sheet, joins):
     first = inverter(sheet, "RD", GATES, y, "RD", "RDB")
     port_stub(sheet, "RD", first["input"])
     joins.give(sheet, "RDB", first["output"])
+
+    # RWL waits for the latch to reset, and drops again once it is set
+    y += STEP + 100
+    gate = nand2(sheet, "WG", GATES, y, "QB", "RD", "RWLB", "N1")
+    joins.take(sheet, "QB", gate["first"])
+    port_stub(sheet, "RD", gate["second"])
+    joins.give(sheet, "RWLB", gate["output"])
     for finger in range(2):
         y += STEP
-        driver = inverter(sheet, f"WL{finger}", GATES, y, "RDB", "RWL", widths=(1.26, 0.84))
-        joins.take(sheet, "RDB", driver["input"])
+        driver = inverter(sheet, f"WL{finger}", GATES, y, "RWLB", "RWL", widths=(1.26, 0.84))
+        joins.take(sheet, "RWLB", driver["input"])
         joins.give(sheet, "RWL", driver["output"])
 
     y += STEP
