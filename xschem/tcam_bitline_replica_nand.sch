@@ -1122,28 +1122,36 @@ N 2200 -400 2200 2820 {lab=R}
 N 2240 -440 2240 4060 {lab=Q}
 N 2280 -480 2280 3440 {lab=QB}
 N 700 -200 2000 -200 {lab=RDB}
+C {devices/lab_wire.sym} 1350 -200 0 0 {name=l120 lab=RDB}
 N 660 -240 2040 -240 {lab=RWLB}
+C {devices/lab_wire.sym} 1350 -240 0 0 {name=l121 lab=RWLB}
 N 620 -280 2080 -280 {lab=RWL}
+C {devices/lab_wire.sym} 1350 -280 0 0 {name=l122 lab=RWL}
 N 580 -320 2120 -320 {lab=RBL}
+C {devices/lab_wire.sym} 1350 -320 0 0 {name=l123 lab=RBL}
 N 540 -360 2160 -360 {lab=S}
+C {devices/lab_wire.sym} 1350 -360 0 0 {name=l124 lab=S}
 N 500 -400 2200 -400 {lab=R}
+C {devices/lab_wire.sym} 1350 -400 0 0 {name=l125 lab=R}
 N 460 -440 2240 -440 {lab=Q}
+C {devices/lab_wire.sym} 1350 -440 0 0 {name=l126 lab=Q}
 N 420 -480 2280 -480 {lab=QB}
-C {devices/ipin.sym} -200 100 0 0 {name=p120 lab=RD}
+C {devices/lab_wire.sym} 1350 -480 0 0 {name=l127 lab=QB}
+C {devices/ipin.sym} -200 100 0 0 {name=p128 lab=RD}
 N -200 100 -140 100 {lab=RD}
-C {devices/lab_pin.sym} -140 100 0 1 {name=l121 lab=RD}
-C {devices/ipin.sym} -200 140 0 0 {name=p122 lab=BLPB}
+C {devices/lab_pin.sym} -140 100 0 1 {name=l129 lab=RD}
+C {devices/ipin.sym} -200 140 0 0 {name=p130 lab=BLPB}
 N -200 140 -140 140 {lab=BLPB}
-C {devices/lab_pin.sym} -140 140 0 1 {name=l123 lab=BLPB}
-C {devices/ipin.sym} -200 180 0 0 {name=p124 lab=WE}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l131 lab=BLPB}
+C {devices/ipin.sym} -200 180 0 0 {name=p132 lab=WE}
 N -200 180 -140 180 {lab=WE}
-C {devices/lab_pin.sym} -140 180 0 1 {name=l125 lab=WE}
-C {devices/opin.sym} -200 220 0 0 {name=p126 lab=SAE}
+C {devices/lab_pin.sym} -140 180 0 1 {name=l133 lab=WE}
+C {devices/opin.sym} -200 220 0 0 {name=p134 lab=SAE}
 N -200 220 -140 220 {lab=SAE}
-C {devices/lab_pin.sym} -140 220 0 1 {name=l127 lab=SAE}
-C {devices/iopin.sym} -200 300 0 1 {name=p128 lab=VDD}
+C {devices/lab_pin.sym} -140 220 0 1 {name=l135 lab=SAE}
+C {devices/iopin.sym} -200 300 0 1 {name=p136 lab=VDD}
 N -200 300 -140 300 {lab=VDD}
-C {devices/lab_pin.sym} -140 300 0 1 {name=l129 lab=VDD}
-C {devices/iopin.sym} -200 340 0 1 {name=p130 lab=VSS}
+C {devices/lab_pin.sym} -140 300 0 1 {name=l137 lab=VDD}
+C {devices/iopin.sym} -200 340 0 1 {name=p138 lab=VSS}
 N -200 340 -140 340 {lab=VSS}
-C {devices/lab_pin.sym} -140 340 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} -140 340 0 1 {name=l139 lab=VSS}

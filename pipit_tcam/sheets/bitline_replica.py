@@ -36,6 +36,7 @@ class Joins:
         for index, net in enumerate(NETS):
             top = -200 - index * LINE_PITCH
             sheet.wire(net, (LEFT_LINES - index * LINE_PITCH, top), (RIGHT_LINES + index * LINE_PITCH, top))
+            sheet.name_net(net, (LEFT_LINES + RIGHT_LINES) // 2, top)
 
 
 def port_stub(sheet, net, point):
