@@ -1413,3 +1413,83 @@ cell                tiling pitch          area (bounding box)  figure
 tcam_bitline_nand   7.94 um by 20.60 um   173.3 um2            tcam_bitline_nand.area_um2
 tcam_bitline_nor    7.24 um by 20.96 um   160.9 um2            tcam_bitline_nor.area_um2
 ==================  ====================  ===================  ==========================
+
+tcam_bitline_replica_nand and tcam_bitline_replica_nor
+------------------------------------------------------
+
+The replica column times the sense enable of a bank. It stands to the right of the bank's
+last bit column, with its row part beside the bank rows and its top part abutting the last
+bitline cell. tcam_bitline_replica_nand serves a NAND bank of six pair rows (rows 0 to 3,
+the replica row and the dummy row). tcam_bitline_replica_nor serves the main bank of four
+main-bank rows. Both are drawn by one generator with the bank kind and its row count as
+parameters, and both are 6.105 um wide.
+
+The replica bitline RBL runs in met2 over the full height of the column, as long as a real
+bitline. Every bank row but the farthest carries the access-sized junctions that a real
+bitline sees in that row (two per pair row, one per main-bank row) as nMOS with the gate on
+VSS. The farthest row, row 0, holds four replica read stacks, each an access-sized nMOS
+with gate RWL in series with a pull-down-sized nMOS with gate VDD, so RBL falls about four
+times faster than a real bitline. A pMOS on BLPB precharges RBL like a real bitline.
+
+When RD rises, the set-reset latch that holds the sense enable is reset (R = RD and not S).
+Its output QB then turns RWL on through a NAND2 with RD and a two-finger inverter, so RWL
+never rises before SAE has fallen. As RBL falls, a skewed inverter (S) sets the latch, SAE
+rises through a four-finger inverter and RWL turns off again. The latch holds SAE high
+after RD falls and through the precharge, until the next read resets it. BLPB must return
+low only after RD has fallen, because RBL is then recovering while the reset is still
+disabled by RD.
+
+Ports
+~~~~~
+
+====  =====  ==============================================================
+port  layer  function
+====  =====  ==============================================================
+RD    met2   read phase, high while clk is high in a read cycle, top edge
+BLPB  met3   bitline precharge, active low, at the bitline cell's height
+WE    met3   write enable, passing through at the bitline cell's height
+SAE   met3   sense enable to the bitline cells on its left
+VDD   met1   rails at the bank's and the bitline cell's rail heights
+VSS   met1   rails at the bank's and the bitline cell's rail heights
+====  =====  ==============================================================
+
+RBL and RWL are internal and keep their names in the extracted netlist, so benches can
+probe them.
+
+Devices
+~~~~~~~
+
+All devices have L = 0.15 um.
+
+==============================  =========  =================
+device                          type       W (um)
+==============================  =========  =================
+replica access (x4)             nfet_01v8  0.42, gate RWL
+replica pull-down (x4)          nfet_01v8  0.64, gate VDD
+bitline load                    nfet_01v8  0.42, gate VSS
+RBL precharge                   pfet_01v8  0.84
+RBL detector (skewed inverter)  both       1.26 p, 0.42 n
+RWL NAND2                       both       0.84
+RWL driver (x2)                 both       1.26 p, 0.84 n
+reset NOR2 and latch NOR2       both       1.26 p, 0.42 or 0.84 n
+SAE driver (x4)                 both       1.26 p, 0.84 n
+==============================  =========  =================
+
+Layout
+~~~~~~
+
+The top part is four rows of the logic stick generator, routed by the bitline cell's own
+router with RBL and RWL on fixed met2 lines. Its height and rail heights are those of the
+bitline cell, and the BLPB, WE and SAE strips lie at the heights read from the bitline
+cell's ports, so the strips join on abutment. The row part continues the bank's met1
+rails at every 3.8 um, with a substrate tap on each VSS rail. Diffusion, poly and local
+interconnect keep 0.5 um from the left edge, so the column may be placed one grid away
+from the pair column. tcam_bitline_nand_rx and tcam_bitline_nor_rx hold one bitline cell
+with the replica to its right, as the bank places them, and are checked like the cells.
+
+==========================  ====================
+cell                        tiling pitch
+==========================  ====================
+tcam_bitline_replica_nand   6.105 um by 66.20 um
+tcam_bitline_replica_nor    6.105 um by 36.16 um
+==========================  ====================
