@@ -1433,7 +1433,7 @@ times faster than a real bitline. A pMOS on BLPB precharges RBL like a real bitl
 
 When RD rises, the set-reset latch that holds the sense enable is reset (R = RD and not S).
 Its output QB then turns RWL on through a NAND2 with RD and a two-finger inverter, so RWL
-never rises before SAE has fallen. As RBL falls, a skewed inverter (S) sets the latch, SAE
+never rises before the latch has been reset. As RBL falls, a skewed inverter (S) sets the latch, SAE
 rises through a four-finger inverter and RWL turns off again. The latch holds SAE high
 after RD falls and through the precharge, until the next read resets it. BLPB must return
 low only after RD has fallen, because RBL is then recovering while the reset is still
