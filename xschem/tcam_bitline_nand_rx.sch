@@ -35,55 +35,60 @@ C {devices/lab_pin.sym} 420 440 0 0 {name=l13 lab=VSS}
 C {tcam_bitline_replica_nand.sym} 1000 300 0 0 {name=xr}
 N 860 280 820 280 {lab=RD}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l14 lab=RD}
-N 860 300 820 300 {lab=BLPB}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l15 lab=BLPB}
-N 860 320 820 320 {lab=WE}
-C {devices/lab_pin.sym} 820 320 0 1 {name=l16 lab=WE}
+N 860 300 820 300 {lab=PHASE}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l15 lab=PHASE}
+N 860 320 820 320 {lab=BLPB}
+C {devices/lab_pin.sym} 820 320 0 1 {name=l16 lab=BLPB}
+N 860 340 820 340 {lab=WE}
+C {devices/lab_pin.sym} 820 340 0 1 {name=l17 lab=WE}
 N 1140 300 1180 300 {lab=SAE}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l17 lab=SAE}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l18 lab=SAE}
 N 1000 380 1000 420 {lab=VDD}
-C {devices/lab_pin.sym} 1000 420 0 0 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 1000 420 0 0 {name=l19 lab=VDD}
 N 1020 380 1020 420 {lab=VSS}
-C {devices/lab_pin.sym} 1020 420 0 0 {name=l19 lab=VSS}
-C {devices/ipin.sym} -200 100 0 0 {name=p20 lab=BLPB}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l20 lab=VSS}
+C {devices/ipin.sym} -200 100 0 0 {name=p21 lab=BLPB}
 N -200 100 -140 100 {lab=BLPB}
-C {devices/lab_pin.sym} -140 100 0 1 {name=l21 lab=BLPB}
-C {devices/ipin.sym} -200 140 0 0 {name=p22 lab=WE}
+C {devices/lab_pin.sym} -140 100 0 1 {name=l22 lab=BLPB}
+C {devices/ipin.sym} -200 140 0 0 {name=p23 lab=WE}
 N -200 140 -140 140 {lab=WE}
-C {devices/lab_pin.sym} -140 140 0 1 {name=l23 lab=WE}
-C {devices/ipin.sym} -200 180 0 0 {name=p24 lab=WDATA}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l24 lab=WE}
+C {devices/ipin.sym} -200 180 0 0 {name=p25 lab=WDATA}
 N -200 180 -140 180 {lab=WDATA}
-C {devices/lab_pin.sym} -140 180 0 1 {name=l25 lab=WDATA}
-C {devices/ipin.sym} -200 220 0 0 {name=p26 lab=WMASK}
+C {devices/lab_pin.sym} -140 180 0 1 {name=l26 lab=WDATA}
+C {devices/ipin.sym} -200 220 0 0 {name=p27 lab=WMASK}
 N -200 220 -140 220 {lab=WMASK}
-C {devices/lab_pin.sym} -140 220 0 1 {name=l27 lab=WMASK}
-C {devices/ipin.sym} -200 260 0 0 {name=p28 lab=SAE}
+C {devices/lab_pin.sym} -140 220 0 1 {name=l28 lab=WMASK}
+C {devices/ipin.sym} -200 260 0 0 {name=p29 lab=SAE}
 N -200 260 -140 260 {lab=SAE}
-C {devices/lab_pin.sym} -140 260 0 1 {name=l29 lab=SAE}
-C {devices/ipin.sym} -200 300 0 0 {name=p30 lab=RD}
+C {devices/lab_pin.sym} -140 260 0 1 {name=l30 lab=SAE}
+C {devices/ipin.sym} -200 300 0 0 {name=p31 lab=RD}
 N -200 300 -140 300 {lab=RD}
-C {devices/lab_pin.sym} -140 300 0 1 {name=l31 lab=RD}
-C {devices/opin.sym} -200 340 0 0 {name=p32 lab=RDATA}
-N -200 340 -140 340 {lab=RDATA}
-C {devices/lab_pin.sym} -140 340 0 1 {name=l33 lab=RDATA}
-C {devices/opin.sym} -200 380 0 0 {name=p34 lab=RMASK}
-N -200 380 -140 380 {lab=RMASK}
-C {devices/lab_pin.sym} -140 380 0 1 {name=l35 lab=RMASK}
-C {devices/iopin.sym} -200 420 0 0 {name=p36 lab=BLV}
-N -200 420 -140 420 {lab=BLV}
-C {devices/lab_pin.sym} -140 420 0 1 {name=l37 lab=BLV}
-C {devices/iopin.sym} -200 460 0 0 {name=p38 lab=BLVB}
-N -200 460 -140 460 {lab=BLVB}
-C {devices/lab_pin.sym} -140 460 0 1 {name=l39 lab=BLVB}
-C {devices/iopin.sym} -200 500 0 0 {name=p40 lab=BLM}
-N -200 500 -140 500 {lab=BLM}
-C {devices/lab_pin.sym} -140 500 0 1 {name=l41 lab=BLM}
-C {devices/iopin.sym} -200 540 0 0 {name=p42 lab=BLMB}
-N -200 540 -140 540 {lab=BLMB}
-C {devices/lab_pin.sym} -140 540 0 1 {name=l43 lab=BLMB}
-C {devices/iopin.sym} -200 580 0 0 {name=p44 lab=VDD}
-N -200 580 -140 580 {lab=VDD}
-C {devices/lab_pin.sym} -140 580 0 1 {name=l45 lab=VDD}
-C {devices/iopin.sym} -200 620 0 0 {name=p46 lab=VSS}
-N -200 620 -140 620 {lab=VSS}
-C {devices/lab_pin.sym} -140 620 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} -140 300 0 1 {name=l32 lab=RD}
+C {devices/ipin.sym} -200 340 0 0 {name=p33 lab=PHASE}
+N -200 340 -140 340 {lab=PHASE}
+C {devices/lab_pin.sym} -140 340 0 1 {name=l34 lab=PHASE}
+C {devices/opin.sym} -200 380 0 0 {name=p35 lab=RDATA}
+N -200 380 -140 380 {lab=RDATA}
+C {devices/lab_pin.sym} -140 380 0 1 {name=l36 lab=RDATA}
+C {devices/opin.sym} -200 420 0 0 {name=p37 lab=RMASK}
+N -200 420 -140 420 {lab=RMASK}
+C {devices/lab_pin.sym} -140 420 0 1 {name=l38 lab=RMASK}
+C {devices/iopin.sym} -200 460 0 0 {name=p39 lab=BLV}
+N -200 460 -140 460 {lab=BLV}
+C {devices/lab_pin.sym} -140 460 0 1 {name=l40 lab=BLV}
+C {devices/iopin.sym} -200 500 0 0 {name=p41 lab=BLVB}
+N -200 500 -140 500 {lab=BLVB}
+C {devices/lab_pin.sym} -140 500 0 1 {name=l42 lab=BLVB}
+C {devices/iopin.sym} -200 540 0 0 {name=p43 lab=BLM}
+N -200 540 -140 540 {lab=BLM}
+C {devices/lab_pin.sym} -140 540 0 1 {name=l44 lab=BLM}
+C {devices/iopin.sym} -200 580 0 0 {name=p45 lab=BLMB}
+N -200 580 -140 580 {lab=BLMB}
+C {devices/lab_pin.sym} -140 580 0 1 {name=l46 lab=BLMB}
+C {devices/iopin.sym} -200 620 0 0 {name=p47 lab=VDD}
+N -200 620 -140 620 {lab=VDD}
+C {devices/lab_pin.sym} -140 620 0 1 {name=l48 lab=VDD}
+C {devices/iopin.sym} -200 660 0 0 {name=p49 lab=VSS}
+N -200 660 -140 660 {lab=VSS}
+C {devices/lab_pin.sym} -140 660 0 1 {name=l50 lab=VSS}

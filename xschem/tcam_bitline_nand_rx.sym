@@ -7,51 +7,54 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 5 -142.5 -42.5 -137.5 -37.5 {name=BLPB dir=in}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=WE dir=in}
-B 5 -142.5 -2.5 -137.5 2.5 {name=WDATA dir=in}
-B 5 -142.5 17.5 -137.5 22.5 {name=WMASK dir=in}
-B 5 -142.5 37.5 -137.5 42.5 {name=SAE dir=in}
-B 5 -142.5 57.5 -137.5 62.5 {name=RD dir=in}
+B 5 -142.5 -62.5 -137.5 -57.5 {name=BLPB dir=in}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=WE dir=in}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=WDATA dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=WMASK dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=SAE dir=in}
+B 5 -142.5 37.5 -137.5 42.5 {name=RD dir=in}
+B 5 -142.5 57.5 -137.5 62.5 {name=PHASE dir=in}
 B 5 137.5 -2.5 142.5 2.5 {name=RDATA dir=out}
 B 5 137.5 17.5 142.5 22.5 {name=RMASK dir=out}
-B 5 -22.5 -102.5 -17.5 -97.5 {name=BLV dir=inout}
-B 5 -2.5 -102.5 2.5 -97.5 {name=BLVB dir=inout}
-B 5 17.5 -102.5 22.5 -97.5 {name=BLM dir=inout}
-B 5 37.5 -102.5 42.5 -97.5 {name=BLMB dir=inout}
-B 5 -2.5 97.5 2.5 102.5 {name=VDD dir=inout}
-B 5 17.5 97.5 22.5 102.5 {name=VSS dir=inout}
-L 4 -120 -80 120 -80 {}
-L 4 120 -80 120 80 {}
-L 4 120 80 -120 80 {}
-L 4 -120 80 -120 -80 {}
+B 5 -22.5 -122.5 -17.5 -117.5 {name=BLV dir=inout}
+B 5 -2.5 -122.5 2.5 -117.5 {name=BLVB dir=inout}
+B 5 17.5 -122.5 22.5 -117.5 {name=BLM dir=inout}
+B 5 37.5 -122.5 42.5 -117.5 {name=BLMB dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=VDD dir=inout}
+B 5 17.5 117.5 22.5 122.5 {name=VSS dir=inout}
+L 4 -120 -100 120 -100 {}
+L 4 120 -100 120 100 {}
+L 4 120 100 -120 100 {}
+L 4 -120 100 -120 -100 {}
+L 4 -140 -60 -120 -60 {}
+T {BLPB} -115 -66 0 0 0.2 0.2 {}
 L 4 -140 -40 -120 -40 {}
-T {BLPB} -115 -46 0 0 0.2 0.2 {}
+T {WE} -115 -46 0 0 0.2 0.2 {}
 L 4 -140 -20 -120 -20 {}
-T {WE} -115 -26 0 0 0.2 0.2 {}
+T {WDATA} -115 -26 0 0 0.2 0.2 {}
 L 4 -140 0 -120 0 {}
-T {WDATA} -115 -6 0 0 0.2 0.2 {}
+T {WMASK} -115 -6 0 0 0.2 0.2 {}
 L 4 -140 20 -120 20 {}
-T {WMASK} -115 14 0 0 0.2 0.2 {}
+T {SAE} -115 14 0 0 0.2 0.2 {}
 L 4 -140 40 -120 40 {}
-T {SAE} -115 34 0 0 0.2 0.2 {}
+T {RD} -115 34 0 0 0.2 0.2 {}
 L 4 -140 60 -120 60 {}
-T {RD} -115 54 0 0 0.2 0.2 {}
-L 4 -20 -100 -20 -80 {}
-T {BLV} -26 -75 1 0 0.2 0.2 {}
-L 4 0 -100 0 -80 {}
-T {BLVB} -6 -75 1 0 0.2 0.2 {}
-L 4 20 -100 20 -80 {}
-T {BLM} 14 -75 1 0 0.2 0.2 {}
-L 4 40 -100 40 -80 {}
-T {BLMB} 34 -75 1 0 0.2 0.2 {}
+T {PHASE} -115 54 0 0 0.2 0.2 {}
+L 4 -20 -120 -20 -100 {}
+T {BLV} -26 -95 1 0 0.2 0.2 {}
+L 4 0 -120 0 -100 {}
+T {BLVB} -6 -95 1 0 0.2 0.2 {}
+L 4 20 -120 20 -100 {}
+T {BLM} 14 -95 1 0 0.2 0.2 {}
+L 4 40 -120 40 -100 {}
+T {BLMB} 34 -95 1 0 0.2 0.2 {}
 L 4 140 0 120 0 {}
 T {RDATA} 115 -6 0 1 0.2 0.2 {}
 L 4 140 20 120 20 {}
 T {RMASK} 115 14 0 1 0.2 0.2 {}
-L 4 0 100 0 80 {}
-T {VDD} -6 75 3 0 0.2 0.2 {}
-L 4 20 100 20 80 {}
-T {VSS} 14 75 3 0 0.2 0.2 {}
-T {tcam_bitline_nand_rx} -110 -120 0 0 0.3 0.3 {}
-T {@name} 110 -120 0 1 0.3 0.3 {}
+L 4 0 120 0 100 {}
+T {VDD} -6 95 3 0 0.2 0.2 {}
+L 4 20 120 20 100 {}
+T {VSS} 14 95 3 0 0.2 0.2 {}
+T {tcam_bitline_nand_rx} -110 -140 0 0 0.3 0.3 {}
+T {@name} 110 -140 0 1 0.3 0.3 {}

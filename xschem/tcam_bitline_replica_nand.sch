@@ -126,14 +126,14 @@ C {devices/lab_wire.sym} 1400 730 0 0 {name=l13 lab=N1}
 N 1360 560 1340 560 {lab=QB}
 N 1360 680 1340 680 {lab=QB}
 N 1340 560 1340 680 {lab=QB}
-N 1360 780 1300 780 {lab=RD}
-N 1300 780 1300 860 {lab=RD}
-N 1300 860 1560 860 {lab=RD}
-N 1560 860 1560 560 {lab=RD}
-N 1560 560 1600 560 {lab=RD}
+N 1360 780 1300 780 {lab=PHASE}
+N 1300 780 1300 860 {lab=PHASE}
+N 1300 860 1560 860 {lab=PHASE}
+N 1560 860 1560 560 {lab=PHASE}
+N 1560 560 1600 560 {lab=PHASE}
 N 1340 620 420 620 {lab=QB}
-N 1300 780 1260 780 {lab=RD}
-C {devices/lab_pin.sym} 1260 780 0 1 {name=l14 lab=RD}
+N 1300 780 1260 780 {lab=PHASE}
+C {devices/lab_pin.sym} 1260 780 0 1 {name=l14 lab=PHASE}
 N 1640 620 2040 620 {lab=RWLB}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 980 0 0 {name=MWL0P
 L=0.15
@@ -1140,18 +1140,21 @@ C {devices/lab_wire.sym} 1350 -480 0 0 {name=l127 lab=QB}
 C {devices/ipin.sym} -200 100 0 0 {name=p128 lab=RD}
 N -200 100 -140 100 {lab=RD}
 C {devices/lab_pin.sym} -140 100 0 1 {name=l129 lab=RD}
-C {devices/ipin.sym} -200 140 0 0 {name=p130 lab=BLPB}
-N -200 140 -140 140 {lab=BLPB}
-C {devices/lab_pin.sym} -140 140 0 1 {name=l131 lab=BLPB}
-C {devices/ipin.sym} -200 180 0 0 {name=p132 lab=WE}
-N -200 180 -140 180 {lab=WE}
-C {devices/lab_pin.sym} -140 180 0 1 {name=l133 lab=WE}
-C {devices/opin.sym} -200 220 0 0 {name=p134 lab=SAE}
-N -200 220 -140 220 {lab=SAE}
-C {devices/lab_pin.sym} -140 220 0 1 {name=l135 lab=SAE}
-C {devices/iopin.sym} -200 300 0 1 {name=p136 lab=VDD}
-N -200 300 -140 300 {lab=VDD}
-C {devices/lab_pin.sym} -140 300 0 1 {name=l137 lab=VDD}
-C {devices/iopin.sym} -200 340 0 1 {name=p138 lab=VSS}
-N -200 340 -140 340 {lab=VSS}
-C {devices/lab_pin.sym} -140 340 0 1 {name=l139 lab=VSS}
+C {devices/ipin.sym} -200 140 0 0 {name=p130 lab=PHASE}
+N -200 140 -140 140 {lab=PHASE}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l131 lab=PHASE}
+C {devices/ipin.sym} -200 180 0 0 {name=p132 lab=BLPB}
+N -200 180 -140 180 {lab=BLPB}
+C {devices/lab_pin.sym} -140 180 0 1 {name=l133 lab=BLPB}
+C {devices/ipin.sym} -200 220 0 0 {name=p134 lab=WE}
+N -200 220 -140 220 {lab=WE}
+C {devices/lab_pin.sym} -140 220 0 1 {name=l135 lab=WE}
+C {devices/opin.sym} -200 260 0 0 {name=p136 lab=SAE}
+N -200 260 -140 260 {lab=SAE}
+C {devices/lab_pin.sym} -140 260 0 1 {name=l137 lab=SAE}
+C {devices/iopin.sym} -200 340 0 1 {name=p138 lab=VDD}
+N -200 340 -140 340 {lab=VDD}
+C {devices/lab_pin.sym} -140 340 0 1 {name=l139 lab=VDD}
+C {devices/iopin.sym} -200 380 0 1 {name=p140 lab=VSS}
+N -200 380 -140 380 {lab=VSS}
+C {devices/lab_pin.sym} -140 380 0 1 {name=l141 lab=VSS}

@@ -126,14 +126,14 @@ C {devices/lab_wire.sym} 1400 730 0 0 {name=l13 lab=N1}
 N 1360 560 1340 560 {lab=QB}
 N 1360 680 1340 680 {lab=QB}
 N 1340 560 1340 680 {lab=QB}
-N 1360 780 1300 780 {lab=RD}
-N 1300 780 1300 860 {lab=RD}
-N 1300 860 1560 860 {lab=RD}
-N 1560 860 1560 560 {lab=RD}
-N 1560 560 1600 560 {lab=RD}
+N 1360 780 1300 780 {lab=PHASE}
+N 1300 780 1300 860 {lab=PHASE}
+N 1300 860 1560 860 {lab=PHASE}
+N 1560 860 1560 560 {lab=PHASE}
+N 1560 560 1600 560 {lab=PHASE}
 N 1340 620 420 620 {lab=QB}
-N 1300 780 1260 780 {lab=RD}
-C {devices/lab_pin.sym} 1260 780 0 1 {name=l14 lab=RD}
+N 1300 780 1260 780 {lab=PHASE}
+C {devices/lab_pin.sym} 1260 780 0 1 {name=l14 lab=PHASE}
 N 1640 620 2040 620 {lab=RWLB}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 980 0 0 {name=MWL0P
 L=0.15
@@ -986,18 +986,21 @@ C {devices/lab_wire.sym} 1350 -480 0 0 {name=l106 lab=QB}
 C {devices/ipin.sym} -200 100 0 0 {name=p107 lab=RD}
 N -200 100 -140 100 {lab=RD}
 C {devices/lab_pin.sym} -140 100 0 1 {name=l108 lab=RD}
-C {devices/ipin.sym} -200 140 0 0 {name=p109 lab=BLPB}
-N -200 140 -140 140 {lab=BLPB}
-C {devices/lab_pin.sym} -140 140 0 1 {name=l110 lab=BLPB}
-C {devices/ipin.sym} -200 180 0 0 {name=p111 lab=WE}
-N -200 180 -140 180 {lab=WE}
-C {devices/lab_pin.sym} -140 180 0 1 {name=l112 lab=WE}
-C {devices/opin.sym} -200 220 0 0 {name=p113 lab=SAE}
-N -200 220 -140 220 {lab=SAE}
-C {devices/lab_pin.sym} -140 220 0 1 {name=l114 lab=SAE}
-C {devices/iopin.sym} -200 300 0 1 {name=p115 lab=VDD}
-N -200 300 -140 300 {lab=VDD}
-C {devices/lab_pin.sym} -140 300 0 1 {name=l116 lab=VDD}
-C {devices/iopin.sym} -200 340 0 1 {name=p117 lab=VSS}
-N -200 340 -140 340 {lab=VSS}
-C {devices/lab_pin.sym} -140 340 0 1 {name=l118 lab=VSS}
+C {devices/ipin.sym} -200 140 0 0 {name=p109 lab=PHASE}
+N -200 140 -140 140 {lab=PHASE}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l110 lab=PHASE}
+C {devices/ipin.sym} -200 180 0 0 {name=p111 lab=BLPB}
+N -200 180 -140 180 {lab=BLPB}
+C {devices/lab_pin.sym} -140 180 0 1 {name=l112 lab=BLPB}
+C {devices/ipin.sym} -200 220 0 0 {name=p113 lab=WE}
+N -200 220 -140 220 {lab=WE}
+C {devices/lab_pin.sym} -140 220 0 1 {name=l114 lab=WE}
+C {devices/opin.sym} -200 260 0 0 {name=p115 lab=SAE}
+N -200 260 -140 260 {lab=SAE}
+C {devices/lab_pin.sym} -140 260 0 1 {name=l116 lab=SAE}
+C {devices/iopin.sym} -200 340 0 1 {name=p117 lab=VDD}
+N -200 340 -140 340 {lab=VDD}
+C {devices/lab_pin.sym} -140 340 0 1 {name=l118 lab=VDD}
+C {devices/iopin.sym} -200 380 0 1 {name=p119 lab=VSS}
+N -200 380 -140 380 {lab=VSS}
+C {devices/lab_pin.sym} -140 380 0 1 {name=l120 lab=VSS}

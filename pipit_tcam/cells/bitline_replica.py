@@ -9,7 +9,7 @@ from .logic_router import TRACK_WIDTH, is_supply
 
 NAND = "tcam_bitline_replica_nand"
 NOR = "tcam_bitline_replica_nor"
-PORTS = ["RD", "BLPB", "WE", "SAE", "VDD", "VSS"]
+PORTS = ["RD", "PHASE", "BLPB", "WE", "SAE", "VDD", "VSS"]
 
 # replica read stacks in the farthest row, so that RBL falls this many times faster
 # than a real bitline
@@ -35,9 +35,9 @@ BANKS = {
 
 ROWS = (
     Row("drive",
-        "VSS  RD:840  ~N1  QB:840  RWLB|VSS  RWLB:840  RWL  RWLB:840  VSS  .  .",
-        "VDD  RD:840  RWLB  QB:840  VDD  RWLB:1260  RWL  RWLB:1260  VDD  BLPB:840  RBL",
-        ("RD", "RWL", "BLPB", "RBL", "QB")),
+        "VSS  PHASE:840  ~N1  QB:840  RWLB|VSS  RWLB:840  RWL  RWLB:840  VSS  .  .",
+        "VDD  PHASE:840  RWLB  QB:840  VDD  RWLB:1260  RWL  RWLB:1260  VDD  BLPB:840  RBL",
+        ("PHASE", "RWL", "BLPB", "RBL", "QB")),
     Row("detect",
         "RDB  RD:420  VSS  RDB:420  R  S:420  VSS  RBL:420  S",
         "RDB  RD:840  VDD|R  RDB:1260  ~P1  S:1260  VDD  RBL:1260  S",
@@ -196,7 +196,7 @@ class TopLayout(bitline.Layout):
     and RWL on fixed metal 2 lines and the strips at the bitline cell's heights."""
 
     def __init__(self, bank, width, lines, targets):
-        self.kind = Kind(bank.bitline, ROWS, ("RBL", "RWL"), ("RD", "BLPB"), ("SAE",),
+        self.kind = Kind(bank.bitline, ROWS, ("RBL", "RWL"), ("RD", "PHASE", "BLPB"), ("SAE",),
                          (("BLPB", "drive"), ("SAE", "latch")), offset=bitline.KINDS[bank.bitline].offset)
         self.name = bank.bitline
         self.lines = lines
@@ -337,12 +337,12 @@ def build_abutted(name=NAND):
         cell.port(port.name, port.layer, port.box.moved(0, base), use=port.use)
     # the row part's rails meet the bank's rows only in the bank, so they are ports here
     for port in replica.ports:
-        if port.name in ("RD", "VDD", "VSS") and port.box.y1 <= base + FRAME.rail:
+        if port.name in ("RD", "PHASE", "VDD", "VSS") and port.box.y1 <= base + FRAME.rail:
             cell.port(port.name, port.layer, port.box.moved(width, 0), use=port.use)
-        elif port.name == "RD":
+        elif port.name in ("RD", "PHASE"):
             cell.port(port.name, port.layer, port.box.moved(width, 0), use=port.use)
     kind = bitline.KINDS[bank.bitline]
-    order = [*kind.inputs, "RD", *kind.outputs, *kind.bitlines, "VDD", "VSS"]
+    order = [*kind.inputs, "RD", "PHASE", *kind.outputs, *kind.bitlines, "VDD", "VSS"]
     cell.ports.sort(key=lambda item: order.index(item.name))
     cell.boundary = Box(0, 0, width + replica.boundary.width, replica.boundary.height)
     return cell

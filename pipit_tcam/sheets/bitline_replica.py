@@ -51,11 +51,11 @@ def draw_logic(sheet, joins):
     port_stub(sheet, "RD", first["input"])
     joins.give(sheet, "RDB", first["output"])
 
-    # RWL waits for the latch to reset, and drops again once it is set
+    # RWL rises with the word-line phase once the latch has reset, and drops again once it is set
     y += STEP + 100
-    gate = nand2(sheet, "WG", GATES, y, "QB", "RD", "RWLB", "N1")
+    gate = nand2(sheet, "WG", GATES, y, "QB", "PHASE", "RWLB", "N1")
     joins.take(sheet, "QB", gate["first"])
-    port_stub(sheet, "RD", gate["second"])
+    port_stub(sheet, "PHASE", gate["second"])
     joins.give(sheet, "RWLB", gate["output"])
     for finger in range(2):
         y += STEP
@@ -133,7 +133,7 @@ def draw(name=cell.NAND):
     joins.draw(sheet)
 
     y = 100
-    for port, direction in (("RD", "in"), ("BLPB", "in"), ("WE", "in"), ("SAE", "out")):
+    for port, direction in (("RD", "in"), ("PHASE", "in"), ("BLPB", "in"), ("WE", "in"), ("SAE", "out")):
         sheet.port(port, -200, y, direction)
         sheet.wire(port, (-200, y), (-140, y))
         sheet.label(port, -140, y, flip=True)
@@ -143,5 +143,6 @@ def draw(name=cell.NAND):
 
 
 def symbol(folder, name=cell.NAND):
-    return write_symbol(folder, name, left=[("RD", "in"), ("BLPB", "in"), ("WE", "in")], right=[("SAE", "out")],
+    return write_symbol(folder, name, left=[("RD", "in"), ("PHASE", "in"), ("BLPB", "in"), ("WE", "in")],
+                        right=[("SAE", "out")],
                         bottom=[("VDD", "inout"), ("VSS", "inout")], columns=4, order=cell.PORTS)

@@ -9,7 +9,7 @@ STUB = 40
 
 def ports(name):
     kind = bitline.KINDS[name]
-    return [*kind.inputs, "RD", *kind.outputs, *kind.bitlines, "VDD", "VSS"]
+    return [*kind.inputs, "RD", "PHASE", *kind.outputs, *kind.bitlines, "VDD", "VSS"]
 
 
 def place(sheet, cell, instance, x, y):
@@ -33,7 +33,7 @@ def draw(name=bitline.NAND):
     kind = bitline.KINDS[name]
     y = 100
     for port in ports(name):
-        direction = "in" if port in kind.inputs + ("RD",) else "out" if port in kind.outputs else "inout"
+        direction = "in" if port in kind.inputs + ("RD", "PHASE") else "out" if port in kind.outputs else "inout"
         sheet.port(port, -200, y, direction)
         sheet.wire(port, (-200, y), (-140, y))
         sheet.label(port, -140, y, flip=True)
@@ -43,7 +43,7 @@ def draw(name=bitline.NAND):
 
 def symbol(folder, name=bitline.NAND):
     kind = bitline.KINDS[name]
-    return write_symbol(folder, f"{name}_rx", left=[(port, "in") for port in kind.inputs + ("RD",)],
+    return write_symbol(folder, f"{name}_rx", left=[(port, "in") for port in kind.inputs + ("RD", "PHASE")],
                         right=[(port, "out") for port in kind.outputs],
                         top=[(port, "inout") for port in kind.bitlines],
                         bottom=[("VDD", "inout"), ("VSS", "inout")], columns=4, order=ports(name))
