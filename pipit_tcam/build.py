@@ -3,8 +3,8 @@ import os
 import sys
 from functools import partial
 
-from .cells import (arrays, bitline, composed, logic, main_match, nand_pair, nand_replica, nor_cell, nor_sense,
-                    partial_match, precharge, repeater, row, row_decoder, sl_driver, starter, wl_driver)
+from .cells import (arrays, bitline, bitline_replica, composed, logic, main_match, nand_pair, nand_replica, nor_cell,
+                    nor_sense, partial_match, precharge, repeater, row, row_decoder, sl_driver, starter, wl_driver)
 from .layout import magic
 from .layout.geometry import Cell
 
@@ -58,6 +58,10 @@ CELLS = {
     "tcam_bitline_nor_x2": bitline.build_nor_array,
     "tcam_row_decoder": row_decoder.build,
     "tcam_wl_driver_x4": row_decoder.build_column,
+    "tcam_bitline_replica_nand": bitline_replica.build_nand,
+    "tcam_bitline_replica_nor": bitline_replica.build_nor,
+    "tcam_bitline_nand_rx": partial(bitline_replica.build_abutted, bitline_replica.NAND),
+    "tcam_bitline_nor_rx": partial(bitline_replica.build_abutted, bitline_replica.NOR),
 }
 CELLS.update({name: partial(wl_driver.build, name) for name in wl_driver.NAMES})
 CELLS.update({name: partial(logic.build, name) for name in logic.NAMES})

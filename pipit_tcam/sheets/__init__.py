@@ -43,6 +43,10 @@ MODULES = {
     "tcam_bitline_nor_x2": ("bitline_array", {"name": "tcam_bitline_nor"}),
     "tcam_row_decoder": "row_decoder",
     "tcam_wl_driver_x4": "wl_driver_x4",
+    "tcam_bitline_replica_nand": ("bitline_replica", {"name": "tcam_bitline_replica_nand"}),
+    "tcam_bitline_replica_nor": ("bitline_replica", {"name": "tcam_bitline_replica_nor"}),
+    "tcam_bitline_nand_rx": ("bitline_rx", {"name": "tcam_bitline_nand"}),
+    "tcam_bitline_nor_rx": ("bitline_rx", {"name": "tcam_bitline_nor"}),
 }
 MODULES.update({name: ("wl_driver", {"name": name}) for name in
                 ["tcam_wl_driver"] + [f"tcam_wl_driver_r{row}" for row in range(4)] + ["tcam_wl_driver_nor"]})
