@@ -44,6 +44,10 @@ MODULES = {
     "tcam_bitline_nor_x2": ("bitline_array", {"name": "tcam_bitline_nor"}),
     "tcam_row_decoder": "row_decoder",
     "tcam_wl_driver_x4": "wl_driver_x4",
+    "tcam_bitline_replica_nand": ("bitline_replica", {"name": "tcam_bitline_replica_nand"}),
+    "tcam_bitline_replica_nor": ("bitline_replica", {"name": "tcam_bitline_replica_nor"}),
+    "tcam_bitline_nand_rx": ("bitline_rx", {"name": "tcam_bitline_nand"}),
+    "tcam_bitline_nor_rx": ("bitline_rx", {"name": "tcam_bitline_nor"}),
     "tcam_nand_column": ("column", {"name": "tcam_nand_column"}),
     "tcam_nor_column": ("column", {"name": "tcam_nor_column"}),
 }
