@@ -12,11 +12,12 @@ B 5 -142.5 -122.5 -137.5 -117.5 {name=A1 dir=in}
 B 5 -142.5 -102.5 -137.5 -97.5 {name=A2 dir=in}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=SEL dir=in}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=PHASE dir=in}
-B 5 -142.5 -42.5 -137.5 -37.5 {name=WE dir=in}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=BLPB dir=in}
-B 5 -142.5 -2.5 -137.5 2.5 {name=WDATA dir=in}
-B 5 -142.5 17.5 -137.5 22.5 {name=WMASK dir=in}
-B 5 -142.5 37.5 -137.5 42.5 {name=SAE dir=in}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=RD dir=in}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=WE dir=in}
+B 5 -142.5 -2.5 -137.5 2.5 {name=BLPB dir=in}
+B 5 -142.5 17.5 -137.5 22.5 {name=WDATA dir=in}
+B 5 -142.5 37.5 -137.5 42.5 {name=WMASK dir=in}
+B 5 137.5 -402.5 142.5 -397.5 {name=SAE dir=out}
 B 5 137.5 -382.5 142.5 -377.5 {name=RDATA dir=out}
 B 5 137.5 -362.5 142.5 -357.5 {name=RMASK dir=out}
 B 5 137.5 -342.5 142.5 -337.5 {name=WL0_R0 dir=out}
@@ -63,12 +64,12 @@ B 5 137.5 337.5 142.5 342.5 {name=ML0L_R5 dir=inout}
 B 5 137.5 357.5 142.5 362.5 {name=ML0R_R5 dir=inout}
 B 5 137.5 377.5 142.5 382.5 {name=ML1L_R5 dir=inout}
 B 5 137.5 397.5 142.5 402.5 {name=ML1R_R5 dir=inout}
-B 5 -2.5 437.5 2.5 442.5 {name=VDD dir=inout}
-B 5 17.5 437.5 22.5 442.5 {name=VSS dir=inout}
-L 4 -120 -420 120 -420 {}
-L 4 120 -420 120 420 {}
-L 4 120 420 -120 420 {}
-L 4 -120 420 -120 -420 {}
+B 5 -2.5 457.5 2.5 462.5 {name=VDD dir=inout}
+B 5 17.5 457.5 22.5 462.5 {name=VSS dir=inout}
+L 4 -120 -440 120 -440 {}
+L 4 120 -440 120 440 {}
+L 4 120 440 -120 440 {}
+L 4 -120 440 -120 -440 {}
 L 4 -140 -140 -120 -140 {}
 T {A0} -115 -146 0 0 0.2 0.2 {}
 L 4 -140 -120 -120 -120 {}
@@ -80,15 +81,15 @@ T {SEL} -115 -86 0 0 0.2 0.2 {}
 L 4 -140 -60 -120 -60 {}
 T {PHASE} -115 -66 0 0 0.2 0.2 {}
 L 4 -140 -40 -120 -40 {}
-T {WE} -115 -46 0 0 0.2 0.2 {}
+T {RD} -115 -46 0 0 0.2 0.2 {}
 L 4 -140 -20 -120 -20 {}
-T {BLPB} -115 -26 0 0 0.2 0.2 {}
+T {WE} -115 -26 0 0 0.2 0.2 {}
 L 4 -140 0 -120 0 {}
-T {WDATA} -115 -6 0 0 0.2 0.2 {}
+T {BLPB} -115 -6 0 0 0.2 0.2 {}
 L 4 -140 20 -120 20 {}
-T {WMASK} -115 14 0 0 0.2 0.2 {}
+T {WDATA} -115 14 0 0 0.2 0.2 {}
 L 4 -140 40 -120 40 {}
-T {SAE} -115 34 0 0 0.2 0.2 {}
+T {WMASK} -115 34 0 0 0.2 0.2 {}
 L 4 -140 60 -120 60 {}
 T {PCHB_R0} -115 54 0 0 0.2 0.2 {}
 L 4 -140 80 -120 80 {}
@@ -101,6 +102,8 @@ L 4 -140 140 -120 140 {}
 T {PCHB_R4} -115 134 0 0 0.2 0.2 {}
 L 4 -140 160 -120 160 {}
 T {PCHB_R5} -115 154 0 0 0.2 0.2 {}
+L 4 140 -400 120 -400 {}
+T {SAE} 115 -406 0 1 0.2 0.2 {}
 L 4 140 -380 120 -380 {}
 T {RDATA} 115 -386 0 1 0.2 0.2 {}
 L 4 140 -360 120 -360 {}
@@ -181,9 +184,9 @@ L 4 140 380 120 380 {}
 T {ML1L_R5} 115 374 0 1 0.2 0.2 {}
 L 4 140 400 120 400 {}
 T {ML1R_R5} 115 394 0 1 0.2 0.2 {}
-L 4 0 440 0 420 {}
-T {VDD} -6 415 3 0 0.2 0.2 {}
-L 4 20 440 20 420 {}
-T {VSS} 14 415 3 0 0.2 0.2 {}
-T {tcam_nand_column} -110 -460 0 0 0.3 0.3 {}
-T {@name} 110 -460 0 1 0.3 0.3 {}
+L 4 0 460 0 440 {}
+T {VDD} -6 435 3 0 0.2 0.2 {}
+L 4 20 460 20 440 {}
+T {VSS} 14 435 3 0 0.2 0.2 {}
+T {tcam_nand_column} -110 -480 0 0 0.3 0.3 {}
+T {@name} 110 -480 0 1 0.3 0.3 {}

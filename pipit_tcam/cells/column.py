@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from ..layout import rules as r
 from ..layout.draw import Pen
 from ..layout.geometry import Box, Cell
-from . import bitline, nand_pair, nand_replica, nor_cell, row_decoder, wl_driver
+from . import bitline, bitline_replica, nand_pair, nand_replica, nor_cell, row_decoder, wl_driver
 
 NAND = "tcam_nand_column"
 NOR = "tcam_nor_column"
@@ -12,7 +12,7 @@ NAMES = (NAND, NOR)
 # the pairs' chain diffusion reaches past their left edge, so the driver column keeps
 # this far off
 GAP = 500
-RAIL = 240
+M3_HALF = bitline.M3_HALF
 DECODER_INPUTS = ("A0", "A1", "A2", "SEL")
 
 
@@ -24,6 +24,7 @@ class Plan:
     row_ports: tuple
     word_lines: tuple
     top: object
+    replica: str
     outputs: tuple
 
 
@@ -40,8 +41,9 @@ def nor_rows():
 
 PLANS = {
     NAND: Plan(NAND, nand_rows(), ("PCHB", "ML0L", "ML0R", "ML1L", "ML1R"), ("WL0", "WL1"), bitline.build_nand,
-               ("RDATA", "RMASK")),
-    NOR: Plan(NOR, nor_rows(), ("ML",), ("WL",), bitline.build_nor, ("RDATA", "RMASK", "ERROR")),
+               bitline_replica.NAND, ("RDATA", "RMASK")),
+    NOR: Plan(NOR, nor_rows(), ("ML",), ("WL",), bitline.build_nor, bitline_replica.NOR,
+              ("RDATA", "RMASK", "ERROR")),
 }
 
 
@@ -117,7 +119,9 @@ def build(name=NAND):
         y += height
     head = Placed(plan.top(), column_x, y)
     cell.place(head.cell, "xbitline", head.x, head.y)
-    width = column_x + head.cell.boundary.x1
+    replica = Placed(bitline_replica.build(plan.replica), head.x + head.cell.boundary.x1, 0)
+    cell.place(replica.cell, "xreplica_column", replica.x, replica.y)
+    width = replica.x + replica.cell.boundary.x1
 
     def port(net, layer, box, use="signal"):
         cell.add(layer, box)
@@ -175,13 +179,26 @@ def build(name=NAND):
         port(net, "m3", head.port(net))
     for net in DECODER_INPUTS:
         port(net, "m3", block.port(net))
-    port("PHASE", "m2", block.port("PHASE"))
+    port("RD", "m2", replica.port("RD"))
+
+    # PHASE climbs past the empty driver places and crosses over the bitline cell to the
+    # replica's word-line gate
+    phase, target = block.port("PHASE"), replica.port("PHASE")
+    top = head.y + head.cell.boundary.y1
+    over = top + 600
+    x0, x1 = (phase.x0 + phase.x1) // 2, (target.x0 + target.x1) // 2
+    pen.rect("m2", phase.x0, phase.y1 - 200, phase.x1, over)
+    pen.rect("m2", target.x0, target.y1 - 200, target.x1, over)
+    pen.via2(x0, over)
+    pen.via2(x1, over)
+    pen.rect("m3", x0 - M3_HALF, over - M3_HALF, x1 + M3_HALF, over + M3_HALF)
+    port("PHASE", "m2", phase)
     for net, use in (("VDD", "power"), ("VSS", "ground")):
-        for box in head.ports(net) + block.ports(net):
+        for box in head.ports(net) + block.ports(net) + replica.ports(net):
             port(net, "m1", box, use=use)
-    order = [net for net in ports(name) if net != "RD"]
+    order = ports(name)
     cell.ports.sort(key=lambda item: order.index(item.name))
-    cell.boundary = Box(0, block.y, width, head.y + head.cell.boundary.y1)
+    cell.boundary = Box(0, block.y, width, over + M3_HALF)
     return cell
 
 

@@ -7,19 +7,19 @@ from .instances import label_pins, port_columns
 
 SYMBOLS = Path(__file__).resolve().parents[2] / "xschem"
 ROW_PITCH = 400
-INPUTS = ("A0", "A1", "A2", "SEL", "PHASE", "RD", "WE", "BLPB", "WDATA", "WMASK", "SAE")
+INPUTS = ("A0", "A1", "A2", "SEL", "PHASE", "RD", "WE", "BLPB", "WDATA", "WMASK")
 
 
 def direction(port):
     if port in INPUTS or port.startswith("PCHB"):
         return "in"
-    if port in ("RDATA", "RMASK", "ERROR") or port.startswith("WL"):
+    if port in ("SAE", "RDATA", "RMASK", "ERROR") or port.startswith("WL"):
         return "out"
     return "inout"
 
 
 def listed(name):
-    return [(port, direction(port)) for port in column.ports(name) if port != "RD"]
+    return [(port, direction(port)) for port in column.ports(name)]
 
 
 def symbol(folder, name=NAND):
@@ -34,7 +34,8 @@ def draw(name=NAND):
     plan = PLANS[name]
     sheet = Sheet(name, "pipit_tcam/sheets/column.py")
     top = "tcam_bitline_nand" if name == NAND else "tcam_bitline_nor"
-    cells = {top, "tcam_row_decoder", "tcam_wl_driver_x4", "tcam_wl_driver_nor_r0", "tcam_nand_pair",
+    replica = PLANS[name].replica
+    cells = {top, replica, "tcam_row_decoder", "tcam_wl_driver_x4", "tcam_wl_driver_nor_r0", "tcam_nand_pair",
              "tcam_nand_replica", "tcam_nor_cell", "tcam_nor_replica"}
     pins = {cell: symbol_pins(SYMBOLS / f"{cell}.sym") for cell in cells}
     placed = []
@@ -43,6 +44,7 @@ def draw(name=NAND):
         placed.append((instance, sheet.instance(f"{cell}.sym", instance, x, y, pins[cell], nets), nets))
 
     place(top, "xbitline", 0, 0, {pin: pin for pin in pins[top]})
+    place(replica, "xreplica_column", 600, 0, {pin: pin for pin in pins[replica]})
     rows = len(plan.rows)
     for index, (instance, builder, _, tied) in enumerate(plan.rows):
         if name == NAND:
