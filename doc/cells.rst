@@ -1459,27 +1459,35 @@ VSS. The farthest row, row 0, holds four replica read stacks, each an access-siz
 with gate RWL in series with a pull-down-sized nMOS with gate VDD, so RBL falls about four
 times faster than a real bitline. A pMOS on BLPB precharges RBL like a real bitline.
 
-When RD rises, the set-reset latch that holds the sense enable is reset (R = RD and not S).
-Its output QB then turns RWL on through a NAND2 with RD and a two-finger inverter, so RWL
-never rises before the latch has been reset. As RBL falls, a skewed inverter (S) sets the latch, SAE
-rises through a four-finger inverter and RWL turns off again. The latch holds SAE high
-after RD falls and through the precharge, until the next read resets it. BLPB must return
-low only after RD has fallen, because RBL is then recovering while the reset is still
-disabled by RD.
+RD rises at the clock edge of a read cycle and resets the set-reset latch that holds the
+sense enable (R = RD and not S). SAE follows the latch's reset side Q through an inverter
+and a four-finger driver, so it drops within a few gate delays, while BLPB still holds
+the bitlines high. The sense nodes then charge with the bitlines through the open pass
+devices, and the read starts from a known state. Once the precharge is off, PHASE turns
+RWL on through a NAND2 with the latch's set side QB and a two-finger inverter, so RWL
+never rises before the latch has been reset. As RBL falls, a skewed inverter (S) sets
+the latch, SAE rises and RWL turns off again. The latch holds SAE high after RD falls and
+through the precharge, so the sense outputs hold until the next read resets it. In a
+write cycle RD stays low, QB stays low and RWL stays off.
+
+The order of the inputs in a read cycle is therefore RD, then BLPB and PHASE together,
+and BLPB returns low only after PHASE and RD have fallen. The column check runs exactly
+this order (see the bit columns below).
 
 Ports
 ~~~~~
 
-====  =====  ==============================================================
-port  layer  function
-====  =====  ==============================================================
-RD    met2   read phase, high while clk is high in a read cycle, top edge
-BLPB  met3   bitline precharge, active low, at the bitline cell's height
-WE    met3   write enable, passing through at the bitline cell's height
-SAE   met3   sense enable to the bitline cells on its left
-VDD   met1   rails at the bank's and the bitline cell's rail heights
-VSS   met1   rails at the bank's and the bitline cell's rail heights
-====  =====  ==============================================================
+=====  =====  ==============================================================
+port   layer  function
+=====  =====  ==============================================================
+RD     met2   read cycle, high from the clock edge to the end of the phase, top edge
+PHASE  met2   word-line phase, top edge
+BLPB   met3   bitline precharge, active low, at the bitline cell's height
+WE     met3   write enable, passing through at the bitline cell's height
+SAE    met3   sense enable to the bitline cells on its left
+VDD    met1   rails at the bank's and the bitline cell's rail heights
+VSS    met1   rails at the bank's and the bitline cell's rail heights
+=====  =====  ==============================================================
 
 RBL and RWL are internal and keep their names in the extracted netlist, so benches can
 probe them.
@@ -1500,7 +1508,7 @@ RBL detector (skewed inverter)  both       1.26 p, 0.42 n
 RWL NAND2                       both       0.84
 RWL driver (x2)                 both       1.26 p, 0.84 n
 reset NOR2 and latch NOR2       both       1.26 p, 0.42 or 0.84 n
-SAE driver (x4)                 both       1.26 p, 0.84 n
+SAE predriver and driver (x4)   both       1.26 p, 0.84 n
 ==============================  =========  =================
 
 Layout
@@ -1521,3 +1529,148 @@ cell                        tiling pitch
 tcam_bitline_replica_nand   6.105 um by 66.20 um
 tcam_bitline_replica_nor    6.105 um by 36.16 um
 ==========================  ====================
+
+tcam_wl_driver
+--------------
+
+The word-line driver of a NAND bank sits at the left end of a row and drives the row's
+two word lines, WL0 for column 0 and WL1 for column 1. Each half first forms a static
+select S = ROW and COLk in a minimum NAND2 and inverter. The word line is then NAND2 of
+PHASE and S followed by an inverter, so PHASE, which arrives last, meets two devices in
+series. The lower half drives WL0 and the upper half, mirrored about the middle VDD rail,
+drives WL1, both on met3 at the pair's word-line heights and reaching the right edge.
+The cell is 7.6 um high like a pair row, with VSS on both edges.
+
+=========================  ====================  ==============================================
+cell                       size                  use
+=========================  ====================  ==============================================
+tcam_wl_driver             26.445 um by 7.6 um   one row, ROW a local met2 pin
+tcam_wl_driver_r0 .. _r3   27.825 um by 7.6 um   row k of a bank column, ROW0 .. ROW3 passing
+tcam_wl_driver_nor         17.805 um by 7.6 um   two main-bank rows, ROW a local met2 pin
+tcam_wl_driver_nor_r0      19.185 um by 7.6 um   the main bank's two rows over the decoder
+=========================  ====================  ==============================================
+
+The row variants carry four met2 tracks, ROW0 to ROW3, through the cell, and variant k
+joins its ROW gates to track k through one via, so a bank column is a plain stack of
+drivers over the decoder. PHASE, COL0 and COL1 run the full height in met2. The NOR
+variants drive two main-bank rows, which mirror in pairs, so WL0 lies at 0.39 to 0.69 um
+and WL1 at 6.91 to 7.21 um. WL0 drives main word 0 and WL1 main word 1.
+
+The NAND driver has ten PHASE stacks of 0.42 um and an output inverter of fourteen
+fingers (0.42 um n, 1.2 um p). It was sized on the extracted extra-bank row. The column
+check below measures it on the bit column with the rest of that row as a load
+(``word_line_ns``).
+
+tcam_row_decoder and tcam_wl_driver_x4
+--------------------------------------
+
+The decoder of a NAND bank's rows and columns is one logic row of logic cells under the
+driver column, mirrored so that its VSS rail is shared with row 0's driver. ROWk is NOR2
+of NAND2(SEL, A1 or its complement) and NAND2(SEL, A0 or its complement), so only the
+selected bank raises a row line. COL0 is the complement of A2 and COL1 is A2 again. The
+row and column lines leave the top edge on met2 at the drivers' track positions, and
+PHASE passes straight through. tcam_wl_driver_x4 stacks the drivers of rows 0 to 3 on the
+decoder, as a bank column uses them, and is checked like the cells. The main bank uses
+the same decoder under tcam_wl_driver_nor_r0 with A0 = A1 = 0, so its word k is column k.
+
+=========  =====  ==================================================
+port       layer  function
+=========  =====  ==================================================
+A0, A1     met3   row address
+A2         met3   column address
+SEL        met3   bank selected
+PHASE      met2   write or read phase, passing to the drivers
+WLc_Rr     met3   word line of column c in row r (tcam_wl_driver_x4)
+=========  =====  ==================================================
+
+tcam_nand_column and tcam_nor_column
+------------------------------------
+
+A bit column holds one bit of a bank as the bank tiler will place it: the decoder and the
+word-line drivers on the left, the bank cells of the longest column of that bank kind,
+the bitline cell on top and the replica bitline column on the right. The NAND column has
+rows 0 to 3 of pairs, the replica row (tcam_nand_replica) and a dummy row, a pair with
+its word lines tied to VSS. The main-bank column has words 0 and 1, the replica row
+(tcam_nor_replica) and a dummy row of tcam_nor_cell, mirrored in pairs. Row 0 is the
+farthest from the bitline cell. The first-row dummy cells of the arrays are not in the
+columns yet; they come with tcam_dummy, and the replica bitline then gains one row.
+
+The driver column stands 0.5 um left of the bank cells, because the pairs' chain
+diffusion reaches past their left edge. The word lines, the rails and the n-wells bridge
+the gap. The replica and dummy rows' word lines are tied to VSS beside the gap, over the
+empty driver places. PHASE climbs from the drivers past the empty places and crosses over
+the bitline cell on met3 to the replica's word-line gate. The chain ends, PCHB and the
+main-bank match lines are ports of each row, as in tcam_sl_column.
+
+===================================  =====  ==================================================
+port                                 layer  function
+===================================  =====  ==================================================
+A0, A1, A2, SEL                      met3   address and bank select, to the decoder
+PHASE                                met2   word-line phase of a write or read
+RD                                   met2   read cycle, from the clock edge to the phase end
+WE, BLPB                             met3   write enable and bitline precharge (active low)
+WDATA, WMASK                         met2   write data and mask of the column's key bit
+SAE                                  met3   sense enable from the replica, for observation
+RDATA, RMASK, ERROR                  met2   read outputs (ERROR on the main bank only)
+WLc_Rr, WL_Rr                        met3   word lines of the driven rows
+SL, SLB                              met2   search lines, low in a write or read
+BLV .. BLMB, BLX .. BLYB             met2   bitlines at the sense amplifiers
+PCHB_Rr, ML0L_Rr .. ML1R_Rr, ML_Rr   met1   chain ends (PCHB and ML_Rr on met3) of each row
+VDD, VSS                             met1   rails
+===================================  =====  ==================================================
+
+Write-and-read check
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/column_write_read.py`` (``pipit_tcam.sim.column_check``) drives the extracted
+column with the control order of the block's timing generator and checks every cycle.
+Each cycle is 5 ns long.
+
+=============  ========  ==================================================================
+event          time      note
+=============  ========  ==================================================================
+clock edge     0         address, data and RD change; RD resets SAE, BLPB still low
+phase          0.8 ns    BLPB rises, PHASE (and WE in a write) rises for 3 ns
+phase end      3.8 ns    PHASE, WE and RD fall
+precharge      4.1 ns    BLPB falls
+sample         4.9 ns    latches and read outputs are sampled
+=============  ========  ==================================================================
+
+Each deck takes one target word through write 0, read, write 1, read, write X, read and a
+last write and read, so that every latch of the word flips both ways and 0, 1 and X are
+each written over other contents. The targets are column 0 and column 1 of the farthest
+row (row 0) and of the nearest row (row 3) in the NAND column, and both words in the
+main-bank column. In the main bank, word 1 starts in X = Y = 1 and is read first, so the
+error flag is read once high and otherwise low. Every other word of the column is preset
+to 0, 1 or X and must keep it. The word lines carry the rest of the bank row as a
+capacitor (85 fF for 15 pairs of the extra bank, 18 fF for three main-bank cells), taken
+from the extracted wiring of one cell and four access gates.
+
+Expected latch levels and read outputs come from ``pipit_tcam.model.encoding`` at the
+column's key bit (bit 0 of the extra bank, bit 15 of the main bank), and the check fails
+if the sense decode of a symbol differs from the encoding or if the key bit lies outside
+the bank's field (design review R18).
+
+======================  ============================================================================
+figure                  meaning
+======================  ============================================================================
+write_errors            latch nodes more than 10% of VDD off their rail at the end of any cycle
+read_errors             RDATA, RMASK or ERROR wrong at the end of a read or of the write after it,
+                        and reads in which the word line or SAE did not rise
+write_time_ns           word line at 50% to the crossing of the flipped latch's two nodes, slowest
+bitline_split_mv        least split of either bitline pair at SAE's rise
+sense_enable_ns         word line at 50% to SAE at 50%, slowest read
+word_line_ns            PHASE at 50% to the word line at 90%, slowest cycle
+write_hand_ratio        the hand check below, at tt only
+======================  ============================================================================
+
+The hand check compares the write of the first target's first flipped latch at tt with
+the Elmore delay of its write path. The storage node discharges through the access
+device into the bitline, which the write stack (WE device over data device) pulls to
+ground, so t = 0.69 (R_access C_node + R_stack (C_node + C_bitline)), with the word line
+and WE taken as one step. The resistances are the kit devices' switching resistances at
+their drawn sizes, and the capacitances are ramped on the extracted column with the
+column idle and the precharge off (bitline) and with the node's own latch and access
+devices held off (storage node). The step model ignores both the bitline's head start,
+because WE rises with PHASE and the word line follows through the driver, and the word
+line's own rise, and the two roughly cancel.

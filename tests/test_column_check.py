@@ -267,3 +267,32 @@ def test_error_flag_reads_only_for_both_main_latches_set():
 
 def test_main_error_flag_read_is_in_a_deck():
     assert any(deck.start == check.ILLEGAL and deck.operations[0] == "R" for deck in check.decks(check.NOR))
+
+
+def element(gate, drain, source, width, model=check.NFET):
+    return ("x", [drain, gate, source, "vss"], model, f"w={width} l=0.15")
+
+
+def test_hand_estimate_is_the_write_path_elmore_delay():
+    resistances = dict(access=8e3, enable=2e3, data=1e3)
+    capacitances = dict(node=2e-15, bitline=20e-15)
+    expected = 0.69 * (8e3 * 2e-15 + 3e3 * 22e-15)
+    assert check.hand_estimate(resistances, capacitances) == pytest.approx(expected)
+    with pytest.raises(CheckError, match="not positive"):
+        check.hand_estimate(dict(resistances, data=0.0), capacitances)
+    with pytest.raises(CheckError, match="not positive"):
+        check.hand_estimate(resistances, dict(capacitances, node=math.nan))
+
+
+def test_write_stack_and_access_are_found_once():
+    elements = [element("we", "blv", "a3", 0.84), element("vb", "a3", "vss", 0.84),
+                element("wl0_r0", "xrow0_v0", "blv", 0.42), element("we", "blvb", "a4", 0.84),
+                element("v", "a4", "vss", 0.84)]
+    devices = check.hand_devices(check.NAND, elements)
+    assert devices == dict(access=(0.42, 0.15), enable=(0.84, 0.15), data=(0.84, 0.15))
+    with pytest.raises(CheckError, match="write-enable devices on blv"):
+        check.write_stack(elements[1:], "blv")
+    with pytest.raises(CheckError, match="write-enable devices on blv"):
+        check.write_stack(elements + [element("we", "blv", "a5", 0.84)], "blv")
+    with pytest.raises(CheckError, match="data devices"):
+        check.write_stack([elements[0]], "blv")

@@ -467,25 +467,25 @@ def hand_devices(kind, elements):
                 enable=single(enable, "write-enable"), data=single(data, "write-data"))
 
 
-def capacitance_deck(kind, header, netlist, ports, elements):
+def capacitance_deck(kind, header, ports, elements):
     """The bitline with the column idle and its precharge off, and the storage node with
-    its own latch and access devices held off."""
+    its own latch and access devices held off, both on one flat copy of the column."""
     _, _, node, partner, line = kind.hand
     idle = {name: "0" for name in kind.inputs}
     idle["blpb"] = "{vdd}"
     lines = [f"* bitline and storage-node capacitance of {kind.cell}", f".include {header}",
-             f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
+             "vdd vdd 0 {vdd}", "vss vss 0 0"]
     lines += [f"v{name} {name} 0 {level}" for name, level in idle.items()]
     lines += [f"v{name} {name} 0 0" for name in kind.tied]
-    lines.append(f"xdut {' '.join(ports)} {kind.cell}")
     held = f"{kind.cell}_held"
     lines += held_off_copy(ports, elements, node, {partner, kind.word_line(kind.targets[0])}, held)
     renamed = [f"{port}_copy" if port not in ("vdd", "vss", *idle, *kind.tied) else port for port in ports]
     lines.append(f"xcopy {' '.join(renamed)} {held}")
     lines += [initial_condition(f"xcopy.{partner}", "0")]
-    switches, control = ramp_switches([line, f"xcopy.{node}"], "2p")
+    nodes = [f"{line}_copy", f"xcopy.{node}"]
+    switches, control = ramp_switches(nodes, "2p")
     lines += switches + [".control"] + control + [".endc", ".end"]
-    return "\n".join(lines) + "\n", [line, f"xcopy.{node}"]
+    return "\n".join(lines) + "\n", nodes
 
 
 def hand_estimate(resistances, capacitances):
@@ -499,10 +499,10 @@ def hand_estimate(resistances, capacitances):
                    + stack * (capacitances["node"] + capacitances["bitline"]))
 
 
-def hand_check(kind, header, netlist, netlist_text, ports, folder, vdd):
+def hand_check(kind, header, netlist_text, ports, folder, vdd):
     _, elements = flat_elements(netlist_text, kind.cell)
     devices = hand_devices(kind, elements)
-    deck, nodes = capacitance_deck(kind, header, netlist, ports, elements)
+    deck, nodes = capacitance_deck(kind, header, ports, elements)
     spice.run(deck, folder, "ramp")
     weighed = [ramped_capacitance(Path(folder) / f"ramp{index}.raw", node) for index, node in enumerate(nodes)]
     capacitances = dict(bitline=weighed[0], node=weighed[1])
@@ -528,7 +528,7 @@ def run_check(header, netlist, folder, vdd, cell, corner=None):
     result = summary(results)
     result["hand"] = None
     if corner == "tt":
-        hand = hand_check(kind, header, netlist, netlist_text, ports, folder, vdd)
+        hand = hand_check(kind, header, netlist_text, ports, folder, vdd)
         deck, cycle, node, _, _ = kind.hand
         measured = result["write_times"].get((deck, cycle, node))
         if measured is None:

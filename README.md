@@ -23,7 +23,11 @@ and III).
 | tcam_sl_driver, tcam_sl_driver_2x2, tcam_sl_column | search-line driver, its abutment array and its seven-pair line; DRC, LVS, extraction and the driver bench in CI |
 | tcam_precharge, tcam_precharge_replica, tcam_nor_replica, tcam_nor_replica_idle, tcam_nor_sense | main-bank precharge and sense with its replica row; DRC, LVS, extraction and the sense bench in CI |
 | tcam_nand_replica, tcam_nand_replica_row6, tcam_nand_replica_row8 | NAND replica pair and rows; DRC, LVS, extraction and the replica bench in CI |
-| every other primitive, the banks and the block | not built; each is a row of signoff/pending |
+| tcam_bitline_nand, tcam_bitline_nor and their two-bit arrays | bitline precharge, write drivers with each bank's encoding and latch sense amplifiers; DRC, LVS and extraction in CI |
+| tcam_bitline_replica_nand, tcam_bitline_replica_nor, tcam_bitline_nand_rx, tcam_bitline_nor_rx | replica bitline column timing the sense enable, alone and beside a bitline cell; DRC, LVS and extraction in CI |
+| tcam_wl_driver and its row variants, tcam_row_decoder, tcam_wl_driver_x4 | word-line drivers and the row decoder of a bank column; DRC, LVS and extraction in CI |
+| tcam_nand_column, tcam_nor_column | one bit column of each bank kind; DRC, LVS, extraction and the write-and-read bench in CI |
+| tcam_tap, tcam_dummy, tcam_guard_ring, the banks and the block | not built; each is a row of signoff/pending |
 
 signoff/pending lists every row, cell, view and fault of the specification that is not met
 or not built yet. CI prints it on every run.
@@ -59,7 +63,7 @@ and prints the pending list and the time of each sign-off run.
 |---|---|
 | pipit_tcam/layout/ | geometry, drawing helpers, Magic writer and layout rules |
 | pipit_tcam/cells/ | primitive generators and their abutment arrays |
-| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search, logic, strobe, bank enable) |
+| pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search, logic, strobe, bank enable, search-line driver, main-bank sense, NAND replica, column write and read) |
 | pipit_tcam/model/ | bank encodings, hand estimates and the key-bit placement of a row |
 | pipit_tcam/schematic.py, pipit_tcam/sheets/ | xschem writer and the drawings of the schematics in xschem/ (`python3 -m pipit_tcam.sheets`) |
 | pipit_tcam/build.py | writes every layout (`python3 -m pipit_tcam.build`) |
