@@ -1418,7 +1418,7 @@ The met3 strips run the full width of both cells at fixed heights. The replica b
 cell places its own strips at these heights by reading the ports of the bitline cell, and
 a test holds them in place.
 
-=====  =========================  ==================
+=====  =========================  =========================
 strip  tcam_bitline_nand (um)     tcam_bitline_nor (um)
 =====  =========================  =========================
 WE     1.805 to 2.135             2.165 to 2.495
@@ -1441,7 +1441,7 @@ cell                   tiling pitch          area (bounding box)  figure
 tcam_bitline_nand_x2   15.88 um by 20.60 um  341.3 um2            tcam_bitline_nand_x2.area_um2
 tcam_bitline_nor_x2    14.48 um by 20.96 um  316.4 um2            tcam_bitline_nor_x2.area_um2
 =====================  ====================  ===================  =============================
-=======
+
 tcam_bitline_replica_nand and tcam_bitline_replica_nor
 ------------------------------------------------------
 
