@@ -26,7 +26,7 @@ from .waves import crossing, step_wave
 # RD rises at the clock edge, so that SAE drops and the sense nodes charge with the
 # bitlines while the precharge is still on; the phase follows the precharge release
 PERIOD = 5.0
-DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 0.8, 0.8, 3.8, 4.1, 4.9
+DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 1.0, 1.0, 4.0, 4.3, 4.9
 EDGE = 0.1
 
 # a latch node or an output must lie within this share of vdd of its rail at a sample
