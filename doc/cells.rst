@@ -1460,9 +1460,8 @@ with gate RWL in series with a pull-down-sized nMOS with gate VDD, so RBL falls 
 times faster than a real bitline. A pMOS on BLPB precharges RBL like a real bitline.
 
 RD rises at the clock edge of a read cycle and resets the set-reset latch that holds the
-sense enable (R = RD and not S). SAE follows the latch's reset side Q through an inverter
-and a four-finger driver, so it drops within a few gate delays, while BLPB still holds
-the bitlines high. The sense nodes then charge with the bitlines through the open pass
+sense enable (R = RD and not S). SAE is NOR2 of R and the latch's set side QB, two fingers
+wide, so it drops one gate after R rises, while BLPB still holds the bitlines high. The sense nodes then charge with the bitlines through the open pass
 devices, and the read starts from a known state. Once the precharge is off, PHASE turns
 RWL on through a NAND2 with the latch's set side QB and a two-finger inverter, so RWL
 never rises before the latch has been reset. As RBL falls, a skewed inverter (S) sets
@@ -1508,7 +1507,7 @@ RBL detector (skewed inverter)  both       1.26 p, 0.42 n
 RWL NAND2                       both       0.84
 RWL driver (x2)                 both       1.26 p, 0.84 n
 reset NOR2 and latch NOR2       both       1.26 p, 0.42 or 0.84 n
-SAE predriver and driver (x4)   both       1.26 p, 0.84 n
+SAE NOR2 (x2)                   both       1.26 p, 0.84 n
 ==============================  =========  =================
 
 Layout
@@ -1630,21 +1629,26 @@ Each cycle is 5 ns long.
 event          time      note
 =============  ========  ==================================================================
 clock edge     0         address, data and RD change; RD resets SAE, BLPB still low
-phase          0.8 ns    BLPB rises, PHASE (and WE in a write) rises for 3 ns
-phase end      3.8 ns    PHASE, WE and RD fall
-precharge      4.1 ns    BLPB falls
+phase          1.0 ns    BLPB rises, PHASE (and WE in a write) rises for 3 ns
+phase end      4.0 ns    PHASE, WE and RD fall
+precharge      4.5 ns    BLPB falls, after the word line is off
 sample         4.9 ns    latches and read outputs are sampled
 =============  ========  ==================================================================
 
-Each deck takes one target word through write 0, read, write 1, read, write X, read and a
-last write and read, so that every latch of the word flips both ways and 0, 1 and X are
-each written over other contents. The targets are column 0 and column 1 of the farthest
+Each deck takes one target word through write 0, read, a read of the other word of its
+row (the other main word in the main bank), write 1, two reads, write X, read and a last
+write and read. Every latch of the word flips both ways, 0, 1 and X are each written over
+other contents, the address changes between a read and a write, and a read follows a
+read. The targets are column 0 and column 1 of the farthest
 row (row 0) and of the nearest row (row 3) in the NAND column, and both words in the
 main-bank column. In the main bank, word 1 starts in X = Y = 1 and is read first, so the
 error flag is read once high and otherwise low. Every other word of the column is preset
-to 0, 1 or X and must keep it. The word lines carry the rest of the bank row as a
-capacitor (85 fF for 15 pairs of the extra bank, 18 fF for three main-bank cells), taken
-from the extracted wiring of one cell and four access gates.
+to 0, 1 or X and must keep it, and the sense amplifiers start holding the opposite of the
+deck's first read. The word lines carry the rest of the bank row as a capacitor (85 fF
+for 15 pairs of the extra bank, 18 fF for three main-bank cells), taken from the
+extracted wiring of one cell and four access gates. SAE carries the rest of the bank's
+bitline cells in the same way (195 fF for 15 cells of the extra bank, 40 fF for three
+main-bank cells).
 
 Expected latch levels and read outputs come from ``pipit_tcam.model.encoding`` at the
 column's key bit (bit 0 of the extra bank, bit 15 of the main bank), and the check fails
@@ -1659,6 +1663,9 @@ read_errors             RDATA, RMASK or ERROR wrong at the end of a read or of t
                         and reads in which the word line or SAE did not rise
 write_time_ns           word line at 50% to the crossing of the flipped latch's two nodes, slowest
 bitline_split_mv        least split of either bitline pair at SAE's rise
+sense_split_mv          least difference of either amplifier's two nodes at SAE's rise
+reset_margin_ns         least time from SAE's fall (or the clock edge, if SAE was low) to
+                        BLPB's rise, both at 50%
 sense_enable_ns         word line at 50% to SAE at 50%, slowest read
 word_line_ns            PHASE at 50% to the word line at 90%, slowest cycle
 write_hand_ratio        the hand check below, at tt only

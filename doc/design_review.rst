@@ -10,23 +10,25 @@ specification with nothing simulated. R20 to R24 came from one fresh reviewer
 of the rebudgeted architecture, by reading and hand calculation. R25 to R28 were
 found while the chain periphery and the word rows were built and simulated,
 R29 and R30 while the logic cells and the strobe were, and R31 when the budgets
-were recomputed from measured parts.
+were recomputed from measured parts. R32 to R35 came from the simulations of the
+bit columns and from one fresh reviewer of the write and read timing, by reading
+and hand calculation.
 Severity is high where the block or a signed-off row would fail, medium where a
 check would prove less than it claims, and low where a budget or estimate is
 off.
 
 Built so far are the NAND ternary pair ``tcam_nand_pair``, the 16T NOR cell
-``tcam_nor_cell`` and their 2x2 arrays, the chain periphery (``tcam_starter``,
-``tcam_repeater``, ``tcam_partial_match``, ``tcam_main_match``) and one word row
-of a sub-bank and of the extra bank (``tcam_nand_row6``, ``tcam_nand_row8``). CI
-signs them off with ``signoff run signoff/tcam_cells.toml``, which runs DRC (the
-kit's KLayout deck and Magic's full rules), LVS and parasitic extraction, the
-read-SNM benches ``snm_nand`` and ``snm_nor`` on the extracted cells, the chain
-check ``chain_nand`` on the extracted NAND 2x2, the match-line check
-``match_nor`` on the extracted NOR 2x2, the repeater bench ``repeater`` and the
-search benches ``row6`` and ``row8`` on the extracted rows, and the planted
-fault ``repeater_pullup_min_cell``. Where a part is not built, the last column
-gives the pending row that tracks it.
+``tcam_nor_cell`` and their 2x2 arrays, the chain periphery, one word row of a
+sub-bank and of the extra bank, the logic cells, the strobe and bank-enable
+cells, the search-line driver, the main-bank precharge and sense, the NAND
+replica rows, the bitline cells with their replica bitline columns, the word-line
+drivers and row decoder, and one bit column of each bank kind
+(``tcam_nand_column``, ``tcam_nor_column``). CI signs them off with
+``signoff run signoff/tcam_cells.toml``, which runs DRC (the kit's KLayout deck
+and Magic's full rules), LVS and parasitic extraction, the benches of
+doc/cells.rst on the extracted cells, and the planted fault
+``repeater_pullup_min_cell``. Where a part is not built, the last column gives
+the pending row that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -99,13 +101,16 @@ gives the pending row that tracks it.
      - The main-bank write driver encodes X = not wmask and not wdata, and
        Y = not wmask and wdata. A read decodes rdata = Y and
        rmask = not X and not Y.
-     - ``pipit_tcam.model.encoding`` holds the encoding that the write driver and the
-       sense amplifiers must apply, and tests/test_encoding.py checks 0, 1 and
-       X both ways and that a read of X = Y = 1 is reported. The 16T cell is
-       drawn and its match-line check shows the stored values acting as the
-       encoding says. The write driver itself and the block-level
-       write-then-search are not built (``pipit:cell:tcam_bitline``,
-       ``tcam_bank:spec:write_read_errors``).
+     - tcam_bitline_nor writes X = not WMASK and not WDATA and Y = not WMASK and
+       WDATA, and reads RDATA = Y, RMASK = not X and not Y and ERROR = X and Y.
+       ``column_write_read_nor`` writes 0, 1 and X into both main words of the
+       extracted tcam_nor_column at tt, ss and ff and reads each back, with the
+       expected levels taken from ``pipit_tcam.model.encoding``
+       (``column_write_errors_nor``, ``column_read_errors_nor``). It also reads
+       a word preset to X = Y = 1 and expects ERROR. tests/test_encoding.py and
+       tests/test_column_check.py check the encoding and the sense decode
+       against each other. The block-level write-then-search is not built
+       (``tcam_bank:spec:write_read_errors_main``).
    * - R5
      - Entries were placed by first octet, but the hardware selects by the
        folded field. With a high-nibble fold, 203 and 201 both give 1100, so
@@ -128,9 +133,14 @@ gives the pending row that tracks it.
      - Sense enable comes from the word-line rise through a replica-bitline
        delay inside the high phase. The bitline precharge returns only after
        the amplifiers have latched.
-     - Not built yet. The bitline periphery and the write-and-read bench at
-       every corner are tracked by ``pipit:cell:tcam_bitline`` and
-       ``tcam_bank:spec:write_read_errors``.
+     - tcam_bitline_replica_nand and tcam_bitline_replica_nor time SAE from a
+       replica bitline started by the word-line phase, and SAE holds until the
+       next read. In the column check the precharge returns 0.5 ns after the
+       phase ends, about 2 ns after SAE has risen. ``column_write_read_nand``
+       and ``column_write_read_nor`` report the bitline split and the sense
+       amplifiers' own split at SAE's rise at tt, ss and ff, with rows of at
+       least 100 mV (``column_split_*``, ``column_sense_split_*``). The order of
+       the control edges is changed by R32.
    * - R7
      - The fault repeater_pullup_min cannot fail clock to match-out. The
        pull-up charges only about 2.5 fF, a minimum-width device adds about
@@ -296,9 +306,13 @@ gives the pending row that tracks it.
        Verilog model and the datasheet follow this.
      - ``pipit_tcam.model.encoding`` places the main word at bits [15:12] and reads
        0 outside a bank's field, and tests/test_encoding.py checks the 16'h8000
-       case. The bitline periphery, the write bench and the Verilog model are
-       not built (``pipit:cell:tcam_bitline``,
-       ``tcam_bank:spec:write_read_errors``, ``tcam_views:*``).
+       case. The column check takes its expected latch levels and read outputs
+       from the encoding at the column's key bit (bit 15 for the main bank,
+       bit 0 for the extra bank) and fails when that bit lies outside the
+       bank's field or when the sense decode disagrees with the encoding
+       (tests/test_column_check.py). The rdata multiplexer of the block and
+       the Verilog model are not built (``pipit:block:tcam_bank``,
+       ``pipit:view:verilog``).
    * - R19
      - The CI budget assumed a simulation rate 3 to 9 times faster than the
        architecture's own probe, in which 5,120 devices took 431 s for 50 ns
@@ -470,6 +484,71 @@ gives the pending row that tracks it.
        crosses must come down by about half, then the rows' other energy
        (R28).
      - ``sl_energy`` at tt; ``tcam_bank:spec:search_energy`` (pending).
+   * - R32
+     - Found in the first simulations of the main-bank column. The sense
+       amplifiers hold the last read on their own nodes while SAE is high. When
+       SAE dropped at the start of the phase, after the precharge was off, a
+       low node shared its charge with the four-row main-bank bitline, the high
+       bitline fell to about 0.8 V and the read returned the stale data. A
+       fresh review then found the fix of the first attempt (reset at the clock
+       edge, release 0.8 ns later) failing at ss and -40 C, where SAE fell only
+       0.16 ns before the release, and too tight for a bank, whose SAE carries
+       16 bitline cells and whose RD comes from a flip-flop.
+     - high
+     - RD rises at the clock edge and resets SAE while BLPB still holds the
+       bitlines high, so the amplifier nodes charge with them. SAE is now NOR2
+       of R and the latch's QB, one gate after R. The column check releases
+       BLPB and PHASE 1.0 ns after the edge, loads SAE with the rest of the
+       bank's bitline cells, starts every amplifier opposite to its first read
+       and reports how long SAE has been low at the release
+       (``column_reset_margin_*``, at least 0.2 ns) and the amplifiers' own
+       split (``column_sense_split_*``). In tcam_bitline_nor, SYB carries the
+       RDATA inverter and SY no matching dummy, and that imbalance is inside
+       what the sense split measures. A release interlocked on SAE low and a
+       reset of the amplifier nodes inside the bitline cell were proposed and
+       are not built. The block's timing generator must keep RD at least 1.0 ns
+       ahead of BLPB and PHASE.
+     - ``column_write_read_nand`` and ``column_write_read_nor`` at tt, ss and
+       ff, and at the crossings (doc/cells.rst). The bank rows
+       ``tcam_bank:spec:write_read_errors_*`` (pending).
+   * - R33
+     - Found by the same review and while the replica was drawn. A replica word
+       line driven by RD fired the replica before the real word line rose, and
+       once gated on the latch's reset it still set SAE about 0.5 ns after the
+       real bitline had fully discharged, because the gates after the replica
+       bitline, not the bitline, set its delay. The replica's fourfold speed
+       then gains nothing, and the read time is about 2 ns from the clock edge
+       at ss.
+     - low
+     - The replica word line is PHASE and QB. SAE is still latched about 2 ns
+       before the phase ends, so R6 stays met. The read time must go into the
+       Liberty view and the datasheet.
+     - ``column_sense_*`` records the word line to SAE time at every corner.
+   * - R34
+     - Found by the same review. The latch reset is not interlocked. An RD that
+       glitches at the start of a write after a read resets the latch, the
+       replica fires in the write and the amplifiers latch the write bitlines.
+       An RD that stays high over two reads or falls after BLPB resets the latch
+       while RBL recovers, and the read is lost in the precharge. In the block,
+       RD and PHASE reaching an unselected bank would reset its amplifiers too,
+       and R18's zeros outside a bank's field need an rdata multiplexer on a
+       registered copy of the last read bank.
+     - medium
+     - RD must come from a flip-flop cleared at the end of the phase and be
+       gated by the bank select, and the block needs the multiplexer. Both
+       belong to the timing generator and the block, which are not built.
+     - ``pipit:block:tcam_bank`` and ``tcam_bank:spec:write_read_errors_*``
+       (pending), with a write after a read and reads of each bank in turn.
+   * - R35
+     - Found by the same review. The row and column selects must settle before
+       PHASE, or the previous word line pulses while WE drives the new data,
+       and a write takes only about 0.2 ns at ss.
+     - medium
+     - The column decks now change the address between a read and a write and
+       check every other word after every cycle. In the column the address
+       changes at the clock edge and PHASE follows 1.0 ns later. The block
+       must register the selects or keep the same margin at ss and -40 C.
+     - ``column_write_errors_*``; the bank rows (pending).
 
 Found sound
 -----------

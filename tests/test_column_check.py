@@ -16,6 +16,7 @@ WORD_LINE_DELAY = 0.2e-9
 FLIP = 0.3e-9
 SENSE = 0.8e-9
 SPLIT = 0.3
+SENSE_SPLIT = 0.5
 
 
 def ramp(time, points):
@@ -29,7 +30,7 @@ def steps(time, events, initial=0.0):
     return ramp(time, points)
 
 
-def ideal_waves(kind, deck, flip=FLIP, split=SPLIT):
+def ideal_waves(kind, deck, flip=FLIP, split=SPLIT, sense_split=SENSE_SPLIT):
     stop = check.stop_time(deck) * 1e-9
     time = np.arange(0, stop + 1e-15, 10e-12)
     waves = {"time": time}
@@ -60,30 +61,39 @@ def ideal_waves(kind, deck, flip=FLIP, split=SPLIT):
     for (true, bar), level in zip(kind.nodes(deck.target), check.contents(kind, states[0])):
         latch_events[true] = [(0.0, level * VDD)]
         latch_events[bar] = [(0.0, (1 - level) * VDD)]
-    word_line = []
+    word_lines = {word: [] for word in kind.words}
     sense = []
     outputs = {name: [] for name in kind.outputs}
+    for true, bar in kind.sense:
+        waves[f"v(xdut.{true})"] = np.full_like(time, VDD)
+        waves[f"v(xdut.{bar})"] = np.full_like(time, VDD)
     for cycle, operation in enumerate(deck.operations, start=1):
         start = check.cycle_start(cycle) * 1e-9
         rise = start + check.PHASE_ON * 1e-9 + WORD_LINE_DELAY
-        word_line += [(rise - 10e-12, VDD), (start + check.PHASE_OFF * 1e-9 + WORD_LINE_DELAY, 0.0)]
+        word_lines[deck.word(operation)] += [(rise - 10e-12, VDD),
+                                             (start + check.PHASE_OFF * 1e-9 + WORD_LINE_DELAY, 0.0)]
         if operation.startswith("W"):
             for (true, bar), level in zip(kind.nodes(deck.target), check.contents(kind, states[cycle])):
                 latch_events[true].append((rise + flip - 10e-12, level * VDD))
                 latch_events[bar].append((rise + flip - 10e-12, (1 - level) * VDD))
         else:
+            symbol = deck.background[deck.other] if operation == "Ro" else states[cycle]
             enable = rise + SENSE
             sense += [(start + check.READ_ON * 1e-9 + 0.1e-9, 0.0), (enable - 10e-12, VDD)]
-            for name, level in check.expected_read(kind, states[cycle]).items():
+            for name, level in check.expected_read(kind, symbol).items():
                 outputs[name].append((enable + 0.1e-9, level * VDD))
-            for (true, bar), level in zip(kind.bitlines, check.contents(kind, states[cycle])):
+            inside = (time >= start) & (time < start + check.PERIOD * 1e-9)
+            for (true, bar), level in zip(kind.sense, check.contents(kind, symbol)):
+                waves[f"v(xdut.{bar if level else true})"][inside] = VDD - sense_split
+            for (true, bar), level in zip(kind.bitlines, check.contents(kind, symbol)):
                 low = bar if level else true
                 fall = [(0.0, VDD), (rise, VDD), (enable, VDD - split), (start + check.PHASE_OFF * 1e-9, VDD - 2 * split),
                         (start + check.PRECHARGE_ON * 1e-9 + 0.2e-9, VDD), (stop, VDD)]
                 shape = ramp(time, fall)
                 inside = (time >= start) & (time < start + check.PERIOD * 1e-9)
                 waves[f"v({low})"][inside] = shape[inside]
-    waves[f"v({kind.word_line(deck.target)})"] = steps(time, word_line)
+    for word, events in word_lines.items():
+        waves[f"v({kind.word_line(word)})"] = steps(time, events)
     waves["v(sae)"] = steps(time, sense)
     for name, events in outputs.items():
         waves[f"v({name})"] = steps(time, events)
@@ -105,6 +115,9 @@ def test_ideal_column_passes_with_its_write_time_and_split(kind):
         assert min(result.splits.values()) == pytest.approx(SPLIT, abs=0.01)
         assert max(result.sense_times.values()) == pytest.approx(SENSE, abs=25e-12)
         assert max(result.word_lines.values()) == pytest.approx(WORD_LINE_DELAY, abs=25e-12)
+        assert min(result.sense_splits.values()) == pytest.approx(SENSE_SPLIT, abs=0.01)
+        margin = (check.PRECHARGE_OFF - check.READ_ON - 0.1) * 1e-9
+        assert min(result.margins.values()) == pytest.approx(margin, abs=25e-12)
 
 
 def test_every_latch_of_the_target_flips_both_ways(kind):
@@ -167,7 +180,8 @@ def test_read_output_just_inside_and_just_past_the_margin(kind, offset, errors):
 def test_read_data_that_does_not_hold_through_the_next_write_fails(kind):
     deck = check.decks(kind)[0]
     waves = ideal_waves(kind, deck)
-    cycle = deck.operations.index("R") + 1
+    cycle = next(index for index, (operation, following) in enumerate(zip(deck.operations, deck.operations[1:]), 1)
+                 if operation == "R" and following.startswith("W"))
     level = check.expected_read(kind, check.states(deck)[cycle])["rmask"]
     later = waves["time"] > (check.cycle_start(cycle + 1) + check.PHASE_OFF) * 1e-9
     later &= waves["time"] < (check.cycle_start(cycle + 2)) * 1e-9
@@ -181,18 +195,38 @@ def test_missing_sense_enable_fails_the_read(kind):
     waves = ideal_waves(kind, deck)
     waves["v(sae)"] = np.zeros_like(waves["time"])
     result = check.evaluate(kind, waves, deck, VDD)
-    assert result.read_errors == deck.operations.count("R")
+    assert result.read_errors == sum(operation.startswith("R") for operation in deck.operations)
 
 
 def test_worst_write_time_and_least_split_in_both_orders(kind):
     deck = check.decks(kind)[0]
-    fast = check.evaluate(kind, ideal_waves(kind, deck, flip=0.2e-9, split=0.4), deck, VDD)
-    slow = check.evaluate(kind, ideal_waves(kind, check.decks(kind)[1], flip=0.6e-9, split=0.2),
+    fast = check.evaluate(kind, ideal_waves(kind, deck, flip=0.2e-9, split=0.4, sense_split=0.6), deck, VDD)
+    slow = check.evaluate(kind, ideal_waves(kind, check.decks(kind)[1], flip=0.6e-9, split=0.2, sense_split=0.3),
                           check.decks(kind)[1], VDD)
     for results in ([fast, slow], [slow, fast]):
         summary = check.summary(results)
         assert summary["write_time"] == pytest.approx(0.6e-9, abs=25e-12)
         assert summary["split"] == pytest.approx(0.2, abs=0.01)
+        assert summary["sense_split"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_late_precharge_release_is_the_margin(kind):
+    deck = check.decks(kind)[0]
+    waves = ideal_waves(kind, deck)
+    reads = [cycle for cycle, operation in enumerate(deck.operations, 1) if operation.startswith("R")]
+    start = check.cycle_start(reads[-1]) * 1e-9
+    late = (waves["time"] >= start) & (waves["time"] < start + 0.5e-9)
+    waves["v(sae)"][late] = VDD
+    result = check.evaluate(kind, waves, deck, VDD)
+    assert min(result.margins.values()) == pytest.approx((check.PRECHARGE_OFF - 0.5) * 1e-9, abs=25e-12)
+
+
+def test_amplifiers_start_opposite_to_the_first_read(kind):
+    for deck in check.decks(kind):
+        lines = check.sense_conditions(kind, deck)
+        first = check.contents(kind, check.first_read(deck))
+        for (true, _), level in zip(kind.sense, first):
+            assert f".ic v(xdut.{true})={{{1 - level}*vdd}}" in lines
 
 
 def test_summary_without_a_measurement_fails():

@@ -26,7 +26,7 @@ from .waves import crossing, step_wave
 # RD rises at the clock edge, so that SAE drops and the sense nodes charge with the
 # bitlines while the precharge is still on; the phase follows the precharge release
 PERIOD = 5.0
-DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 1.0, 1.0, 4.0, 4.3, 4.9
+DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 1.0, 1.0, 4.0, 4.5, 4.9
 EDGE = 0.1
 
 # a latch node or an output must lie within this share of vdd of its rail at a sample
@@ -59,6 +59,10 @@ class Kind:
     row_load: str
     # the write of the hand check: deck, cycle, falling storage node, its latch partner and bitline
     hand: tuple
+    # sense-amplifier nodes on the true and complement bitline of each pair
+    sense: tuple
+    # the rest of the bank's bitline cells on SAE
+    sense_load: str
 
     def instance(self, word):
         row, column = word
@@ -90,6 +94,9 @@ NAND = Kind(
     # access gates of 0.42 um
     row_load="85f",
     hand=("r0c0", 1, "xrow0_v0", "xrow0_vb0", "blv"),
+    sense=(("xbitline_sv", "xbitline_svb"), ("xbitline_sm", "xbitline_smb")),
+    # 15 more bitline cells of the extra bank, each eight 0.84 um gates and its strip
+    sense_load="195f",
 )
 
 NOR = Kind(
@@ -105,6 +112,9 @@ NOR = Kind(
     # the other three cells of the main-bank row, each 2.9 fF of wiring and four access gates
     row_load="18f",
     hand=("r0c0", 1, "xrow0_y", "xrow0_yb", "bly"),
+    sense=(("xbitline_sx", "xbitline_sxb"), ("xbitline_sy", "xbitline_syb")),
+    # the other three bitline cells of the main bank
+    sense_load="40f",
 )
 
 KINDS = {kind.cell: kind for kind in (NAND, NOR)}
@@ -160,22 +170,30 @@ class Deck:
     start: str
     operations: str
     background: dict
+    # the word that "Ro" reads
+    other: tuple = None
+
+    def word(self, operation):
+        return self.other if operation == "Ro" else self.target
 
 
 def decks(kind):
     """Every target word runs write 0, 1 and X, each from the opposite contents, with a
-    read after every write.  The main bank's second word starts in X = Y = 1 and is read
-    first, for the error flag."""
+    read after every write, a read of the other word of its row or bank between, and two
+    reads in a row.  The main bank's second word starts in X = Y = 1 and is read first,
+    for the error flag."""
     found = []
     for index, target in enumerate(kind.targets):
         others = [word for word in kind.words if word != target]
         background = {word: "0X1"[(2 * word[0] + word[1] + index) % 3] for word in others}
-        start, operations = "1", "W0 R W1 R WX R W1 R"
+        start, operations = "1", "W0 R Ro W1 R R WX R W1 R"
         if kind.bank == "main":
-            operations = "W0 R W1 R WX R W0 R"
+            operations = "W0 R Ro W1 R R WX R W0 R"
             if target == (0, 1):
                 start, operations = ILLEGAL, "R " + operations
-        found.append(Deck(f"r{target[0]}c{target[1]}", target, start, tuple(operations.split()), background))
+        other = (target[0], 1 - target[1])
+        found.append(Deck(f"r{target[0]}c{target[1]}", target, start, tuple(operations.split()), background,
+                          other))
     return found
 
 
@@ -195,7 +213,7 @@ def states(deck):
     for operation in deck.operations:
         if operation.startswith("W"):
             current = operation[1:]
-        elif operation != "R":
+        elif operation not in ("R", "Ro"):
             raise CheckError(f"no operation {operation!r}")
         found.append(current)
     return found
@@ -214,6 +232,8 @@ def input_waves(kind, deck):
     events["sel"].append((PRECHARGE_OFF, 1))
     for index, operation in enumerate(deck.operations, start=1):
         start = cycle_start(index)
+        for name, level in address_levels(kind, deck.word(operation)).items():
+            events[name].append((start + DATA, level))
         events["blpb"] += [(start + PRECHARGE_OFF, 1), (start + PRECHARGE_ON, 0)]
         events["phase"] += [(start + PHASE_ON, 1), (start + PHASE_OFF, 0)]
         if operation.startswith("W"):
@@ -232,6 +252,26 @@ def latch_conditions(kind, word, symbol):
     for (true, bar), level in zip(kind.nodes(word), contents(kind, symbol)):
         lines.append(initial_condition(f"xdut.{true}", f"{level}*vdd"))
         lines.append(initial_condition(f"xdut.{bar}", f"{1 - level}*vdd"))
+    return lines
+
+
+def first_read(deck):
+    """Contents that the deck's first read returns."""
+    contents_at = states(deck)
+    for cycle, operation in enumerate(deck.operations, start=1):
+        if operation == "Ro":
+            return deck.background[deck.other]
+        if operation == "R":
+            return contents_at[cycle]
+    raise CheckError(f"deck {deck.name} holds no read")
+
+
+def sense_conditions(kind, deck):
+    """The sense amplifiers start holding the opposite of the first read, its worst case."""
+    lines = []
+    for (true, bar), level in zip(kind.sense, contents(kind, first_read(deck))):
+        lines.append(initial_condition(f"xdut.{true}", f"{1 - level}*vdd"))
+        lines.append(initial_condition(f"xdut.{bar}", f"{level}*vdd"))
     return lines
 
 
@@ -263,6 +303,7 @@ def saved_vectors(kind):
     vectors = [f"v({name})" for name in names]
     for word in kind.words:
         vectors += [f"v(xdut.{node})" for pair in kind.nodes(word) for node in pair]
+    vectors += [f"v(xdut.{node})" for pair in kind.sense for node in pair]
     return vectors
 
 
@@ -278,9 +319,11 @@ def deck_text(kind, header, netlist, ports, deck):
         lines.append(f"c{name} {name} 0 {OUTPUT_LOAD}")
     for word in kind.words:
         lines.append(f"c{kind.word_line(word)} {kind.word_line(word)} 0 {kind.row_load}")
+    lines.append(f"csae sae 0 {kind.sense_load}")
     lines += latch_conditions(kind, deck.target, deck.start)
     for word, symbol in deck.background.items():
         lines += latch_conditions(kind, word, symbol)
+    lines += sense_conditions(kind, deck)
     lines += [".control", f"tran 20p {stop_time(deck):.4f}n",
               f"write {deck.name}.raw {' '.join(saved_vectors(kind))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -303,9 +346,13 @@ class DeckResult:
     splits: dict = None
     sense_times: dict = None
     word_lines: dict = None
+    margins: dict = None
+    sense_splits: dict = None
 
     def __post_init__(self):
         self.word_lines = {} if self.word_lines is None else self.word_lines
+        self.margins = {} if self.margins is None else self.margins
+        self.sense_splits = {} if self.sense_splits is None else self.sense_splits
         self.notes = [] if self.notes is None else self.notes
         self.write_times = {} if self.write_times is None else self.write_times
         self.splits = {} if self.splits is None else self.splits
@@ -348,9 +395,11 @@ def write_time(kind, deck, waves, time, cycle, before, after, vdd, result):
 
 
 def check_read(kind, deck, waves, time, cycle, symbol, vdd, result):
-    """Outputs at the end of the read cycle and again at the end of the next one, and the
-    split of each bitline pair when SAE crosses vdd/2."""
+    """Outputs at the end of the read cycle and again at the end of the next one if that
+    is a write; the split of each bitline pair and of each amplifier's nodes when SAE rises
+    through vdd/2; and how long SAE has been low when the precharge is released."""
     start = cycle_start(cycle) * 1e-9
+    operation = deck.operations[cycle - 1]
     expected = expected_read(kind, symbol)
     samples = [cycle_start(cycle) + SAMPLE]
     if cycle < len(deck.operations) and deck.operations[cycle].startswith("W"):
@@ -364,7 +413,10 @@ def check_read(kind, deck, waves, time, cycle, symbol, vdd, result):
                 result.notes.append(f"deck {deck.name} cycle {cycle}: {name} at {value:.3f} V at "
                                     f"{when:.1f} ns, expected {level * vdd:.2f} V for {symbol}")
     enable = vector(waves, "v(sae)")
-    strobe = crossing(time, vector(waves, f"v({kind.word_line(deck.target)})"), vdd / 2, start, falling=False)
+    line = vector(waves, f"v({kind.word_line(deck.word(operation))})")
+    strobe = crossing(time, line, vdd / 2, start, falling=False)
+    released = crossing(time, vector(waves, "v(blpb)"), vdd / 2, start, falling=False)
+
     # SAE still holds the last read until RD resets it
     reset = crossing(time, enable, vdd / 2, start)
     if reset is None or reset > start + PHASE_OFF * 1e-9:
@@ -372,14 +424,20 @@ def check_read(kind, deck, waves, time, cycle, symbol, vdd, result):
     phase = (time >= reset) & (time <= start + PHASE_OFF * 1e-9)
     lowest = time[phase][np.argmin(enable[phase])] if phase.any() else reset
     fired = crossing(time, enable, vdd / 2, lowest, falling=False)
-    if strobe is None or fired is None or fired > start + PHASE_OFF * 1e-9:
+    if strobe is None or fired is None or released is None or fired > start + PHASE_OFF * 1e-9:
         result.read_errors += 1
-        result.notes.append(f"deck {deck.name} cycle {cycle}: the word line or SAE did not rise in the read phase")
+        result.notes.append(f"deck {deck.name} cycle {cycle}: the word line, BLPB or SAE did not rise "
+                            f"in the read phase")
         return
     result.sense_times[(deck.name, cycle)] = fired - strobe
+    result.margins[(deck.name, cycle)] = released - reset
     for true, bar in kind.bitlines:
         split = at(time, vector(waves, f"v({true})"), fired) - at(time, vector(waves, f"v({bar})"), fired)
         result.splits[(deck.name, cycle, true)] = abs(split)
+    for true, bar in kind.sense:
+        split = (at(time, vector(waves, f"v(xdut.{true})"), fired)
+                 - at(time, vector(waves, f"v(xdut.{bar})"), fired))
+        result.sense_splits[(deck.name, cycle, true)] = abs(split)
 
 
 def evaluate(kind, waves, deck, vdd):
@@ -392,16 +450,19 @@ def evaluate(kind, waves, deck, vdd):
     result = DeckResult()
     contents_at = states(deck)
     check_latches(kind, deck, waves, time, 0, contents_at[0], vdd, result)
-    phase, line = vector(waves, "v(phase)"), vector(waves, f"v({kind.word_line(deck.target)})")
+    phase = vector(waves, "v(phase)")
     for cycle, operation in enumerate(deck.operations, start=1):
         check_latches(kind, deck, waves, time, cycle, contents_at[cycle], vdd, result)
         start = cycle_start(cycle) * 1e-9
+        line = vector(waves, f"v({kind.word_line(deck.word(operation))})")
         rise = crossing(time, phase, vdd / 2, start, falling=False)
         full = crossing(time, line, 0.9 * vdd, start, falling=False)
         if rise is not None and full is not None and full < start + PHASE_OFF * 1e-9:
             result.word_lines[(deck.name, cycle)] = full - rise
         if operation.startswith("W"):
             write_time(kind, deck, waves, time, cycle, contents_at[cycle - 1], contents_at[cycle], vdd, result)
+        elif operation == "Ro":
+            check_read(kind, deck, waves, time, cycle, deck.background[deck.other], vdd, result)
         else:
             check_read(kind, deck, waves, time, cycle, contents_at[cycle], vdd, result)
     return result
@@ -429,11 +490,15 @@ def summary(results):
         combined.splits.update(result.splits)
         combined.sense_times.update(result.sense_times)
         combined.word_lines.update(result.word_lines)
+        combined.margins.update(result.margins)
+        combined.sense_splits.update(result.sense_splits)
     return dict(write_errors=combined.write_errors, read_errors=combined.read_errors, notes=combined.notes,
                 write_time=slowest(combined.write_times, "write time"),
                 split=least(combined.splits, "bitline split"),
                 sense_time=slowest(combined.sense_times, "sense-enable delay"),
                 word_line=slowest(combined.word_lines, "word-line rise"),
+                margin=least(combined.margins, "sense-enable reset margin"),
+                sense_split=least(combined.sense_splits, "sense-node split"),
                 write_times=combined.write_times, splits=combined.splits)
 
 
@@ -548,6 +613,8 @@ def report(result):
     print(f"read_errors = {result['read_errors']}")
     print(f"write_time_ns = {result['write_time'] * 1e9:.4f}")
     print(f"bitline_split_mv = {result['split'] * 1e3:.1f}")
+    print(f"sense_split_mv = {result['sense_split'] * 1e3:.1f}")
+    print(f"reset_margin_ns = {result['margin'] * 1e9:.4f}")
     print(f"sense_enable_ns = {result['sense_time'] * 1e9:.4f}")
     print(f"word_line_ns = {result['word_line'] * 1e9:.4f}")
     hand = result["hand"]
