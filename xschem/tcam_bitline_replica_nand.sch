@@ -540,7 +540,7 @@ N 1560 4120 1600 4120 {lab=R}
 N 1340 4060 420 4060 {lab=QB}
 N 1300 3920 500 3920 {lab=R}
 N 1640 4060 2240 4060 {lab=Q}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 4440 0 0 {name=MSE0PB
+C {sky130_fd_pr/pfet_01v8.sym} 1380 4420 0 0 {name=MQXP
 L=0.15
 W=1.26
 nf=1
@@ -554,11 +554,35 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1400 4440 1440 4440 {lab=VDD}
-C {devices/lab_pin.sym} 1440 4440 0 1 {name=l54 lab=VDD}
-N 1400 4410 1400 4390 {lab=VDD}
-C {devices/lab_pin.sym} 1400 4390 0 1 {name=l55 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 4520 0 0 {name=MSE0PA
+N 1400 4420 1440 4420 {lab=VDD}
+C {devices/lab_pin.sym} 1440 4420 0 1 {name=l54 lab=VDD}
+N 1400 4390 1400 4370 {lab=VDD}
+C {devices/lab_pin.sym} 1400 4370 0 1 {name=l55 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4540 0 0 {name=MQXN
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1400 4540 1440 4540 {lab=VSS}
+C {devices/lab_pin.sym} 1440 4540 0 1 {name=l56 lab=VSS}
+N 1400 4570 1400 4590 {lab=VSS}
+C {devices/lab_pin.sym} 1400 4590 0 1 {name=l57 lab=VSS}
+N 1400 4450 1400 4510 {lab=QX}
+N 1360 4420 1340 4420 {lab=Q}
+N 1360 4540 1340 4540 {lab=Q}
+N 1340 4420 1340 4540 {lab=Q}
+N 1340 4480 460 4480 {lab=Q}
+N 1400 4480 2320 4480 {lab=QX}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 4840 0 0 {name=MSE0P
 L=0.15
 W=1.26
 nf=1
@@ -572,9 +596,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1400 4520 1440 4520 {lab=VDD}
-C {devices/lab_pin.sym} 1440 4520 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 4640 0 0 {name=MSE0NA
+N 1400 4840 1440 4840 {lab=VDD}
+C {devices/lab_pin.sym} 1440 4840 0 1 {name=l58 lab=VDD}
+N 1400 4810 1400 4790 {lab=VDD}
+C {devices/lab_pin.sym} 1400 4790 0 1 {name=l59 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4960 0 0 {name=MSE0N
 L=0.15
 W=0.84
 nf=1
@@ -588,46 +614,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1400 4640 1440 4640 {lab=VSS}
-C {devices/lab_pin.sym} 1440 4640 0 1 {name=l57 lab=VSS}
-N 1400 4670 1400 4690 {lab=VSS}
-C {devices/lab_pin.sym} 1400 4690 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 4640 0 0 {name=MSE0NB
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1640 4640 1680 4640 {lab=VSS}
-C {devices/lab_pin.sym} 1680 4640 0 1 {name=l59 lab=VSS}
-N 1640 4670 1640 4690 {lab=VSS}
-C {devices/lab_pin.sym} 1640 4690 0 1 {name=l60 lab=VSS}
-N 1400 4550 1400 4610 {lab=SAE}
-N 1640 4610 1640 4580 {lab=SAE}
-N 1640 4580 1400 4580 {lab=SAE}
-N 1400 4470 1400 4490 {lab=P4}
-C {devices/lab_wire.sym} 1400 4480 0 0 {name=l61 lab=P4}
-N 1360 4520 1340 4520 {lab=QB}
-N 1360 4640 1340 4640 {lab=QB}
-N 1340 4520 1340 4640 {lab=QB}
-N 1360 4440 1300 4440 {lab=R}
-N 1300 4440 1300 4340 {lab=R}
-N 1300 4340 1560 4340 {lab=R}
-N 1560 4340 1560 4640 {lab=R}
-N 1560 4640 1600 4640 {lab=R}
-N 1340 4580 420 4580 {lab=QB}
-N 1300 4440 500 4440 {lab=R}
-N 1640 4580 1700 4580 {lab=SAE}
-C {devices/lab_pin.sym} 1700 4580 0 0 {name=l62 lab=SAE}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 4960 0 0 {name=MSE1PB
+N 1400 4960 1440 4960 {lab=VSS}
+C {devices/lab_pin.sym} 1440 4960 0 1 {name=l60 lab=VSS}
+N 1400 4990 1400 5010 {lab=VSS}
+C {devices/lab_pin.sym} 1400 5010 0 1 {name=l61 lab=VSS}
+N 1400 4870 1400 4930 {lab=SAE}
+N 1360 4840 1340 4840 {lab=QX}
+N 1360 4960 1340 4960 {lab=QX}
+N 1340 4840 1340 4960 {lab=QX}
+N 1340 4900 380 4900 {lab=QX}
+N 1400 4900 1460 4900 {lab=SAE}
+C {devices/lab_pin.sym} 1460 4900 0 0 {name=l62 lab=SAE}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 5260 0 0 {name=MSE1P
 L=0.15
 W=1.26
 nf=1
@@ -641,11 +639,36 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1400 4960 1440 4960 {lab=VDD}
-C {devices/lab_pin.sym} 1440 4960 0 1 {name=l63 lab=VDD}
-N 1400 4930 1400 4910 {lab=VDD}
-C {devices/lab_pin.sym} 1400 4910 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 5040 0 0 {name=MSE1PA
+N 1400 5260 1440 5260 {lab=VDD}
+C {devices/lab_pin.sym} 1440 5260 0 1 {name=l63 lab=VDD}
+N 1400 5230 1400 5210 {lab=VDD}
+C {devices/lab_pin.sym} 1400 5210 0 1 {name=l64 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 5380 0 0 {name=MSE1N
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1400 5380 1440 5380 {lab=VSS}
+C {devices/lab_pin.sym} 1440 5380 0 1 {name=l65 lab=VSS}
+N 1400 5410 1400 5430 {lab=VSS}
+C {devices/lab_pin.sym} 1400 5430 0 1 {name=l66 lab=VSS}
+N 1400 5290 1400 5350 {lab=SAE}
+N 1360 5260 1340 5260 {lab=QX}
+N 1360 5380 1340 5380 {lab=QX}
+N 1340 5260 1340 5380 {lab=QX}
+N 1340 5320 380 5320 {lab=QX}
+N 1400 5320 1460 5320 {lab=SAE}
+C {devices/lab_pin.sym} 1460 5320 0 0 {name=l67 lab=SAE}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 5680 0 0 {name=MSE2P
 L=0.15
 W=1.26
 nf=1
@@ -659,9 +682,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1400 5040 1440 5040 {lab=VDD}
-C {devices/lab_pin.sym} 1440 5040 0 1 {name=l65 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 5160 0 0 {name=MSE1NA
+N 1400 5680 1440 5680 {lab=VDD}
+C {devices/lab_pin.sym} 1440 5680 0 1 {name=l68 lab=VDD}
+N 1400 5650 1400 5630 {lab=VDD}
+C {devices/lab_pin.sym} 1400 5630 0 1 {name=l69 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 5800 0 0 {name=MSE2N
 L=0.15
 W=0.84
 nf=1
@@ -675,11 +700,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1400 5160 1440 5160 {lab=VSS}
-C {devices/lab_pin.sym} 1440 5160 0 1 {name=l66 lab=VSS}
-N 1400 5190 1400 5210 {lab=VSS}
-C {devices/lab_pin.sym} 1400 5210 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 5160 0 0 {name=MSE1NB
+N 1400 5800 1440 5800 {lab=VSS}
+C {devices/lab_pin.sym} 1440 5800 0 1 {name=l70 lab=VSS}
+N 1400 5830 1400 5850 {lab=VSS}
+C {devices/lab_pin.sym} 1400 5850 0 1 {name=l71 lab=VSS}
+N 1400 5710 1400 5770 {lab=SAE}
+N 1360 5680 1340 5680 {lab=QX}
+N 1360 5800 1340 5800 {lab=QX}
+N 1340 5680 1340 5800 {lab=QX}
+N 1340 5740 380 5740 {lab=QX}
+N 1400 5740 1460 5740 {lab=SAE}
+C {devices/lab_pin.sym} 1460 5740 0 0 {name=l72 lab=SAE}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 6100 0 0 {name=MSE3P
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 6100 1440 6100 {lab=VDD}
+C {devices/lab_pin.sym} 1440 6100 0 1 {name=l73 lab=VDD}
+N 1400 6070 1400 6050 {lab=VDD}
+C {devices/lab_pin.sym} 1400 6050 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 6220 0 0 {name=MSE3N
 L=0.15
 W=0.84
 nf=1
@@ -693,27 +743,103 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1640 5160 1680 5160 {lab=VSS}
-C {devices/lab_pin.sym} 1680 5160 0 1 {name=l68 lab=VSS}
-N 1640 5190 1640 5210 {lab=VSS}
-C {devices/lab_pin.sym} 1640 5210 0 1 {name=l69 lab=VSS}
-N 1400 5070 1400 5130 {lab=SAE}
-N 1640 5130 1640 5100 {lab=SAE}
-N 1640 5100 1400 5100 {lab=SAE}
-N 1400 4990 1400 5010 {lab=P5}
-C {devices/lab_wire.sym} 1400 5000 0 0 {name=l70 lab=P5}
-N 1360 5040 1340 5040 {lab=QB}
-N 1360 5160 1340 5160 {lab=QB}
-N 1340 5040 1340 5160 {lab=QB}
-N 1360 4960 1300 4960 {lab=R}
-N 1300 4960 1300 4860 {lab=R}
-N 1300 4860 1560 4860 {lab=R}
-N 1560 4860 1560 5160 {lab=R}
-N 1560 5160 1600 5160 {lab=R}
-N 1340 5100 420 5100 {lab=QB}
-N 1300 4960 500 4960 {lab=R}
-N 1640 5100 1700 5100 {lab=SAE}
-C {devices/lab_pin.sym} 1700 5100 0 0 {name=l71 lab=SAE}
+N 1400 6220 1440 6220 {lab=VSS}
+C {devices/lab_pin.sym} 1440 6220 0 1 {name=l75 lab=VSS}
+N 1400 6250 1400 6270 {lab=VSS}
+C {devices/lab_pin.sym} 1400 6270 0 1 {name=l76 lab=VSS}
+N 1400 6130 1400 6190 {lab=SAE}
+N 1360 6100 1340 6100 {lab=QX}
+N 1360 6220 1340 6220 {lab=QX}
+N 1340 6100 1340 6220 {lab=QX}
+N 1340 6160 380 6160 {lab=QX}
+N 1400 6160 1460 6160 {lab=SAE}
+C {devices/lab_pin.sym} 1460 6160 0 0 {name=l77 lab=SAE}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 6520 0 0 {name=MSE4P
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 6520 1440 6520 {lab=VDD}
+C {devices/lab_pin.sym} 1440 6520 0 1 {name=l78 lab=VDD}
+N 1400 6490 1400 6470 {lab=VDD}
+C {devices/lab_pin.sym} 1400 6470 0 1 {name=l79 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 6640 0 0 {name=MSE4N
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1400 6640 1440 6640 {lab=VSS}
+C {devices/lab_pin.sym} 1440 6640 0 1 {name=l80 lab=VSS}
+N 1400 6670 1400 6690 {lab=VSS}
+C {devices/lab_pin.sym} 1400 6690 0 1 {name=l81 lab=VSS}
+N 1400 6550 1400 6610 {lab=SAE}
+N 1360 6520 1340 6520 {lab=QX}
+N 1360 6640 1340 6640 {lab=QX}
+N 1340 6520 1340 6640 {lab=QX}
+N 1340 6580 380 6580 {lab=QX}
+N 1400 6580 1460 6580 {lab=SAE}
+C {devices/lab_pin.sym} 1460 6580 0 0 {name=l82 lab=SAE}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 6940 0 0 {name=MSE5P
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1400 6940 1440 6940 {lab=VDD}
+C {devices/lab_pin.sym} 1440 6940 0 1 {name=l83 lab=VDD}
+N 1400 6910 1400 6890 {lab=VDD}
+C {devices/lab_pin.sym} 1400 6890 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 7060 0 0 {name=MSE5N
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1400 7060 1440 7060 {lab=VSS}
+C {devices/lab_pin.sym} 1440 7060 0 1 {name=l85 lab=VSS}
+N 1400 7090 1400 7110 {lab=VSS}
+C {devices/lab_pin.sym} 1400 7110 0 1 {name=l86 lab=VSS}
+N 1400 6970 1400 7030 {lab=SAE}
+N 1360 6940 1340 6940 {lab=QX}
+N 1360 7060 1340 7060 {lab=QX}
+N 1340 6940 1340 7060 {lab=QX}
+N 1340 7000 380 7000 {lab=QX}
+N 1400 7000 1460 7000 {lab=SAE}
+C {devices/lab_pin.sym} 1460 7000 0 0 {name=l87 lab=SAE}
 T {replica read stacks} 2400 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 100 0 0 {name=MA0
 L=0.15
@@ -730,7 +856,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 100 2640 100 {lab=VSS}
-C {devices/lab_pin.sym} 2640 100 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 2640 100 0 1 {name=l88 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 220 0 0 {name=MD0
 L=0.15
 W=0.64
@@ -746,14 +872,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 220 2640 220 {lab=VSS}
-C {devices/lab_pin.sym} 2640 220 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 2640 220 0 1 {name=l89 lab=VSS}
 N 2600 250 2600 270 {lab=VSS}
-C {devices/lab_pin.sym} 2600 270 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 2600 270 0 1 {name=l90 lab=VSS}
 N 2600 130 2600 190 {lab=N0}
 N 2560 100 2080 100 {lab=RWL}
 N 2600 70 2120 70 {lab=RBL}
 N 2560 220 2520 220 {lab=VDD}
-C {devices/lab_pin.sym} 2520 220 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 2520 220 0 1 {name=l91 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 400 0 0 {name=MA1
 L=0.15
 W=0.42
@@ -769,7 +895,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 400 2640 400 {lab=VSS}
-C {devices/lab_pin.sym} 2640 400 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 2640 400 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 520 0 0 {name=MD1
 L=0.15
 W=0.64
@@ -785,14 +911,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 520 2640 520 {lab=VSS}
-C {devices/lab_pin.sym} 2640 520 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 2640 520 0 1 {name=l93 lab=VSS}
 N 2600 550 2600 570 {lab=VSS}
-C {devices/lab_pin.sym} 2600 570 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 2600 570 0 1 {name=l94 lab=VSS}
 N 2600 430 2600 490 {lab=N1}
 N 2560 400 2080 400 {lab=RWL}
 N 2600 370 2120 370 {lab=RBL}
 N 2560 520 2520 520 {lab=VDD}
-C {devices/lab_pin.sym} 2520 520 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 2520 520 0 1 {name=l95 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 700 0 0 {name=MA2
 L=0.15
 W=0.42
@@ -808,7 +934,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 700 2640 700 {lab=VSS}
-C {devices/lab_pin.sym} 2640 700 0 1 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 2640 700 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 820 0 0 {name=MD2
 L=0.15
 W=0.64
@@ -824,14 +950,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 820 2640 820 {lab=VSS}
-C {devices/lab_pin.sym} 2640 820 0 1 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 2640 820 0 1 {name=l97 lab=VSS}
 N 2600 850 2600 870 {lab=VSS}
-C {devices/lab_pin.sym} 2600 870 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 2600 870 0 1 {name=l98 lab=VSS}
 N 2600 730 2600 790 {lab=N2}
 N 2560 700 2080 700 {lab=RWL}
 N 2600 670 2120 670 {lab=RBL}
 N 2560 820 2520 820 {lab=VDD}
-C {devices/lab_pin.sym} 2520 820 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 2520 820 0 1 {name=l99 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1000 0 0 {name=MA3
 L=0.15
 W=0.42
@@ -847,7 +973,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1000 2640 1000 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1000 0 1 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 2640 1000 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1120 0 0 {name=MD3
 L=0.15
 W=0.64
@@ -863,14 +989,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1120 2640 1120 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1120 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 2640 1120 0 1 {name=l101 lab=VSS}
 N 2600 1150 2600 1170 {lab=VSS}
-C {devices/lab_pin.sym} 2600 1170 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 2600 1170 0 1 {name=l102 lab=VSS}
 N 2600 1030 2600 1090 {lab=N3}
 N 2560 1000 2080 1000 {lab=RWL}
 N 2600 970 2120 970 {lab=RBL}
 N 2560 1120 2520 1120 {lab=VDD}
-C {devices/lab_pin.sym} 2520 1120 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 2520 1120 0 1 {name=l103 lab=VDD}
 T {bitline loads} 2400 1220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1300 0 0 {name=ML0
 L=0.15
@@ -887,12 +1013,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1300 2640 1300 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1300 0 1 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 2640 1300 0 1 {name=l104 lab=VSS}
 N 2600 1330 2600 1350 {lab=VSS}
-C {devices/lab_pin.sym} 2600 1350 0 1 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 2600 1350 0 1 {name=l105 lab=VSS}
 N 2600 1270 2120 1270 {lab=RBL}
 N 2560 1300 2520 1300 {lab=VSS}
-C {devices/lab_pin.sym} 2520 1300 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 2520 1300 0 1 {name=l106 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1500 0 0 {name=ML1
 L=0.15
 W=0.42
@@ -908,12 +1034,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1500 2640 1500 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1500 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 2640 1500 0 1 {name=l107 lab=VSS}
 N 2600 1530 2600 1550 {lab=VSS}
-C {devices/lab_pin.sym} 2600 1550 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 2600 1550 0 1 {name=l108 lab=VSS}
 N 2600 1470 2120 1470 {lab=RBL}
 N 2560 1500 2520 1500 {lab=VSS}
-C {devices/lab_pin.sym} 2520 1500 0 1 {name=l93 lab=VSS}
+C {devices/lab_pin.sym} 2520 1500 0 1 {name=l109 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1700 0 0 {name=ML2
 L=0.15
 W=0.42
@@ -929,12 +1055,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1700 2640 1700 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1700 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 2640 1700 0 1 {name=l110 lab=VSS}
 N 2600 1730 2600 1750 {lab=VSS}
-C {devices/lab_pin.sym} 2600 1750 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 2600 1750 0 1 {name=l111 lab=VSS}
 N 2600 1670 2120 1670 {lab=RBL}
 N 2560 1700 2520 1700 {lab=VSS}
-C {devices/lab_pin.sym} 2520 1700 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 2520 1700 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 1900 0 0 {name=ML3
 L=0.15
 W=0.42
@@ -950,12 +1076,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 1900 2640 1900 {lab=VSS}
-C {devices/lab_pin.sym} 2640 1900 0 1 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 2640 1900 0 1 {name=l113 lab=VSS}
 N 2600 1930 2600 1950 {lab=VSS}
-C {devices/lab_pin.sym} 2600 1950 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 2600 1950 0 1 {name=l114 lab=VSS}
 N 2600 1870 2120 1870 {lab=RBL}
 N 2560 1900 2520 1900 {lab=VSS}
-C {devices/lab_pin.sym} 2520 1900 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 2520 1900 0 1 {name=l115 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2100 0 0 {name=ML4
 L=0.15
 W=0.42
@@ -971,12 +1097,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 2100 2640 2100 {lab=VSS}
-C {devices/lab_pin.sym} 2640 2100 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 2640 2100 0 1 {name=l116 lab=VSS}
 N 2600 2130 2600 2150 {lab=VSS}
-C {devices/lab_pin.sym} 2600 2150 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 2600 2150 0 1 {name=l117 lab=VSS}
 N 2600 2070 2120 2070 {lab=RBL}
 N 2560 2100 2520 2100 {lab=VSS}
-C {devices/lab_pin.sym} 2520 2100 0 1 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 2520 2100 0 1 {name=l118 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2300 0 0 {name=ML5
 L=0.15
 W=0.42
@@ -992,12 +1118,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 2300 2640 2300 {lab=VSS}
-C {devices/lab_pin.sym} 2640 2300 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 2640 2300 0 1 {name=l119 lab=VSS}
 N 2600 2330 2600 2350 {lab=VSS}
-C {devices/lab_pin.sym} 2600 2350 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 2600 2350 0 1 {name=l120 lab=VSS}
 N 2600 2270 2120 2270 {lab=RBL}
 N 2560 2300 2520 2300 {lab=VSS}
-C {devices/lab_pin.sym} 2520 2300 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 2520 2300 0 1 {name=l121 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2500 0 0 {name=ML6
 L=0.15
 W=0.42
@@ -1013,12 +1139,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 2500 2640 2500 {lab=VSS}
-C {devices/lab_pin.sym} 2640 2500 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 2640 2500 0 1 {name=l122 lab=VSS}
 N 2600 2530 2600 2550 {lab=VSS}
-C {devices/lab_pin.sym} 2600 2550 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 2600 2550 0 1 {name=l123 lab=VSS}
 N 2600 2470 2120 2470 {lab=RBL}
 N 2560 2500 2520 2500 {lab=VSS}
-C {devices/lab_pin.sym} 2520 2500 0 1 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 2520 2500 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2700 0 0 {name=ML7
 L=0.15
 W=0.42
@@ -1034,12 +1160,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 2700 2640 2700 {lab=VSS}
-C {devices/lab_pin.sym} 2640 2700 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 2640 2700 0 1 {name=l125 lab=VSS}
 N 2600 2730 2600 2750 {lab=VSS}
-C {devices/lab_pin.sym} 2600 2750 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 2600 2750 0 1 {name=l126 lab=VSS}
 N 2600 2670 2120 2670 {lab=RBL}
 N 2560 2700 2520 2700 {lab=VSS}
-C {devices/lab_pin.sym} 2520 2700 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 2520 2700 0 1 {name=l127 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 2900 0 0 {name=ML8
 L=0.15
 W=0.42
@@ -1055,12 +1181,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 2900 2640 2900 {lab=VSS}
-C {devices/lab_pin.sym} 2640 2900 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 2640 2900 0 1 {name=l128 lab=VSS}
 N 2600 2930 2600 2950 {lab=VSS}
-C {devices/lab_pin.sym} 2600 2950 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 2600 2950 0 1 {name=l129 lab=VSS}
 N 2600 2870 2120 2870 {lab=RBL}
 N 2560 2900 2520 2900 {lab=VSS}
-C {devices/lab_pin.sym} 2520 2900 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 2520 2900 0 1 {name=l130 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 3100 0 0 {name=ML9
 L=0.15
 W=0.42
@@ -1076,12 +1202,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 2600 3100 2640 3100 {lab=VSS}
-C {devices/lab_pin.sym} 2640 3100 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 2640 3100 0 1 {name=l131 lab=VSS}
 N 2600 3130 2600 3150 {lab=VSS}
-C {devices/lab_pin.sym} 2600 3150 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 2600 3150 0 1 {name=l132 lab=VSS}
 N 2600 3070 2120 3070 {lab=RBL}
 N 2560 3100 2520 3100 {lab=VSS}
-C {devices/lab_pin.sym} 2520 3100 0 1 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} 2520 3100 0 1 {name=l133 lab=VSS}
 N 700 -200 700 2820 {lab=RDB}
 N 660 -240 660 1040 {lab=RWLB}
 N 660 1040 660 1460 {lab=RWLB}
@@ -1089,13 +1215,16 @@ N 580 -320 580 2300 {lab=RBL}
 N 540 -360 540 2680 {lab=S}
 N 540 2680 540 3300 {lab=S}
 N 500 -400 500 3920 {lab=R}
-N 500 3920 500 4440 {lab=R}
-N 500 4440 500 4960 {lab=R}
 N 460 -440 460 3440 {lab=Q}
+N 460 3440 460 4480 {lab=Q}
 N 420 -480 420 620 {lab=QB}
 N 420 620 420 4060 {lab=QB}
-N 420 4060 420 4580 {lab=QB}
-N 420 4580 420 5100 {lab=QB}
+N 380 -520 380 4900 {lab=QX}
+N 380 4900 380 5320 {lab=QX}
+N 380 5320 380 5740 {lab=QX}
+N 380 5740 380 6160 {lab=QX}
+N 380 6160 380 6580 {lab=QX}
+N 380 6580 380 7000 {lab=QX}
 N 2000 -200 2000 100 {lab=RDB}
 N 2040 -240 2040 620 {lab=RWLB}
 N 2080 -280 2080 100 {lab=RWL}
@@ -1123,40 +1252,43 @@ N 2160 -360 2160 2300 {lab=S}
 N 2200 -400 2200 2820 {lab=R}
 N 2240 -440 2240 4060 {lab=Q}
 N 2280 -480 2280 3440 {lab=QB}
+N 2320 -520 2320 4480 {lab=QX}
 N 700 -200 2000 -200 {lab=RDB}
-C {devices/lab_wire.sym} 1350 -200 0 0 {name=l118 lab=RDB}
+C {devices/lab_wire.sym} 1350 -200 0 0 {name=l134 lab=RDB}
 N 660 -240 2040 -240 {lab=RWLB}
-C {devices/lab_wire.sym} 1350 -240 0 0 {name=l119 lab=RWLB}
+C {devices/lab_wire.sym} 1350 -240 0 0 {name=l135 lab=RWLB}
 N 620 -280 2080 -280 {lab=RWL}
-C {devices/lab_wire.sym} 1350 -280 0 0 {name=l120 lab=RWL}
+C {devices/lab_wire.sym} 1350 -280 0 0 {name=l136 lab=RWL}
 N 580 -320 2120 -320 {lab=RBL}
-C {devices/lab_wire.sym} 1350 -320 0 0 {name=l121 lab=RBL}
+C {devices/lab_wire.sym} 1350 -320 0 0 {name=l137 lab=RBL}
 N 540 -360 2160 -360 {lab=S}
-C {devices/lab_wire.sym} 1350 -360 0 0 {name=l122 lab=S}
+C {devices/lab_wire.sym} 1350 -360 0 0 {name=l138 lab=S}
 N 500 -400 2200 -400 {lab=R}
-C {devices/lab_wire.sym} 1350 -400 0 0 {name=l123 lab=R}
+C {devices/lab_wire.sym} 1350 -400 0 0 {name=l139 lab=R}
 N 460 -440 2240 -440 {lab=Q}
-C {devices/lab_wire.sym} 1350 -440 0 0 {name=l124 lab=Q}
+C {devices/lab_wire.sym} 1350 -440 0 0 {name=l140 lab=Q}
 N 420 -480 2280 -480 {lab=QB}
-C {devices/lab_wire.sym} 1350 -480 0 0 {name=l125 lab=QB}
-C {devices/ipin.sym} -200 100 0 0 {name=p126 lab=RD}
+C {devices/lab_wire.sym} 1350 -480 0 0 {name=l141 lab=QB}
+N 380 -520 2320 -520 {lab=QX}
+C {devices/lab_wire.sym} 1350 -520 0 0 {name=l142 lab=QX}
+C {devices/ipin.sym} -200 100 0 0 {name=p143 lab=RD}
 N -200 100 -140 100 {lab=RD}
-C {devices/lab_pin.sym} -140 100 0 1 {name=l127 lab=RD}
-C {devices/ipin.sym} -200 140 0 0 {name=p128 lab=PHASE}
+C {devices/lab_pin.sym} -140 100 0 1 {name=l144 lab=RD}
+C {devices/ipin.sym} -200 140 0 0 {name=p145 lab=PHASE}
 N -200 140 -140 140 {lab=PHASE}
-C {devices/lab_pin.sym} -140 140 0 1 {name=l129 lab=PHASE}
-C {devices/ipin.sym} -200 180 0 0 {name=p130 lab=BLPB}
+C {devices/lab_pin.sym} -140 140 0 1 {name=l146 lab=PHASE}
+C {devices/ipin.sym} -200 180 0 0 {name=p147 lab=BLPB}
 N -200 180 -140 180 {lab=BLPB}
-C {devices/lab_pin.sym} -140 180 0 1 {name=l131 lab=BLPB}
-C {devices/ipin.sym} -200 220 0 0 {name=p132 lab=WE}
+C {devices/lab_pin.sym} -140 180 0 1 {name=l148 lab=BLPB}
+C {devices/ipin.sym} -200 220 0 0 {name=p149 lab=WE}
 N -200 220 -140 220 {lab=WE}
-C {devices/lab_pin.sym} -140 220 0 1 {name=l133 lab=WE}
-C {devices/opin.sym} -200 260 0 0 {name=p134 lab=SAE}
+C {devices/lab_pin.sym} -140 220 0 1 {name=l150 lab=WE}
+C {devices/opin.sym} -200 260 0 0 {name=p151 lab=SAE}
 N -200 260 -140 260 {lab=SAE}
-C {devices/lab_pin.sym} -140 260 0 1 {name=l135 lab=SAE}
-C {devices/iopin.sym} -200 340 0 1 {name=p136 lab=VDD}
+C {devices/lab_pin.sym} -140 260 0 1 {name=l152 lab=SAE}
+C {devices/iopin.sym} -200 340 0 1 {name=p153 lab=VDD}
 N -200 340 -140 340 {lab=VDD}
-C {devices/lab_pin.sym} -140 340 0 1 {name=l137 lab=VDD}
-C {devices/iopin.sym} -200 380 0 1 {name=p138 lab=VSS}
+C {devices/lab_pin.sym} -140 340 0 1 {name=l154 lab=VDD}
+C {devices/iopin.sym} -200 380 0 1 {name=p155 lab=VSS}
 N -200 380 -140 380 {lab=VSS}
-C {devices/lab_pin.sym} -140 380 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} -140 380 0 1 {name=l156 lab=VSS}

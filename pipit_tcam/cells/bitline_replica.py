@@ -45,11 +45,11 @@ ROWS = (
     Row("latch",
         "QB  S:840  VSS  Q:840  QB|Q  QB:420  VSS  R:420  Q",
         "VDD  S:1260  ~P2  Q:1260  QB|Q  QB:1260  ~P3  R:1260  VDD",
-        ("S", "R", "QB")),
+        ("S", "R", "QB", "Q")),
     Row("enable",
-        "SAE  QB:840  VSS  R:840  SAE  R:840  VSS  QB:840  SAE",
-        "SAE  QB:1260  ~P4  R:1260  VDD  R:1260  ~P5  QB:1260  SAE",
-        ("QB", "R", "SAE")),
+        "QX  Q:840  VSS  QX:840  SAE  QX:840  VSS  QX:840  SAE  QX:840  VSS  QX:840  SAE  QX:840  VSS",
+        "QX  Q:1260  VDD  QX:1260  SAE  QX:1260  VDD  QX:1260  SAE  QX:1260  VDD  QX:1260  SAE  QX:1260  VDD",
+        ("Q", "SAE")),
 )
 
 # diffusion and li keep this far from the left edge, which faces the pair column

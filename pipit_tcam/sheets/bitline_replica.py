@@ -11,7 +11,7 @@ RIGHT_LINES = 2000
 LINE_PITCH = 40
 
 # nets carried on vertical lines: inputs join on the left, outputs on the right
-NETS = ("RDB", "RWLB", "RWL", "RBL", "S", "R", "Q", "QB")
+NETS = ("RDB", "RWLB", "RWL", "RBL", "S", "R", "Q", "QB", "QX")
 
 
 class Joins:
@@ -92,13 +92,16 @@ def draw_logic(sheet, joins):
     joins.take(sheet, "R", reset_side["second"])
     joins.give(sheet, "Q", reset_side["output"])
 
-    # SAE is NOR2 of QB and R, so the reset pulls it low one gate after R rises instead of
-    # waiting for the latch to turn over
-    for finger in range(2):
-        y += STEP + 100
-        enable = nor2(sheet, f"SE{finger}", GATES, y, "QB", "R", "SAE", f"P{4 + finger}", widths=(1.26, 0.84))
-        joins.take(sheet, "QB", enable["first"])
-        joins.take(sheet, "R", enable["second"])
+    # SAE follows the latch's reset side Q through its own inverter and a six-finger
+    # driver, because it carries every sense amplifier of the bank
+    y += STEP
+    split = inverter(sheet, "QX", GATES, y, "Q", "QX", widths=(1.26, 0.84))
+    joins.take(sheet, "Q", split["input"])
+    joins.give(sheet, "QX", split["output"])
+    for finger in range(6):
+        y += STEP
+        enable = inverter(sheet, f"SE{finger}", GATES, y, "QX", "SAE", widths=(1.26, 0.84))
+        joins.take(sheet, "QX", enable["input"])
         x, height = enable["output"]
         sheet.wire("SAE", enable["output"], (x + 60, height))
         sheet.label("SAE", x + 60, height)

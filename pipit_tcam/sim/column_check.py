@@ -25,8 +25,8 @@ from .waves import crossing, step_wave
 # cycle events, ns from the start of a cycle; the word line is high for the 3 ns phase.
 # RD rises at the clock edge, so that SAE drops and the sense nodes charge with the
 # bitlines while the precharge is still on; the phase follows the precharge release
-PERIOD = 5.0
-DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 1.0, 1.0, 4.0, 4.5, 4.9
+PERIOD = 5.5
+DATA, READ_ON, PRECHARGE_OFF, PHASE_ON, PHASE_OFF, PRECHARGE_ON, SAMPLE = 0.0, 0.0, 1.5, 1.5, 4.5, 5.0, 5.4
 EDGE = 0.1
 
 # a latch node or an output must lie within this share of vdd of its rail at a sample
