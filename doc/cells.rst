@@ -1460,8 +1460,9 @@ with gate RWL in series with a pull-down-sized nMOS with gate VDD, so RBL falls 
 times faster than a real bitline. A pMOS on BLPB precharges RBL like a real bitline.
 
 RD rises at the clock edge of a read cycle and resets the set-reset latch that holds the
-sense enable (R = RD and not S). SAE is NOR2 of R and the latch's set side QB, two fingers
-wide, so it drops one gate after R rises, while BLPB still holds the bitlines high. The sense nodes then charge with the bitlines through the open pass
+sense enable (R = RD and not S). SAE follows the latch's reset side Q through an inverter
+and a six-finger driver, which carries the sense amplifiers of a whole bank, so it drops
+a few gate delays after RD, while BLPB still holds the bitlines high. The sense nodes then charge with the bitlines through the open pass
 devices, and the read starts from a known state. Once the precharge is off, PHASE turns
 RWL on through a NAND2 with the latch's set side QB and a two-finger inverter, so RWL
 never rises before the latch has been reset. As RBL falls, a skewed inverter (S) sets
@@ -1507,7 +1508,7 @@ RBL detector (skewed inverter)  both       1.26 p, 0.42 n
 RWL NAND2                       both       0.84
 RWL driver (x2)                 both       1.26 p, 0.84 n
 reset NOR2 and latch NOR2       both       1.26 p, 0.42 or 0.84 n
-SAE NOR2 (x2)                   both       1.26 p, 0.84 n
+SAE predriver and driver (x6)   both       1.26 p, 0.84 n
 ==============================  =========  =================
 
 Layout
@@ -1623,16 +1624,16 @@ Write-and-read check
 
 ``benches/column_write_read.py`` (``pipit_tcam.sim.column_check``) drives the extracted
 column with the control order of the block's timing generator and checks every cycle.
-Each cycle is 5 ns long.
+Each cycle is 5.5 ns long.
 
 =============  ========  ==================================================================
 event          time      note
 =============  ========  ==================================================================
 clock edge     0         address, data and RD change; RD resets SAE, BLPB still low
-phase          1.0 ns    BLPB rises, PHASE (and WE in a write) rises for 3 ns
-phase end      4.0 ns    PHASE, WE and RD fall
-precharge      4.5 ns    BLPB falls, after the word line is off
-sample         4.9 ns    latches and read outputs are sampled
+phase          1.5 ns    BLPB rises, PHASE (and WE in a write) rises for 3 ns
+phase end      4.5 ns    PHASE, WE and RD fall
+precharge      5.0 ns    BLPB falls, after the word line is off
+sample         5.4 ns    latches and read outputs are sampled
 =============  ========  ==================================================================
 
 Each deck takes one target word through write 0, read, a read of the other word of its

@@ -136,7 +136,7 @@ the pending row that tracks it.
      - tcam_bitline_replica_nand and tcam_bitline_replica_nor time SAE from a
        replica bitline started by the word-line phase, and SAE holds until the
        next read. In the column check the precharge returns 0.5 ns after the
-       phase ends, about 2 ns after SAE has risen. ``column_write_read_nand``
+       phase ends, more than 1 ns after SAE has risen. ``column_write_read_nand``
        and ``column_write_read_nor`` report the bitline split and the sense
        amplifiers' own split at SAE's rise at tt, ss and ff, with rows of at
        least 100 mV (``column_split_*``, ``column_sense_split_*``). The order of
@@ -496,17 +496,20 @@ the pending row that tracks it.
        16 bitline cells and whose RD comes from a flip-flop.
      - high
      - RD rises at the clock edge and resets SAE while BLPB still holds the
-       bitlines high, so the amplifier nodes charge with them. SAE is now NOR2
-       of R and the latch's QB, one gate after R. The column check releases
-       BLPB and PHASE 1.0 ns after the edge, loads SAE with the rest of the
-       bank's bitline cells, starts every amplifier opposite to its first read
+       bitlines high, so the amplifier nodes charge with them. SAE follows the
+       latch's reset side through an inverter and a six-finger driver. A NOR2
+       of R and QB was tried for a faster fall, and its series pull-up let SAE
+       rise so slowly under a bank's load that the amplifiers resolved 15 mV at
+       ss and -40 C. The column check releases BLPB and PHASE 1.5 ns after the
+       edge, which also lets the row and column selects settle (R35), loads SAE
+       with the rest of the bank's bitline cells, starts every amplifier opposite to its first read
        and reports how long SAE has been low at the release
        (``column_reset_margin_*``, at least 0.2 ns) and the amplifiers' own
        split (``column_sense_split_*``). In tcam_bitline_nor, SYB carries the
        RDATA inverter and SY no matching dummy, and that imbalance is inside
        what the sense split measures. A release interlocked on SAE low and a
        reset of the amplifier nodes inside the bitline cell were proposed and
-       are not built. The block's timing generator must keep RD at least 1.0 ns
+       are not built. The block's timing generator must keep RD at least 1.5 ns
        ahead of BLPB and PHASE.
      - ``column_write_read_nand`` and ``column_write_read_nor`` at tt, ss and
        ff, and at the crossings (doc/cells.rst). The bank rows
@@ -546,8 +549,9 @@ the pending row that tracks it.
      - medium
      - The column decks now change the address between a read and a write and
        check every other word after every cycle. In the column the address
-       changes at the clock edge and PHASE follows 1.0 ns later. The block
-       must register the selects or keep the same margin at ss and -40 C.
+       changes at the clock edge and PHASE follows 1.5 ns later. At 1.0 ns a
+       change of column raised the word line 0.5 ns late at ss and -40 C. The
+       block must register the selects or keep the same margin.
      - ``column_write_errors_*``; the bank rows (pending).
 
 Found sound
