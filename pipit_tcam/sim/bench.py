@@ -154,6 +154,18 @@ def ramped_capacitance(raw_path, node, source="vramp"):
     return ramp_capacitance(ramp["time"][window], -ramp[f"i({source})"][window], ramp[f"v({node})"][window])
 
 
+def report_hand(hand, name):
+    """The inputs of a two-term 0.69 RC hand estimate and its ratio, as `name`_hand_ns and
+    `name`_hand_ratio."""
+    for node, value in hand["capacitances"].items():
+        print(f"* capacitance of {node} {value * 1e15:.2f} fF")
+    for device, value in hand["resistances"].items():
+        width, length = hand["devices"][device]
+        print(f"* switching resistance of the {device} device, W {width} L {length}: {value:.0f} ohm")
+    print(f"{name}_hand_ns = {hand['estimate'] * 1e9:.4f}")
+    print(f"{name}_hand_ratio = {hand['ratio']:.4f}")
+
+
 def corner_option(parser):
     """--corner, from signoff's environment, which decides whether a hand estimate is made."""
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),

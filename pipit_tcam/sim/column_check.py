@@ -17,7 +17,7 @@ import numpy as np
 from ..model import encoding
 from . import spice
 from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, ramp_switches,
-                    ramped_capacitance, switching_resistance, vector)
+                    ramped_capacitance, report_hand, switching_resistance, vector)
 from .sl_driver_check import held_off_copy
 from .strobe_check import NFET, flat_elements, stage_devices
 from .waves import crossing, step_wave
@@ -617,16 +617,8 @@ def report(result):
     print(f"reset_margin_ns = {result['margin'] * 1e9:.4f}")
     print(f"sense_enable_ns = {result['sense_time'] * 1e9:.4f}")
     print(f"word_line_ns = {result['word_line'] * 1e9:.4f}")
-    hand = result["hand"]
-    if hand is None:
-        return
-    for name, value in hand["capacitances"].items():
-        print(f"* {name} capacitance {value * 1e15:.2f} fF")
-    for name, value in hand["resistances"].items():
-        width, length = hand["devices"][name]
-        print(f"* {name} device {width}/{length} um switches like {value / 1e3:.2f} kOhm")
-    print(f"write_hand_ns = {hand['estimate'] * 1e9:.4f}")
-    print(f"write_hand_ratio = {hand['ratio']:.4f}")
+    if result["hand"] is not None:
+        report_hand(result["hand"], "write")
 
 
 def arguments(parser):

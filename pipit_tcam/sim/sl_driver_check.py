@@ -26,7 +26,8 @@ import numpy as np
 
 from . import spice
 from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, pair_levels,
-                    ramp_switches, ramped_capacitance, switching_resistance, switching_resistance_pmos, vector)
+                    ramp_switches, ramped_capacitance, report_hand, switching_resistance, switching_resistance_pmos,
+                    vector)
 from .row_check import delivered_charge, port_order
 from .row_check import final_levels as row_final_levels
 from .strobe_check import NFET, PFET, flat_elements, stage_devices
@@ -288,16 +289,8 @@ def report(result):
     print(f"sl_fall_ns = {fall[0] * 1e9:.4f}")
     print(f"sl_delay_ns = {worst[0] * 1e9:.4f}")
     print(f"sl_energy_fj = {result['energy'] * 1e15:.2f}")
-    hand = result["hand"]
-    if hand is None:
-        return
-    for name, value in hand["capacitances"].items():
-        print(f"* capacitance of {name} {value * 1e15:.2f} fF")
-    for name, value in hand["resistances"].items():
-        width, length = hand["devices"][name]
-        print(f"* switching resistance of the {name} device, W {width} L {length}: {value:.0f} ohm")
-    print(f"sl_hand_ns = {hand['estimate'] * 1e9:.4f}")
-    print(f"sl_hand_ratio = {hand['ratio']:.4f}")
+    if result["hand"] is not None:
+        report_hand(result["hand"], "sl")
 
 
 def main(argv=None):
