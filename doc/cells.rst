@@ -1682,3 +1682,66 @@ column idle and the precharge off (bitline) and with the node's own latch and ac
 devices held off (storage node). The step model ignores both the bitline's head start,
 because WE rises with PHASE and the word line follows through the driver, and the word
 line's own rise, and the two roughly cancel.
+
+Figures
+~~~~~~~
+
+From ``signoff run signoff/tcam_cells.toml`` on the extracted columns (tt, ss and ff):
+
+====================  =====================  =====================  =========================
+figure                tcam_nand_column       tcam_nor_column        row
+====================  =====================  =====================  =========================
+write_errors          0 / 0 / 0              0 / 0 / 0              at most 0
+read_errors           0 / 0 / 0              0 / 0 / 0              at most 0
+write_time_ns         0.130 / 0.234 / 0.081  0.087 / 0.157 / 0.056  at most 3
+bitline_split_mv      1741 / 1543 / 1918     1803 / 1611 / 1991     at least 100
+sense_split_mv        804 / 717 / 984        863 / 775 / 1011       at least 100
+reset_margin_ns       0.968 / 0.700 / 1.109  1.047 / 0.833 / 1.169  at least 0.2
+sense_enable_ns       0.696 / 0.999 / 0.524  0.549 / 0.796 / 0.405  recorded
+word_line_ns          0.187 / 0.277 / 0.143  0.146 / 0.216 / 0.110  recorded
+write_hand_ratio      0.901 (tt)             0.893 (tt)             0.667 to 1.5
+====================  =====================  =====================  =========================
+
+Every write finishes within a tenth of the 3 ns word-line pulse, and the slowest is
+0.234 ns at ss. SAE rises late enough that the bitlines have nearly split fully, so the
+read time (about 3 ns from the clock edge to SAE at ss) is set by the 1.5 ns wait and by
+the replica's logic rather than by the bitline (design review R33).
+
+The hand check at tt takes these inputs from the same run:
+
+==========================  ======================  ======================
+input                       NAND column             main-bank column
+==========================  ======================  ======================
+bitline capacitance         20.05 fF                11.51 fF
+storage-node capacitance    4.33 fF                 3.84 fF
+access device, 0.42 um      7666 ohm                7666 ohm
+write stack, two 0.84 um    2 x 3590 ohm            2 x 3590 ohm
+estimate                    0.144 ns                0.096 ns
+simulated                   0.130 ns (V, row 0)     0.087 ns (Y, word 0)
+==========================  ======================  ======================
+
+Crossings
+~~~~~~~~~
+
+Both column benches were run once by hand at the crossings, with the commands of
+``signoff/study/crossings.toml`` and ``--out`` folders of their own, not in CI:
+
+====================  =========  =================  ========  ========
+figure                ss, -40 C  ff, 1.62 V, 100 C  sf        fs
+====================  =========  =================  ========  ========
+NAND write_errors     0          0                  0         0
+NAND read_errors      0          0                  0         0
+NAND write_time_ns    0.160      0.145              0.103     0.172
+NAND sense_split_mv   507        827                762       864
+NAND reset_margin_ns  0.590      0.968              0.979     0.944
+NOR write_errors      0          0                  0         0
+NOR read_errors       0          0                  0         0
+NOR write_time_ns     0.111      0.098              0.070     0.116
+NOR sense_split_mv    601        858                799       926
+NOR reset_margin_ns   0.810      1.051              1.056     1.026
+====================  =========  =================  ========  ========
+
+Both columns work at every crossing. The reset margin is least at ss and -40 C, where the
+reset of SAE is slowest. With the earlier SAE drivers and waits of 0.8 ns and 1.0 ns, the
+main-bank column failed its first reads there, and then the NAND column failed 24 reads
+with 15 mV on the sense nodes (design review R32).
