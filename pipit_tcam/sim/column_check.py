@@ -18,6 +18,7 @@ from ..model import encoding
 from . import spice
 from .bench import (CheckError, command, corner_option, extracted_netlist, initial_condition, ramp_switches,
                     ramped_capacitance, report_hand, switching_resistance, vector)
+from .row_check import port_order
 from .sl_driver_check import held_off_copy
 from .strobe_check import NFET, flat_elements, stage_devices
 from .waves import crossing, step_wave
@@ -280,14 +281,6 @@ def expected_ports(kind):
     ports |= {line for pair in kind.bitlines for line in pair}
     ports |= {kind.word_line(word) for word in kind.words}
     return ports
-
-
-def port_order(netlist_text, cell):
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return [word.lower() for word in words[2:]]
-    raise CheckError(f"no .subckt {cell} line")
 
 
 def check_ports(kind, ports):
