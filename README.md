@@ -65,10 +65,11 @@ and prints the pending list and the time of each sign-off run.
 | pipit_tcam/cells/ | primitive generators and their abutment arrays |
 | pipit_tcam/sim/ | ngspice runner, waveforms, bench plumbing and the checks (SNM, chain, match line, row search, logic, strobe, bank enable, search-line driver, main-bank sense, NAND replica, column write and read) |
 | pipit_tcam/model/ | bank encodings, hand estimates and the key-bit placement of a row |
+| pipit_tcam/check/ | the guard-ring and tap check, run on a GDS with KLayout (doc/guard_ring.rst) |
 | pipit_tcam/schematic.py, pipit_tcam/sheets/ | xschem writer and the drawings of the schematics in xschem/ (`python3 -m pipit_tcam.sheets`) |
 | pipit_tcam/build.py | writes every layout (`python3 -m pipit_tcam.build`) |
 | xschem/ | symbols and schematics; every schematic but tcam_nor_cell_2x2 is written by pipit_tcam.sheets and says so on the sheet |
 | benches/ | ngspice decks, their post scripts and the check commands |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
-| doc/ | cell reference (cells.rst), time and energy budgets (budgets.rst) and design review (design_review.rst) |
+| doc/ | cell reference (cells.rst), time and energy budgets (budgets.rst), design review (design_review.rst) and the guard-ring and tap check (guard_ring.rst) |
