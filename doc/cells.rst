@@ -907,9 +907,10 @@ tcam_sl_column
 ~~~~~~~~~~~~~~
 
 The driver with seven pairs stacked above it by abutment, as a bank column of the extra
-bank places them (four rows, the replica row and a dummy row at each end). Its ports are
-the driver's, the four bitlines, and the word lines, PCHB and chain nodes of each row
-(``_R0`` to ``_R6``).
+bank places them (four rows, the replica row and a dummy row at each end; the pair in the
+replica row's place is on the key's line here, as in tcam_nand_column, which a bank must
+not keep). Its ports are the driver's, the four bitlines, and the word lines, PCHB and
+chain nodes of each row (``_R0`` to ``_R6``).
 
 Search-line check
 ~~~~~~~~~~~~~~~~~
@@ -962,8 +963,9 @@ The replica pair is tcam_nand_pair with V tied to VDD and M tied to VSS in both 
 in the schematic and in the layout, so its chain conducts whenever SL is high, as a full
 match with no don't care, whatever its latches hold at power-up. The latches agree with
 the ties (VB is low and MB high), so nothing fights, and the replica row keeps its word
-lines low. With V high the compare node follows SL, so the replica row has its own search
-line, driven by a copy of the search-line driver with the key bit at 1, and SLB stays low.
+lines low. With V high the compare node follows SL, so the replica row needs its own
+search line, driven by a copy of the search-line driver with the key bit at 1, with SLB
+low. No drawn cell gives it one yet (see tcam_nand_column).
 
 The cell is drawn by the pair's generator with ``tied=True``. In each column an li strap
 runs from the value latch's storage contact on the pMOS row into the VDD rail, and one
@@ -1590,10 +1592,14 @@ A bit column holds one bit of a bank as the bank tiler will place it: the decode
 word-line drivers on the left, the bank cells of the longest column of that bank kind,
 the bitline cell on top and the replica bitline column on the right. The NAND column has
 rows 0 to 3 of pairs, the replica row (tcam_nand_replica) and a dummy row, a pair with
-its word lines tied to VSS. The main-bank column has words 0 and 1, the replica row
-(tcam_nor_replica) and a dummy row of tcam_nor_cell, mirrored in pairs. Row 0 is the
-farthest from the bitline cell. The first-row dummy cells of the arrays are not in the
-columns yet; they come with tcam_dummy, and the replica bitline then gains one row.
+its word lines tied to VSS. The replica pair shares the column's SL and SLB with the real
+pairs, so its chain conducts only when the column's key bit is 1. A NAND bank tiled from
+this column fails every search whose key holds a 0 bit, because its replica row never
+fires STB2. The replica row's own search line is not drawn yet. The main-bank column has
+words 0 and 1, the replica row (tcam_nor_replica) and a dummy row of tcam_nor_cell,
+mirrored in pairs. Row 0 is the farthest from the bitline cell. The first-row dummy cells
+of the arrays are not in the columns yet; they come with tcam_dummy, and the replica
+bitline then gains one row.
 
 The driver column stands 0.5 um left of the bank cells, because the pairs' chain
 diffusion reaches past their left edge. The word lines, the rails and the n-wells bridge

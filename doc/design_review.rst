@@ -12,7 +12,8 @@ found while the chain periphery and the word rows were built and simulated,
 R29 and R30 while the logic cells and the strobe were, and R31 when the budgets
 were recomputed from measured parts. R32 to R35 came from the simulations of the
 bit columns and from one fresh reviewer of the write and read timing, by reading
-and hand calculation.
+and hand calculation. R36 came from a simulation of a bit column searched with
+its replica row.
 Severity is high where the block or a signed-off row would fail, medium where a
 check would prove less than it claims, and low where a budget or estimate is
 off.
@@ -553,6 +554,20 @@ the pending row that tracks it.
        change of column raised the word line 0.5 ns late at ss and -40 C. The
        block must register the selects or keep the same margin.
      - ``column_write_errors_*``; the bank rows (pending).
+   * - R36
+     - The replica pair of tcam_nand_column is on the column's SL and SLB, so
+       its chain conducts only when the key bit is 1. A NAND bank tiled from
+       this column never fires STB2 for a key with a 0 bit and reports no
+       match. An extracted simulation at tt, whose decks are not committed,
+       showed the replica chain staying at 0.99 VDD with KEY at 0. The
+       column's schematic joins xreplica to SL and SLB. tcam_sl_column holds
+       plain pairs in all seven places, the replica row's place among them, on
+       the same SL and SLB.
+     - high
+     - None yet. The replica row needs its own search line, driven by a copy
+       of the search-line driver with the key bit at 1, and no drawn cell has
+       one. doc/cells.rst states this at both columns and at the replica.
+     - ``tcam_bank:spec:search_errors`` (pending).
 
 Found sound
 -----------
