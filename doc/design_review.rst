@@ -566,7 +566,8 @@ the pending row that tracks it.
      - high
      - None yet. The replica row needs its own search line, driven by a copy
        of the search-line driver with the key bit at 1, and no drawn cell has
-       one. doc/cells.rst states this at both columns and at the replica.
+       one. doc/cells.rst states this under tcam_nand_column, tcam_sl_column
+       and tcam_nand_replica.
      - ``tcam_bank:spec:search_errors`` (pending).
 
 Found sound
